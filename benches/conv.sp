@@ -1,0 +1,91 @@
+Toubal conversion gain, both ranges
+.include ../cells/toubal_rx.spice
+.param vdd=1.8
+
+* supply through the bond wire
+vsup vsrc 0 {vdd}
+lbond vsrc vbond 1n
+rbond vbond vdd_chip 0.2
+
+* controls
+vgr gr 0 {vdd}
+ven en 0 {vdd}
+
+* RF tone, -40 dBm available from 50 ohm
+vrf rfs 0 dc 0 sin(0 6.325m 2.45g)
+rrf rfs rfin 50
+cpad rfin 0 150f
+
+* LO, 2.445 GHz trapezoid, 0.4 V peak each side
+vlop los 0 pulse(-0.4 0.4 0 60p 60p 144.499p 408.998p)
+vlon lons 0 pulse(0.4 -0.4 0 60p 60p 144.499p 408.998p)
+rlop los lop 50
+rlon lons lon 50
+
+* baseband filter input
+rbb ifp ifn 10k
+cbbp ifp 0 0.5p
+cbbn ifn 0 0.5p
+
+xdut rfin lop lon ifp ifn gr en vdd_chip 0 toubal_rx
+
+.save v(rfin) v(ifp) v(ifn) v(vsrc) i(vsup)
+.save @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id]
+.save @m.xdut.xcore.xm5a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xm5a.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xcore.xm6a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xm6a.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xcore.xm7a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xm7a.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xm7a.msky130_fd_pr__nfet_01v8[id]
+.save @m.xdut.xcore.xm8a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xm8a.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xm8a.msky130_fd_pr__nfet_01v8[id]
+.save @m.xdut.xcore.xm9a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xm9a.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xm9a.msky130_fd_pr__nfet_01v8[id]
+.save @m.xdut.xcore.xm10a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xm10a.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xm10a.msky130_fd_pr__nfet_01v8[id]
+
+.control
+* run high gain
+echo "conv: high gain transient"
+tran 2p 250n 50n 5p
+wrdata hg.txt v(rfin) v(ifp)-v(ifn)
+
+* supply power and bias currents
+let p_sup = -v(vsrc)*i(vsup)
+meas tran p_hg_w avg p_sup from=50n to=250n
+meas tran iref_a avg @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] from=50n to=250n
+meas tran id_m1_a avg @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id] from=50n to=250n
+
+* headroom of M5, M6 and the ON quad device
+* The ON device of each pair is taken at every point as the one with the larger drain current.
+let h5 = @m.xdut.xcore.xm5a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xm5a.msky130_fd_pr__nfet_01v8[vdsat]
+let h6 = @m.xdut.xcore.xm6a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xm6a.msky130_fd_pr__nfet_01v8[vdsat]
+let h7 = @m.xdut.xcore.xm7a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xm7a.msky130_fd_pr__nfet_01v8[vdsat]
+let h8 = @m.xdut.xcore.xm8a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xm8a.msky130_fd_pr__nfet_01v8[vdsat]
+let h9 = @m.xdut.xcore.xm9a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xm9a.msky130_fd_pr__nfet_01v8[vdsat]
+let h10 = @m.xdut.xcore.xm10a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xm10a.msky130_fd_pr__nfet_01v8[vdsat]
+let on78 = @m.xdut.xcore.xm7a.msky130_fd_pr__nfet_01v8[id] gt @m.xdut.xcore.xm8a.msky130_fd_pr__nfet_01v8[id]
+let on910 = @m.xdut.xcore.xm9a.msky130_fd_pr__nfet_01v8[id] gt @m.xdut.xcore.xm10a.msky130_fd_pr__nfet_01v8[id]
+let hq1 = on78*h7 + (1-on78)*h8
+let hq2 = on910*h9 + (1-on910)*h10
+let hmin = vecmin(h5)
+if vecmin(h6) < hmin
+  let hmin = vecmin(h6)
+end
+if vecmin(hq1) < hmin
+  let hmin = vecmin(hq1)
+end
+if vecmin(hq2) < hmin
+  let hmin = vecmin(hq2)
+end
+
+* print high-gain figures
+let p_hg_mw = p_hg_w*1e3
+let headroom_mv = hmin*1e3
+let iref_ua = iref_a*1e6
+let id_m1_ma = id_m1_a*1e3
+print p_hg_mw headroom_mv iref_ua id_m1_ma
+
+* run low gain
+echo "conv: low gain transient"
+alter vgr dc=0
+tran 2p 250n 50n 5p
+wrdata lg.txt v(rfin) v(ifp)-v(ifn)
+echo "conv: done"
+.endc
+
+.end

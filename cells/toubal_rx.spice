@@ -1,0 +1,51 @@
+* Toubal receive front-end, top level
+
+.include coil_gate.spice
+.include coil_degen.spice
+.include balun.spice
+.include lna.spice
+.include mixer_core.spice
+.include mixer_io.spice
+.include bias.spice
+
+.subckt toubal_rx rfin lop lon ifp ifn gr en vdd vss
+
+* blocks
+xlna rfin lga g s pri vdd vb vb3 hg hgb vdd vss lna
+xlg lga g coil_gate
+xls s vss coil_degen
+xbal pri vdd s1 s2 vbmix balun
+xcore s1 s2 lop_g lon_g ifp_c ifn_c csp csn vss mixer_core
+xio s1 s2 lop lon lop_g lon_g ifp ifn ifp_c ifn_c csp csn vblo vbp vdd vss mixer_io
+xbias en gr vb vb3 vbmix vblo vbp hg hgb vdd vss bias
+
+* supply decoupling, 12 x 1.8 pF MIM (30 x 30 um at 2 fF/um2)
+xcd1 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcd2 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcd3 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcd4 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcd5 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcd6 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcd7 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcd8 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcd9 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcd10 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcd11 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcd12 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* wire loads between blocks, 0.1 fF/um
+cw_pri pri vss 20f
+cw_s1 s1 vss 15f
+cw_s2 s2 vss 15f
+cw_vbmix vbmix vss 20f
+cw_lop lop vss 15f
+cw_lon lon vss 15f
+cw_ifp ifp vss 10f
+cw_ifn ifn vss 10f
+cw_vb vb vss 30f
+cw_vb3 vb3 vss 30f
+cw_vblo vblo vss 30f
+cw_vbp vbp vss 30f
+cw_hg hg vss 20f
+cw_hgb hgb vss 20f
+.ends toubal_rx
