@@ -1,0 +1,42 @@
+# Toubal build and checks
+
+PYTHON_BASE ?= /usr/bin/python3
+VENV := .venv
+PY := $(VENV)/bin/python
+CONFIG := signoff/toubal.toml
+
+.PHONY: all venv gmid sim test pytest signoff pending clean
+
+all: test
+
+# Python environment
+$(VENV)/done: requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -r requirements.txt
+	touch $@
+
+venv: $(VENV)/done
+
+# gm/ID tables
+gmid: venv
+	$(PY) toubal/gmid.py --out build/gmid
+
+# Main job: conversion gain at tt
+sim: venv
+	signoff sim $(CONFIG) conv --corner tt
+
+pytest: venv
+	$(PY) -m pytest tests -v
+
+signoff: venv
+	signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+test: venv gmid pytest signoff pending
+
+clean:
+	rm -rf build $(VENV)

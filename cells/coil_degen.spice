@@ -1,0 +1,7 @@
+* Toubal degeneration coil
+
+.subckt coil_degen a b params: l=0.3n
+* lumped coil, Q 10 at 2.45 GHz
+lcoil a mid {l}
+rcoil mid b {2*3.14159265*2.45e9*l/10}
+.ends coil_degen

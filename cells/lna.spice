@@ -1,0 +1,68 @@
+* Toubal two-range LNA
+
+.subckt lna rfin lga g s pri pc vb vb3 hg hgb vdd vss
+
+* input DC block, 3.6 pF (18 ohm at 2.45 GHz, absorbed by Lg)
+xcdc1 rfin lga sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdc2 rfin lga sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* M1 gate bias, about 20 kohm so it adds under 0.1 dB of noise
+xrb vb g vss sky130_fd_pr__res_high_po w=1 l=60
+
+* input device
+* 4.0 mA at 10 uA/um, L 0.15 (gm/ID 14, fT 31 GHz), Cgg about 0.29 pF
+xm1 d1 g s vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80 ad=116 as=116 pd=846.4 ps=846.4
+
+* high-gain cascode
+* 4.0 mA at 20 uA/um, L 0.15 (gm/ID 11.6)
+xm2 pri hgf d1 vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=58 as=58 pd=423.2 ps=423.2
+
+* dump cascode, low gain
+* Same size as M2, so d1 sits at the same voltage in both ranges.
+xm2d dump hgbf d1 vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=58 as=58 pd=423.2 ps=423.2
+
+* dump node feed and decoupling
+* About 125 ohm drops 0.5 V at 4 mA. The local 3.6 pF returns the dumped RF current to vss, not to pc.
+xrdmp vdd dump vss sky130_fd_pr__res_high_po w=20 l=6.5
+xcdmp1 dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdmp2 dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* cascode gate filters
+* 3.6 kohm with 0.8 pF, so the gates are AC ground at RF and switch in about 3 ns
+xrhg hg hgf vss sky130_fd_pr__res_high_po w=1 l=10
+xchg hgf vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xrhgb hgb hgbf vss sky130_fd_pr__res_high_po w=1 l=10
+xchgb hgbf vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xrhg4 hgb hgb4 vss sky130_fd_pr__res_high_po w=1 l=10
+xchg4 hgb4 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* low-gain coupling and bias
+* 0.8 pF keeps M3 off g at DC. 20 kohm from vb3, which is at vss in high gain.
+xcc3 g g3 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xrb3 vb3 g3 vss sky130_fd_pr__res_high_po w=1 l=60
+
+* low-gain device
+* 1.2 mA at 10 uA/um, L 0.15 (gm/ID 14), gm 17 mS
+xm3 d3 g3 s3 vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=34.8 as=34.8 pd=253.9 ps=253.9
+* Rdeg 83 ohm drops 0.10 V at 1.2 mA, so gm3 Rdeg is 1.4 and the step follows Rdeg
+xrdeg s3 vss vss sky130_fd_pr__res_high_po w=10 l=1.25
+
+* low-gain cascode
+* 1.2 mA at 20 uA/um, L 0.15
+xm4 pri hgb4 d3 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=127 ps=127
+
+* primary tuning and damper, across the winding
+* C1 with C2 puts the lower balun mode at 2.44 GHz
+xc1 pri pc sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* Rd1 sets the loaded R1 for a mode Q of 5
+xrd1 pri pc vss sky130_fd_pr__res_high_po w=4 l=2.6
+
+* wire loads
+cw_g g vss 10f
+cw_g3 g3 vss 5f
+cw_d1 d1 vss 5f
+cw_d3 d3 vss 5f
+cw_dump dump vss 10f
+cw_hgf hgf vss 5f
+cw_hgbf hgbf vss 5f
+.ends lna

@@ -1,0 +1,222 @@
+"""FFT gain and IIP3 measurement."""
+
+import argparse
+import math
+import pathlib
+import sys
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+RF_HZ = 2.45e9
+IF_HZ = 5e6
+
+# A tone may miss a whole number of periods by this fraction of its own period.
+# ngspice starts a record a few fs after tstart (6e-5 of an RF period at 2.45 GHz),
+# and a 1e-3 misfit leaks under -60 dBc into the next bin and costs under 1e-5 dB.
+PERIOD_TOLERANCE = 1e-3
+
+# The largest time step must be at most this fraction of the highest tone's period.
+# At ten points a period the cubic spline is within 0.02 dB on the fundamental.
+SAMPLES_PER_PERIOD = 10
+
+
+class MeasureError(Exception):
+    """A record that can't give a figure."""
+
+
+class RecordError(MeasureError):
+    """A missing, empty or garbled wrdata record."""
+
+
+class PeriodError(MeasureError):
+    """A record that doesn't hold whole periods of a tone or samples it too coarsely."""
+
+
+def read_record(path, vectors):
+    """Return time and the first `vectors` vectors of an ngspice wrdata file."""
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise RecordError(f"{path}: can't read ({error.strerror or error})") from None
+
+    # Parse rows, skipping a wr_vecnames header
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        tokens = line.split()
+        if not tokens:
+            continue
+        try:
+            rows.append([float(token) for token in tokens])
+        except ValueError:
+            if not rows and not any(_is_number(token) for token in tokens):
+                continue
+            raise RecordError(f"{path}: line {number} is not numeric") from None
+    if not rows:
+        raise RecordError(f"{path}: empty record")
+
+    # Check the column layout
+    widths = {len(row) for row in rows}
+    if len(widths) != 1:
+        raise RecordError(f"{path}: rows have {sorted(widths)} columns, so a column is missing")
+    width = widths.pop()
+    if width % 2:
+        raise RecordError(f"{path}: {width} columns, expected time and value pairs")
+    if width < 2 * vectors:
+        raise RecordError(f"{path}: {width // 2} vectors, {vectors} needed")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise RecordError(f"{path}: NaN or inf in record")
+    if len(data) < 3:
+        raise RecordError(f"{path}: only {len(data)} time points")
+
+    # Check the time columns
+    time = data[:, 0]
+    steps = np.diff(time)
+    if np.any(steps <= 0):
+        row = int(np.argmax(steps <= 0)) + 2
+        raise RecordError(f"{path}: time is not strictly increasing at row {row}")
+    span = time[-1] - time[0]
+    for column in range(2, width, 2):
+        if np.max(np.abs(data[:, column] - time)) > 1e-9 * span:
+            raise RecordError(f"{path}: time column {column + 1} differs from column 1")
+
+    return time, [data[:, 2 * index + 1] for index in range(vectors)]
+
+
+def _is_number(token):
+    try:
+        float(token)
+    except ValueError:
+        return False
+    return True
+
+
+def check_periods(time, frequencies, label="record"):
+    """Raise PeriodError unless the record holds whole periods of every tone."""
+    span = time[-1] - time[0]
+    for frequency in frequencies:
+        if frequency <= 0 or not math.isfinite(frequency):
+            raise PeriodError(f"{label}: tone frequency {frequency:g} Hz is not positive")
+        cycles = frequency * span
+        whole = round(cycles)
+        if whole < 1 or abs(cycles - whole) > PERIOD_TOLERANCE:
+            raise PeriodError(
+                f"{label}: {span * 1e9:.6g} ns holds {cycles:.6f} periods of "
+                f"{frequency / 1e6:.6g} MHz, not a whole number")
+    highest = max(frequencies)
+    largest_step = np.max(np.diff(time))
+    if largest_step * highest * SAMPLES_PER_PERIOD > 1:
+        raise PeriodError(
+            f"{label}: largest step {largest_step * 1e12:.4g} ps is over 1/{SAMPLES_PER_PERIOD} "
+            f"of the {highest / 1e6:.6g} MHz period")
+
+
+def amplitudes(time, values, frequencies):
+    """Peak amplitude of each tone over the whole record, no window."""
+    span = time[-1] - time[0]
+
+    # Resample on a fine uniform grid over exactly one record span
+    count = max(4 * len(time), 64 * math.ceil(max(frequencies) * span))
+    grid = time[0] + span * np.arange(count) / count
+    samples = CubicSpline(time, values)(grid)
+
+    # Take the Fourier sum at each tone
+    phase = 2 * np.pi * (grid - time[0])
+    return [abs(2 / count * np.dot(samples, np.exp(-1j * frequency * phase)))
+            for frequency in frequencies]
+
+
+def decibels(amplitude, label):
+    if amplitude <= 0:
+        raise MeasureError(f"{label}: zero amplitude")
+    return 20 * math.log10(amplitude)
+
+
+def gain_db(path, rf_hz=RF_HZ, if_hz=IF_HZ):
+    """IF fundamental over RF fundamental, columns t, v(rfin), t, v(if)."""
+    time, (rf, intermediate) = read_record(path, 2)
+    check_periods(time, [rf_hz, if_hz], str(path))
+    rf_amplitude, = amplitudes(time, rf, [rf_hz])
+    if_amplitude, = amplitudes(time, intermediate, [if_hz])
+    return decibels(if_amplitude, f"{path}: IF") - decibels(rf_amplitude, f"{path}: RF")
+
+
+def iip3_dbm(path, f1_hz, f2_hz, lo_hz, pin_dbm):
+    """Return (worse, from 2f1-f2, from 2f2-f1) input IP3 in dBm."""
+    if not math.isfinite(pin_dbm):
+        raise MeasureError(f"input power {pin_dbm} dBm is not finite")
+    if f1_hz == f2_hz:
+        raise MeasureError("the two tones are at one frequency")
+
+    # Place the IF tones and IM3 products
+    fund1 = abs(f1_hz - lo_hz)
+    fund2 = abs(f2_hz - lo_hz)
+    im3_1 = abs(2 * f1_hz - f2_hz - lo_hz)
+    im3_2 = abs(2 * f2_hz - f1_hz - lo_hz)
+    tones = [fund1, fund2, im3_1, im3_2]
+    if len({round(tone) for tone in tones}) < 4:
+        raise MeasureError(
+            f"IF tones {', '.join(f'{tone / 1e6:g}' for tone in tones)} MHz overlap")
+
+    time, (output,) = read_record(path, 1)
+    check_periods(time, tones, str(path))
+    levels = [decibels(amplitude, f"{path}: {tone / 1e6:g} MHz")
+              for amplitude, tone in zip(amplitudes(time, output, tones), tones)]
+
+    # Pair each IM3 product with the fundamental next to it
+    from_2f1_f2 = pin_dbm + (levels[0] - levels[2]) / 2
+    from_2f2_f1 = pin_dbm + (levels[1] - levels[3]) / 2
+    return min(from_2f1_f2, from_2f2_f1), from_2f1_f2, from_2f2_f1
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m toubal.measure")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    conv = commands.add_parser("conv", help="both ranges from DIR/hg.txt and DIR/lg.txt")
+    conv.add_argument("--dir", required=True, type=pathlib.Path)
+    conv.add_argument("--rf", type=float, default=RF_HZ)
+    conv.add_argument("--if", dest="if_hz", type=float, default=IF_HZ)
+
+    gain = commands.add_parser("gain", help="conversion gain of one record")
+    gain.add_argument("record", type=pathlib.Path)
+    gain.add_argument("--rf", type=float, default=RF_HZ)
+    gain.add_argument("--if", dest="if_hz", type=float, default=IF_HZ)
+    gain.add_argument("--name", default="gain_db")
+
+    iip3 = commands.add_parser("iip3", help="input IP3 of a two-tone IF record")
+    iip3.add_argument("record", type=pathlib.Path)
+    iip3.add_argument("--f1", type=float, required=True)
+    iip3.add_argument("--f2", type=float, required=True)
+    iip3.add_argument("--lo", type=float, required=True)
+    iip3.add_argument("--pin-dbm", type=float, required=True)
+    iip3.add_argument("--name", default="iip3_dbm")
+
+    arguments = parser.parse_args(argv)
+
+    # Compute every figure before printing any
+    try:
+        if arguments.command == "conv":
+            high = gain_db(arguments.dir / "hg.txt", arguments.rf, arguments.if_hz)
+            low = gain_db(arguments.dir / "lg.txt", arguments.rf, arguments.if_hz)
+            figures = [("hg_gain_db", high), ("lg_gain_db", low), ("step_db", high - low)]
+        elif arguments.command == "gain":
+            figures = [(arguments.name, gain_db(arguments.record, arguments.rf, arguments.if_hz))]
+        else:
+            worse, lower, upper = iip3_dbm(arguments.record, arguments.f1, arguments.f2,
+                                           arguments.lo, arguments.pin_dbm)
+            figures = [(arguments.name, worse), (f"{arguments.name}_2f1_f2", lower),
+                       (f"{arguments.name}_2f2_f1", upper)]
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
