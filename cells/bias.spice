@@ -4,8 +4,8 @@
 
 * pin pull-downs
 * Long nfets hold a floating gr or en low (off, low gain) and draw under 1 uA when driven high.
-xmpden en vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmpdgr gr vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmpden en vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmpdgr gr vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * enable and gain logic
 xmenbp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -40,7 +40,7 @@ xmk2 pg nref nr vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58
 xmk3 pg nref nr vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmk4 pg nref nr vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * degeneration resistor sets iref
-xrref nr vss vss sky130_fd_pr__res_high_po w=1 l=15
+xrref nr vss vss sky130_fd_pr__res_high_po w=1 l=12.5
 xcpg vdd pg sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * reference enable

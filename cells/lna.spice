@@ -53,7 +53,7 @@ xm4 pri hgb4 d3 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd
 
 * primary tuning and damper, across the winding
 * C1 with C2 puts the lower balun mode at 2.44 GHz
-xc1 pri pc sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xc1 pri pc sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * Rd1 sets the loaded R1 for a mode Q of 5
 xrd1 pri pc vss sky130_fd_pr__res_high_po w=4 l=2.6
 
