@@ -29,6 +29,10 @@ cbbn ifn 0 0.5p
 
 xdut rfin lop lon ifp ifn gr en vdd_chip 0 toubal_rx
 
+* record on the 2 ps grid
+* ngspice puts the first interpolated point one step after tstart, so tstart is 50 ns less one step.
+.options interp
+
 .save v(rfin) v(ifp) v(ifn) v(vsrc) i(vsup)
 .save @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id]
 .save @m.xdut.xcore.xm5a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xm5a.msky130_fd_pr__nfet_01v8[vdsat]
@@ -41,7 +45,7 @@ xdut rfin lop lon ifp ifn gr en vdd_chip 0 toubal_rx
 .control
 * run high gain
 echo "conv: high gain transient"
-tran 2p 250n 50n 5p
+tran 2p 250n 49.998n 5p
 wrdata hg.txt v(rfin) v(ifp)-v(ifn)
 
 * supply power and bias currents
@@ -83,7 +87,7 @@ print p_hg_mw headroom_mv iref_ua id_m1_ma
 * run low gain
 echo "conv: low gain transient"
 alter vgr dc=0
-tran 2p 250n 50n 5p
+tran 2p 250n 49.998n 5p
 wrdata lg.txt v(rfin) v(ifp)-v(ifn)
 echo "conv: done"
 .endc

@@ -12,7 +12,7 @@ RF_HZ = 2.45e9
 IF_HZ = 5e6
 
 # A tone may miss a whole number of periods by this fraction of its own period.
-# ngspice starts a record a few fs after tstart (6e-5 of an RF period at 2.45 GHz),
+# Records interpolated on the tstep grid (.options interp) miss by rounding only,
 # and a 1e-3 misfit leaks under -60 dBc into the next bin and costs under 1e-5 dB.
 PERIOD_TOLERANCE = 1e-3
 
