@@ -29,9 +29,6 @@ cbbn ifn 0 0.5p
 
 xdut rfin lop lon ifp ifn gr en vdd_chip 0 toubal_rx
 
-* record on the 2 ps grid
-* ngspice puts the first interpolated point one step after tstart, so tstart is 50 ns less one step.
-.options interp
 
 .save v(rfin) v(ifp) v(ifn) v(vsrc) i(vsup)
 .save @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id]
@@ -45,8 +42,7 @@ xdut rfin lop lon ifp ifn gr en vdd_chip 0 toubal_rx
 .control
 * run high gain
 echo "conv: high gain transient"
-tran 2p 250n 49.998n 5p
-wrdata hg.txt v(rfin) v(ifp)-v(ifn)
+tran 2p 250n 0 5p
 
 * supply power and bias currents
 let p_sup = -v(vsrc)*i(vsup)
@@ -66,6 +62,14 @@ let on78 = @m.xdut.xcore.xm7a.msky130_fd_pr__nfet_01v8[id] gt @m.xdut.xcore.xm8a
 let on910 = @m.xdut.xcore.xm9a.msky130_fd_pr__nfet_01v8[id] gt @m.xdut.xcore.xm10a.msky130_fd_pr__nfet_01v8[id]
 let hq1 = on78*h7 + (1-on78)*h8
 let hq2 = on910*h9 + (1-on910)*h10
+
+* take the least over the record only
+* Points before 50 ns get 10 V added, so the start-up transient never sets the least.
+let early = 10*(time lt 50n)
+let h5 = h5 + early
+let h6 = h6 + early
+let hq1 = hq1 + early
+let hq2 = hq2 + early
 let hmin = vecmin(h5)
 if vecmin(h6) < hmin
   let hmin = vecmin(h6)
@@ -84,11 +88,25 @@ let iref_ua = iref_a*1e6
 let id_m1_ma = id_m1_a*1e3
 print p_hg_mw headroom_mv iref_ua id_m1_ma
 
+* write the record on the 2 ps grid, 50 to 250 ns
+* linearize starts at zero, so point 25000 is exactly 50 ns and the record holds whole periods.
+linearize v(rfin) v(ifp) v(ifn)
+let record_time = time[25000,125000]
+let record_rf = v(rfin)[25000,125000]
+let record_if = v(ifp)[25000,125000] - v(ifn)[25000,125000]
+setscale record_time
+wrdata hg.txt record_rf record_if
+
 * run low gain
 echo "conv: low gain transient"
 alter vgr dc=0
-tran 2p 250n 49.998n 5p
-wrdata lg.txt v(rfin) v(ifp)-v(ifn)
+tran 2p 250n 0 5p
+linearize v(rfin) v(ifp) v(ifn)
+let record_time = time[25000,125000]
+let record_rf = v(rfin)[25000,125000]
+let record_if = v(ifp)[25000,125000] - v(ifn)[25000,125000]
+setscale record_time
+wrdata lg.txt record_rf record_if
 echo "conv: done"
 .endc
 

@@ -42,14 +42,15 @@ xcc3 g g3 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xrb3 vb3 g3 vss sky130_fd_pr__res_high_po w=1 l=60
 
 * low-gain device
-* 1.2 mA at 10 uA/um, L 0.15 (gm/ID 14), gm 17 mS
-xm3 d3 g3 s3 vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=34.8 as=34.8 pd=253.9 ps=253.9
-* Rdeg 83 ohm drops 0.10 V at 1.2 mA, so gm3 Rdeg is 1.4 and the step follows Rdeg
-xrdeg s3 vss vss sky130_fd_pr__res_high_po w=10 l=1.25
+* 2.2 mA at 10 uA/um, L 0.15 (gm/ID 14), gm 31 mS, 110 times the vb3 replica
+xm3 d3 g3 s3 vss sky130_fd_pr__nfet_01v8 w=220 l=0.15 nf=44 ad=63.8 as=63.8 pd=465.5 ps=465.5
+* Rdeg 48 ohm, the replica's 5.25 kohm over 110, drops 0.1 V, so gm3 Rdeg is 1.5 and the step follows Rdeg
+xrdega s3 vss vss sky130_fd_pr__res_high_po w=10 l=1.64
+xrdegb s3 vss vss sky130_fd_pr__res_high_po w=10 l=1.64
 
 * low-gain cascode
-* 1.2 mA at 20 uA/um, L 0.15
-xm4 pri hgb4 d3 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=127 ps=127
+* 2.2 mA at 20 uA/um, L 0.15
+xm4 pri hgb4 d3 vss sky130_fd_pr__nfet_01v8 w=110 l=0.15 nf=22 ad=31.9 as=31.9 pd=232.8 ps=232.8
 
 * primary tuning and damper, across the winding
 * C1 with C2 puts the lower balun mode at 2.44 GHz

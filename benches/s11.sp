@@ -1,0 +1,104 @@
+Toubal input match, both ranges
+.include ../cells/toubal_rx.spice
+.param vdd=1.8
+
+* supply through the bond wire
+vsup vsrc 0 {vdd}
+lbond vsrc vbond 1n
+rbond vbond vdd_chip 0.2
+
+* controls
+vgr gr 0 {vdd}
+ven en 0 {vdd}
+
+* RF port, 1 V AC behind 50 ohm
+vrf rfs 0 dc 0 ac 1
+rrf rfs rfin 50
+cpad rfin 0 150f
+
+* LO held at rest
+vlop los 0 dc 0
+vlon lons 0 dc 0
+rlop los lop 50
+rlon lons lon 50
+
+* baseband filter input
+rbb ifp ifn 10k
+cbbp ifp 0 0.5p
+cbbn ifn 0 0.5p
+
+xdut rfin lop lon ifp ifn gr en vdd_chip 0 toubal_rx
+
+* working state of the reference loop
+.nodeset v(xdut.xbias.nref)=0.75 v(xdut.xbias.pg)={vdd-1.0}
+
+.control
+* check high-gain bias
+echo "s11: high gain operating point"
+op
+let iref_ua = @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]*1e6
+let id_m1_ma = @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id]*1e3
+set hgop = $curplot
+echo "s11: high gain iref (uA)" $&iref_ua "M1 (mA)" $&id_m1_ma
+
+* sweep high gain
+* The 5 MHz grid holds 2.40 and 2.48 GHz, and the wide span finds the match minimum off band.
+echo "s11: high gain ac"
+ac lin 281 1.8g 3.2g
+let iref_ac = @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]*1e6
+let s11_db = db(2*v(rfin)/v(rfs) - 1)
+set hgac = $curplot
+
+* check low-gain bias
+echo "s11: low gain operating point"
+alter vgr dc=0
+op
+let iref_ua = @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]*1e6
+let id_m1_ma = @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id]*1e3
+set lgop = $curplot
+echo "s11: low gain iref (uA)" $&iref_ua "M1 (mA)" $&id_m1_ma
+
+* sweep low gain
+echo "s11: low gain ac"
+ac lin 281 1.8g 3.2g
+let iref_ac = @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]*1e6
+let s11_db = db(2*v(rfin)/v(rfs) - 1)
+set lgac = $curplot
+
+* collect results
+* Each ac reruns its own operating point, so its reference current must agree with the checked one.
+setplot new
+let freq = real({$hgac}.frequency)
+let hg = {$hgac}.s11_db
+let lg = {$lgac}.s11_db
+let bias_ok = ({$hgop}.iref_ua gt 10) and ({$hgop}.iref_ua lt 40) and ({$hgop}.id_m1_ma gt 2) and ({$hgop}.id_m1_ma lt 10)
+let bias_ok = bias_ok and ({$lgop}.iref_ua gt 10) and ({$lgop}.iref_ua lt 40) and ({$lgop}.id_m1_ma gt 2) and ({$lgop}.id_m1_ma lt 10)
+let bias_ok = bias_ok and (abs({$hgac}.iref_ac - {$hgop}.iref_ua) lt 0.2) and (abs({$lgac}.iref_ac - {$lgop}.iref_ua) lt 0.2)
+let iref_ua = {$hgop}.iref_ua
+let id_m1_ma = {$hgop}.id_m1_ma
+
+* find band maximum and best frequency
+* Points outside 2.40 to 2.48 GHz are pushed to -1000 dB, so only band points can be the maximum.
+let inband = (freq gt 2.3999e9) and (freq lt 2.4801e9)
+let hg_max_db = vecmax(hg*inband - 1000*(1 - inband))
+let lg_max_db = vecmax(lg*inband - 1000*(1 - inband))
+let hg_best_ghz = vecmax((hg eq vecmin(hg))*freq)/1e9
+let lg_best_ghz = vecmax((lg eq vecmin(lg))*freq)/1e9
+let hg_min_db = vecmin(hg)
+let lg_min_db = vecmin(lg)
+wrdata s11.txt hg lg
+
+* print figures
+* A wrong bias state prints no figure, so the rows fail.
+if bias_ok
+  print hg_max_db lg_max_db hg_best_ghz lg_best_ghz hg_min_db lg_min_db iref_ua id_m1_ma
+  if (hg_best_ghz lt 1.81) or (hg_best_ghz gt 3.19) or (lg_best_ghz lt 1.81) or (lg_best_ghz gt 3.19)
+    echo "s11: match minimum at the sweep edge, so the best frequency is only a bound"
+  end
+else
+  echo "s11: FAILED, bias state wrong or ac operating point differs, no figures printed"
+end
+echo "s11: done"
+.endc
+
+.end
