@@ -29,6 +29,14 @@ cbbn ifn 0 0.5p
 
 xdut rfin lop lon ifp ifn gr en vdd_chip 0 toubal_rx
 
+* quad hold for the cascade estimate
+* The LO enters through coupling MIMs, so the bench holds the quad gates itself: lop_g high, lon_g low,
+* each through a noiseless resistor that stays open (1 Tohm) until the cascade run.
+vholdp holdp 0 1.6
+vholdn holdn 0 0.8
+rholdp holdp xdut.lop_g 1e12 noisy=0
+rholdn holdn xdut.lon_g 1e12 noisy=0
+
 * working state of the reference loop
 .nodeset v(xdut.xbias.nref)=0.75 v(xdut.xbias.pg)={vdd-1.0}
 
@@ -58,6 +66,7 @@ set acplot = $curplot
 
 * collect results
 setplot new
+set resplot = $curplot
 let freq = noise1.frequency
 let s_in = noise1.inoise_spectrum^2
 let s_out = noise1.onoise_spectrum^2
@@ -68,7 +77,8 @@ let s_src = 4*1.380649e-23*290*50
 let s_lg = noise1.onoise.m.xdut.xlna.xm3.msky130_fd_pr__nfet_01v8^2
 let s_lg = s_lg + noise1.onoise.m.xdut.xlna.xm4.msky130_fd_pr__nfet_01v8^2
 let s_lg = s_lg + noise1.onoise_r.xdut.xlna.xrb3.rbody^2 + noise1.onoise_r.xdut.xlna.xrb3.rhead^2
-let s_lg = s_lg + noise1.onoise_r.xdut.xlna.xrdeg.rbody^2 + noise1.onoise_r.xdut.xlna.xrdeg.rhead^2
+let s_lg = s_lg + noise1.onoise_r.xdut.xlna.xrdega.rbody^2 + noise1.onoise_r.xdut.xlna.xrdega.rhead^2
+let s_lg = s_lg + noise1.onoise_r.xdut.xlna.xrdegb.rbody^2 + noise1.onoise_r.xdut.xlna.xrdegb.rhead^2
 
 * noise figure, source at 290 K
 let nf = 10*log10(1 + s_in/s_src)
@@ -98,10 +108,27 @@ else
   echo "noise: FAILED, bias state wrong or noise gain differs from ac gain, no figures printed"
 end
 
-* report the cascade estimate as not run
-* A DC level on lop and lon stops at the LO coupling MIMs, so every quad gate sits at vblo and the IF
-* gets no differential RF. No pin-level bias holds one device of each pair on, so no figure is printed.
-echo "noise: nf_cascade_db not computed, because the LO enters through coupling MIMs and no DC LO holds the quad in one state"
+* run the cascade estimate to the IF
+* With the quad held in one state, .noise gives the chain's noise with the switches still. It leaves out
+* the noise that the switching folds in, so it is an estimate and reads low.
+echo "noise: cascade estimate, LO switches held still"
+alter rholdp 1k
+alter rholdn 1k
+noise v(ifp,ifn) vrf lin 17 2.40g 2.48g
+set cascplot = $curplot
+* The spectrum of this second noise run is plot noise3, after noise1 and its summary noise2.
+let iref_casc = @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]*1e6
+setplot new
+let s_casc = noise3.inoise_spectrum^2
+let nf_casc = 10*log10(1 + s_casc/(4*1.380649e-23*290*50))
+let nf_cascade_db = nf_casc[10]
+let casc_ok = {$resplot}.bias_ok and (abs({$cascplot}.iref_casc - {$opplot}.iref_ua) lt 0.2)
+if casc_ok
+  echo "noise: nf_cascade_db is an estimate at 2.45 GHz with the LO switches held still"
+  print nf_cascade_db
+else
+  echo "noise: FAILED, bias state wrong in the cascade run, no cascade figure printed"
+end
 echo "noise: done"
 .endc
 .end

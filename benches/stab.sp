@@ -55,11 +55,11 @@ let f_least_ghz = vecmax(real(frequency)*(mu_sweep eq mu_least))/1e9
 * check the high-gain operating point
 * The device queries read the operating point that the sweep itself solved. A dead reference loop
 * would still give S-parameters, so mu is printed only when iref and M1 sit within a factor of two
-* of their design values (20 uA, 4.7 mA) in both ranges.
+* of their design values (20 uA, 4 mA) in both ranges.
 let iref_ua = @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]*1e6
 let id_m1_ma = @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id]*1e3
 print iref_ua id_m1_ma
-if iref_ua < 10 or iref_ua > 40 or id_m1_ma < 2.35 or id_m1_ma > 9.4
+if iref_ua < 10 or iref_ua > 40 or id_m1_ma < 2 or id_m1_ma > 8
   set bias_ok = 0
 end
 
@@ -83,7 +83,7 @@ let f_least_ghz = vecmax(real(frequency)*(mu_sweep eq mu_least))/1e9
 let iref_lg_ua = @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]*1e6
 let id_m1_lg_ma = @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id]*1e3
 print iref_lg_ua id_m1_lg_ma
-if iref_lg_ua < 10 or iref_lg_ua > 40 or id_m1_lg_ma < 2.35 or id_m1_lg_ma > 9.4
+if iref_lg_ua < 10 or iref_lg_ua > 40 or id_m1_lg_ma < 2 or id_m1_lg_ma > 8
   set bias_ok = 0
 end
 

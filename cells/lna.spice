@@ -42,9 +42,9 @@ xcc3 g g3 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xrb3 vb3 g3 vss sky130_fd_pr__res_high_po w=1 l=60
 
 * low-gain device
-* 2.2 mA at 10 uA/um, L 0.15 (gm/ID 14), gm 31 mS, 110 times the vb3 replica
+* 2.2 mA at 10 uA/um, L 0.15 (gm/ID 14), gm 31 mS, 44 fingers of the vb3 replica
 xm3 d3 g3 s3 vss sky130_fd_pr__nfet_01v8 w=220 l=0.15 nf=44 ad=63.8 as=63.8 pd=465.5 ps=465.5
-* Rdeg 48 ohm, the replica's 5.25 kohm over 110, drops 0.1 V, so gm3 Rdeg is 1.5 and the step follows Rdeg
+* Rdeg 48 ohm, the replica's 2.1 kohm over 44, drops 0.1 V, so gm3 Rdeg is 1.5 and the step follows Rdeg
 xrdega s3 vss vss sky130_fd_pr__res_high_po w=10 l=1.64
 xrdegb s3 vss vss sky130_fd_pr__res_high_po w=10 l=1.64
 
