@@ -19,18 +19,21 @@ xrgp vblo lop_g vss sky130_fd_pr__res_high_po w=1 l=30
 xrgn vblo lon_g vss sky130_fd_pr__res_high_po w=1 l=30
 
 * IF loads
-* RL about 560 ohm drops 0.45 V at 0.8 mA, one 8 um wide unit each to keep head mismatch low
-xrlp vdd ifp_c vss sky130_fd_pr__res_high_po w=8 l=13.5
-xrln vdd ifn_c vss sky130_fd_pr__res_high_po w=8 l=13.5
-* CL 7.2 pF per side with RL and the baseband load puts the IF pole near 40 MHz
+* RL 430 ohm drops 0.38 V at 0.88 mA, one 8 um wide unit each to keep head mismatch low
+* At 600 ohm the ON quad device ran out of headroom at ss_hot, where RL and the current are both high.
+xrlp vdd ifp_c vss sky130_fd_pr__res_high_po w=8 l=9.3
+xrln vdd ifn_c vss sky130_fd_pr__res_high_po w=8 l=9.3
+* CL 9 pF per side with RL and the baseband load puts the IF pole near 42 MHz
 xclp1 vdd ifp_c sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xclp2 vdd ifp_c sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xclp3 vdd ifp_c sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xclp4 vdd ifp_c sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xclp5 vdd ifp_c sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcln1 vdd ifn_c sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcln2 vdd ifn_c sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcln3 vdd ifn_c sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcln4 vdd ifn_c sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcln5 vdd ifn_c sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * bleed into the quad sources
 * 0.7 mA each at 10 uA/um, L 0.5 (gm/ID 4.8, VSG 1.36 V), so the quad and RL carry 0.8 mA of M5's 1.5 mA
