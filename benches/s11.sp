@@ -49,6 +49,26 @@ let iref_ac = @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]*1e6
 let s11_db = db(2*v(rfin)/v(rfs) - 1)
 set hgac = $curplot
 
+* sweep the LNA gain, high gain
+* The gain is from the source's EMF to the secondary. A balun that split into two modes would show two
+* peaks from 1 to 4 GHz. Only local maxima within 12 dB of the highest count, because the supply's
+* bond-wire resonance near 1 GHz leaves a ripple about 20 dB down.
+echo "s11: high gain LNA response, 1 to 4 GHz"
+ac lin 301 1g 4g
+let lna_gain = mag(v(xdut.s1) - v(xdut.s2))/mag(v(rfs))
+let fghz = real(frequency)/1e9
+let lna_peak_ghz = vecmax(fghz*(lna_gain eq vecmax(lna_gain)))
+let lna_floor = vecmax(lna_gain)/4
+let lna_peaks = 0
+let k = 1
+while k < length(lna_gain) - 1
+  if lna_gain[k] > lna_floor and lna_gain[k] > lna_gain[k-1] and lna_gain[k] > lna_gain[k+1]
+    let lna_peaks = lna_peaks + 1
+  end
+  let k = k + 1
+end
+set lnaac = $curplot
+
 * check low-gain bias
 echo "s11: low gain operating point"
 alter vgr dc=0
@@ -85,6 +105,8 @@ let lg_max_db = vecmax(lg*inband - 1000*(1 - inband))
 let hg_best_ghz = vecmax((hg eq vecmin(hg))*freq)/1e9
 let lg_best_ghz = vecmax((lg eq vecmin(lg))*freq)/1e9
 let hg_min_db = vecmin(hg)
+let lna_peak_ghz = {$lnaac}.lna_peak_ghz
+let lna_peaks = {$lnaac}.lna_peaks
 let lg_min_db = vecmin(lg)
 wrdata s11.txt hg lg
 
@@ -92,6 +114,7 @@ wrdata s11.txt hg lg
 * A wrong bias state prints no figure, so the rows fail.
 if bias_ok
   print hg_max_db lg_max_db hg_best_ghz lg_best_ghz hg_min_db lg_min_db iref_ua id_m1_ma
+  print lna_peak_ghz lna_peaks
   if (hg_best_ghz lt 1.81) or (hg_best_ghz gt 3.19) or (lg_best_ghz lt 1.81) or (lg_best_ghz gt 3.19)
     echo "s11: match minimum at the sweep edge, so the best frequency is only a bound"
   end

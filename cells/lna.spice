@@ -44,17 +44,18 @@ xrb3 vb3 g3 vss sky130_fd_pr__res_high_po w=1 l=60
 * low-gain device
 * 2.2 mA at 10 uA/um, L 0.15 (gm/ID 14), gm 31 mS, 44 fingers of the vb3 replica
 xm3 d3 g3 s3 vss sky130_fd_pr__nfet_01v8 w=220 l=0.15 nf=44 ad=63.8 as=63.8 pd=465.5 ps=465.5
-* Rdeg 48 ohm, the replica's 2.1 kohm over 44, drops 0.1 V, so gm3 Rdeg is 1.5 and the step follows Rdeg
-xrdega s3 vss vss sky130_fd_pr__res_high_po w=10 l=1.64
-xrdegb s3 vss vss sky130_fd_pr__res_high_po w=10 l=1.64
+* Rdeg 39 ohm, the replica's 1.7 kohm over 44, drops 86 mV, so gm3 Rdeg is 1.2 and the step follows Rdeg
+* At 48 ohm the step was 16.8 dB at ff_cold, so it was lowered to centre the step over the corners.
+xrdega s3 vss vss sky130_fd_pr__res_high_po w=10 l=1.1
+xrdegb s3 vss vss sky130_fd_pr__res_high_po w=10 l=1.1
 
 * low-gain cascode
 * 2.2 mA at 20 uA/um, L 0.15
 xm4 pri hgb4 d3 vss sky130_fd_pr__nfet_01v8 w=110 l=0.15 nf=22 ad=31.9 as=31.9 pd=232.8 ps=232.8
 
 * primary tuning and damper, across the winding
-* C1 with C2 puts the lower balun mode at 2.44 GHz
-xc1 pri pc sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* C1 with C2 puts the balun mode at 2.50 GHz, so that with the input match the LNA gain peaks at 2.42 GHz
+xc1 pri pc sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 * Rd1 sets the loaded R1 for a mode Q of 5
 xrd1 pri pc vss sky130_fd_pr__res_high_po w=4 l=2.6
 

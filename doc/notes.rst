@@ -1,0 +1,83 @@
+Design notes
+============
+
+Each entry is a failure seen while the first cut was built, with its cause and fix. Figures come from
+`signoff sim signoff/toubal.toml BENCH --corner C` on the schematic unless the entry says otherwise.
+
+Bias pull-downs stalled the slow transient
+------------------------------------------
+
+With 20 um long pull-downs on gr and en, the startup transient at the slow corner stopped with a time
+step too small. The pull-downs were shortened to L 8, which still draws under 1 uA when the pin is
+driven high, and the startup bench then ran at every corner.
+
+Reference current low
+---------------------
+
+The first reference resistor (res_high_po, w 1, l 15) gave 15.4 uA against the 20 uA design value,
+because the end resistance of the kit's poly adds about 420 ohm um. The length was cut to 12.5 um,
+which gives 19.85 uA at tt (startup bench).
+
+Primary tuned low
+-----------------
+
+C1 at 20 x 20 um put the LNA's gain peak at 2.31 GHz. It was cut to 16 x 16 um, and C2 is now set
+together with the balun's L2 (see below).
+
+Gain step too large
+-------------------
+
+With M3 at 1.2 mA (W 120) and Rdeg 83 ohm, the conv bench gave a step of 18.6 dB at tt, because the
+low-gain branch's Gm was only 7 mS. M3 was widened to W 220 at the same density (2.2 mA) with Rdeg
+48 ohm (two w 10 units in parallel), and M4 to W 110. The step is now 14.5 dB at tt, 13.8 dB at ss_cold,
+14.0 dB at ss_hot and 16.8 dB at ff_cold (conv bench, before the RL change for ss_hot at the cold
+corners).
+
+Input match moved by M3
+-----------------------
+
+The wider M3 loads g through its coupling MIM in both ranges and moved the S11 minimum from 2.445 to
+2.37 GHz. Lg was cut from 8 nH to 7.2 nH, which puts the minimum at 2.445 GHz in high gain and
+2.43 GHz in low gain (s11 bench, tt).
+
+Conversion record not whole periods
+-----------------------------------
+
+The first conv records started 4.2 ps after the 50 ns tstart, because ngspice stores its own time
+points, so the record held 489.99 RF periods and the measurement refused it. ``.options interp`` put
+the points on the grid, but with it the high-gain transient grew a 5.3 GHz oscillation of volts at the
+pin and a negative M1 current, while the same deck without it stayed at the source level. The cause
+inside ngspice was not found. The bench now runs from zero without interp and writes the record with
+``linearize``, sliced to exactly 50 to 250 ns.
+
+M1 current high at ff_cold
+--------------------------
+
+The vb replica was a single 2 um finger, while M1 is 80 fingers of 5 um. The kit's models are binned
+by width, so at ff_cold M1 drew 10.6 mA against 4.7 mA at tt. The vb and vb3 replicas are now one
+5 um finger each at 50 uA, and M1 draws 4.06 mA at tt, 5.66 mA at ff_cold and 3.47 mA at ss_hot (ratio
+bench and scratch operating points).
+
+Balun ratio off its peak
+------------------------
+
+The first balun had L1 2 nH and L2 3 nH (n1/n2 0.82) with its mode at 2.477 GHz. The ratio bench showed
+the gain peak at 0.60 with C2 retuned, 0.3 dB higher. L2 is now 5.6 nH (n1/n2 0.60) with C2 at
+16.3 x 16.3 um, which puts the mode at 2.439 GHz. At tt the peak is at 0.613 against the formula's 0.664
+(7.7 %).
+
+Mixer headroom at ss_hot
+------------------------
+
+With RL at 600 ohm the least VDS less VDSAT of M5, M6 and the ON quad device was -8.7 mV at ss_hot,
+where RL and the mixer current are both at their highest and vdd is 1.62 V. RL was cut to 430 ohm
+(w 8, l 9.3) and CL raised to 9 pF per side to hold the IF pole near 42 MHz. The headroom is now
+184 mV at ss_hot and 222 mV at tt, and the conversion gain fell by 2.4 dB to 33.0 dB at tt.
+
+Cascade noise with the quad at rest
+-----------------------------------
+
+A DC level on lop and lon stops at the LO coupling MIMs, so in a .noise run both devices of each
+quad pair sit at vblo and the IF gets no differential signal. The noise bench holds the quad gates
+itself, through noiseless 1 kohm resistors on the inner nets lop_g and lon_g, for the cascade estimate
+only.
