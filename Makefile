@@ -36,7 +36,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: venv gmid pytest signoff pending
+test: venv gmid pytest pending signoff
 
 clean:
 	rm -rf build $(VENV)

@@ -2,8 +2,8 @@
 
 .subckt balun p pc s1 s2 ct params: l1=2n l2=5.6n
 * primary, Q 10 at 2.45 GHz
-* Loaded R1 is 145 ohm at 2.44 GHz: Rd1 (315 ohm), the coil (308 ohm) and the M2 and M4 drains
-* (2.1 kohm) in parallel.
+* Loaded R1 is 144 ohm at 2.44 GHz: Rd1 (315 ohm), the coil (308 ohm) and the M2 and M4 drains
+* (1.9 kohm) in parallel.
 lpri p pm {l1}
 rpri pm pc {2*3.14159265*2.45e9*l1/10}
 
@@ -17,10 +17,12 @@ lsb ct sbm {l2/4}
 rsb sbm s2 {2*3.14159265*2.45e9*l2/30}
 
 * coupling
-* n1/n2 = sqrt(l1/l2) = 0.60, set at the simulated gain peak (0.61) with the dampers fixed. The
-* formula's ratio sqrt(R1/R2) is 0.66, and its gain 0.5 gm sqrt(R1 R2) is 6.3 (16.0 dB) with M1's gm
-* of 58 mS. The coupled pair gives 16.7 dB from M1's gate and 25.9 dB from rfin to the secondary.
-* Figures are from the ratio bench at tt on the schematic.
+* The ratio is set for the largest voltage gain, after "Design and optimization of a 2.4 GHz RF
+* front-end with an on-chip balun", section 2.2. n1/n2 = sqrt(l1/l2) = 0.60, at the simulated gain
+* peak (0.62) with the dampers fixed. The formula's ratio sqrt(R1/R2) is 0.66, and its gain
+* 0.5 gm sqrt(R1 R2) is 6.3 (16.0 dB) with M1's gm of 58 mS. The coupled pair gives 16.6 dB from M1's
+* gate and 26.0 dB from rfin to the secondary at 2.44 GHz. Figures are from the ratio bench at tt on
+* the schematic.
 kps1 lpri lsa 0.8
 kps2 lpri lsb 0.8
 kss lsa lsb 0.99
