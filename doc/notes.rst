@@ -29,9 +29,9 @@ Gain step too large
 
 With M3 at 1.2 mA (W 120) and Rdeg 83 ohm, the conv bench gave a step of 18.6 dB at tt, because the
 low-gain branch's Gm was only 7 mS. M3 was widened to W 220 at the same density (2.2 mA) with Rdeg
-48 ohm (two w 10 units in parallel), and M4 to W 110. The step is now 14.5 dB at tt, 13.8 dB at ss_cold,
-14.0 dB at ss_hot and 16.8 dB at ff_cold (conv bench, before the RL change for ss_hot at the cold
-corners).
+48 ohm, and M4 to W 110, which gave 14.5 dB at tt but 16.8 dB at ff_cold, close to the 17 dB limit.
+Rdeg was then lowered to 39 ohm (two w 10, l 1.1 units), with the vb3 replica's resistor scaled to
+match. The step is now 13.8 dB at tt, 13.0 dB at ss_cold, 13.1 dB at ss_hot and 16.1 dB at ff_cold.
 
 Input match moved by M3
 -----------------------
@@ -62,9 +62,17 @@ Balun ratio off its peak
 ------------------------
 
 The first balun had L1 2 nH and L2 3 nH (n1/n2 0.82) with its mode at 2.477 GHz. The ratio bench showed
-the gain peak at 0.60 with C2 retuned, 0.3 dB higher. L2 is now 5.6 nH (n1/n2 0.60) with C2 at
-16.3 x 16.3 um, which puts the mode at 2.439 GHz. At tt the peak is at 0.613 against the formula's 0.664
-(7.7 %).
+the gain peak at 0.60 with C2 retuned, 0.3 dB higher. L2 is now 5.6 nH (n1/n2 0.60). At tt the peak is
+at 0.615 against the formula's 0.661 (6.9 %).
+
+LNA peak low at the slow corners
+--------------------------------
+
+With the balun mode at 2.44 GHz, the gain from the source to the secondary peaked at 2.37 GHz at tt,
+because the input match tilts it, and the ratio bench put the mode at 2.31 GHz at ss_cold, where the MIM
+is high. The peak would have left the 2.3 to 2.6 GHz window there. C1 and C2 were cut to 15.5 and
+15.8 um squares, which put the mode at 2.50 GHz and the LNA's peak at 2.42 GHz at tt, 2.33 GHz at
+ss_cold and ss_hot and 2.48 GHz at ff_cold (s11 bench).
 
 Mixer headroom at ss_hot
 ------------------------

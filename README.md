@@ -36,18 +36,22 @@ Verilog-A model is not built, so no figure comes from an extracted layout or fro
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|---|
-| high-gain conversion gain (dB) | at least 20 | 33.1 | 32.6 | see CI | 33.8 | conv |
-| gain step (dB) | 14 plus or minus 3 | 13.8 | 13.0 | see CI | 16.1 | conv |
-| supply power, high gain (mW) | at most 20 at tt | 13.8 | | | | conv |
-| mixer headroom (mV) | at least 50 | 222 | 158 | 184 | 250 | conv |
-| S11 high gain, worst in band (dB) | at most -8 | -10.7 | -10.5 | see CI | -12.2 | s11 |
-| S11 low gain, worst in band (dB) | at most -8 | -10.8 | -9.7 | see CI | -14.6 | s11 |
-| LNA noise figure (dB) | at most 5 | 2.2 | 2.2 | 2.9 | 1.5 | noise |
-| least mu, 0.1 to 10 GHz | at least 1 | 1.121 | 1.099 | 1.097 | 1.121 | stab |
+| high-gain conversion gain (dB) | at least 20 | 33.1 | 32.6 | 32.9 | 33.8 | conv |
+| gain step (dB) | 14 plus or minus 3 | 13.8 | 13.0 | 13.1 | 16.1 | conv |
+| supply power, high gain (mW) | at most 20 at tt | 13.8 | 8.8 | 11.4 | 20.5 | conv |
+| mixer headroom (mV) | at least 50 | 222 | 158 | 182 | 250 | conv |
+| S11 high gain, worst in band (dB) | at most -8 | -10.7 | -10.4 | -10.7 | -12.2 | s11 |
+| S11 low gain, worst in band (dB) | at most -8 | -10.6 | -9.6 | -9.9 | -14.5 | s11 |
+| LNA gain peak (GHz) | one peak, 2.3 to 2.6 | 2.42 | 2.33 | 2.33 | 2.48 | s11 |
+| LNA noise figure (dB) | at most 5 | 2.17 | 2.21 | 2.89 | 1.49 | noise |
+| least mu, 0.1 to 10 GHz | at least 1 | 1.121 | 1.121 | 1.120 | 1.121 | stab |
 | bias settling (us) | at most 5 | 0.94 | 0.96 | 0.96 | 0.94 | startup |
+| balun ratio, peak against formula | within 15 % | 6.9 % | 5.3 % | 4.7 % | 11.0 % | ratio |
 
 The cascade noise figure (noise bench) is an estimate with the LO switches held still, because ngspice
-has no periodic noise analysis: 3.0 dB at tt. The IIP3 rows need the Verilog-A model and are open.
+has no periodic noise analysis: 3.3 dB at tt and 4.6 dB at ss_hot. The untrimmed IF offset over 50
+fixed-seed mismatch samples at tt (offset bench) has a 3-sigma of 7.3 mV against the stretch limit of
+20 mV. Supply power is a row at tt only. The IIP3 rows need the Verilog-A model and are open.
 signoff/pending lists every row, cell and planted fault that is not built or not met yet, with its
 reason.
 
