@@ -29,7 +29,6 @@ cbbn ifn 0 0.5p
 
 xdut rfin lop lon ifp ifn gr en vdd_chip 0 toubal_rx
 
-
 .save v(rfin) v(ifp) v(ifn) v(vsrc) i(vsup)
 .save @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id]
 .save @m.xdut.xcore.xm5a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xm5a.msky130_fd_pr__nfet_01v8[vdsat]

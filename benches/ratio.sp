@@ -29,10 +29,6 @@ cbbn ifn 0 0.5p
 
 xdut rfin lop lon ifp ifn gr en vdd_chip 0 toubal_rx
 
-* integrate with gear
-* The trapezoidal rule rings at 5.3 GHz on the coupled balun.
-.options method=gear
-
 * working state of the reference loop
 .nodeset v(xdut.xbias.nref)=0.75 v(xdut.xbias.pg)={vdd-1.0}
 

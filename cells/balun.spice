@@ -2,8 +2,8 @@
 
 .subckt balun p pc s1 s2 ct params: l1=2n l2=5.6n
 * primary, Q 10 at 2.45 GHz
-* Loaded R1 is 144 ohm at 2.44 GHz: Rd1 (315 ohm), the coil (308 ohm) and the M2 and M4 drains
-* (1.9 kohm) in parallel.
+* Loaded R1 is 145 ohm at 2.44 GHz: Rd1 (315 ohm), the coil (308 ohm) and the M2 and M4 drains
+* (2.1 kohm) in parallel.
 lpri p pm {l1}
 rpri pm pc {2*3.14159265*2.45e9*l1/10}
 

@@ -24,7 +24,7 @@ corner unless the row says otherwise.
      - Rd1 and Rd2 (res_high_po) across the windings set R1 and R2 and hold the mode Q near 4 to 6. The
        ratio is set at the simulated gain peak.
      - Bench ratio, rows ratio_peak_inside and ratio_against_formula: at tt the peak is at n1/n2 0.615
-       against the formula's 0.661 (6.9 %), 0.9 dB above the least-loss ratio, and 5.3, 4.7 and
+       against the formula's 0.664 (7.3 %), 0.9 dB above the least-loss ratio, and 5.4, 4.8 and
        11.0 % at ss_cold, ss_hot and ff_cold. Bench s11, rows lna_peak_frequency and
        lna_single_peak: one peak, at 2.42 GHz at tt, 2.33 GHz at ss_cold and ss_hot and 2.48 GHz at
        ff_cold. Row conv_gain_hg: 33.1 dB at tt, 32.6 to 33.8 dB over the corners.

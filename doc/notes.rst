@@ -63,7 +63,7 @@ Balun ratio off its peak
 
 The first balun had L1 2 nH and L2 3 nH (n1/n2 0.82) with its mode at 2.477 GHz. The ratio bench showed
 the gain peak at 0.60 with C2 retuned, 0.3 dB higher. L2 is now 5.6 nH (n1/n2 0.60). At tt the peak is
-at 0.615 against the formula's 0.661 (6.9 %).
+at 0.615 against the formula's 0.664 (7.3 %).
 
 LNA peak low at the slow corners
 --------------------------------
@@ -89,3 +89,28 @@ A DC level on lop and lon stops at the LO coupling MIMs, so in a .noise run both
 quad pair sit at vblo and the IF gets no differential signal. The noise bench holds the quad gates
 itself, through noiseless 1 kohm resistors on the inner nets lop_g and lon_g, for the cascade estimate
 only.
+
+Noise bench tied to instance names
+----------------------------------
+
+The noise bench sums the low-gain branch's own noise from ngspice's per-device contributions, which are
+named after the instances. When Rdeg was split into two units, the bench read a vector that no longer
+existed and the run failed. It now names both units, so a rename fails the run instead of dropping a
+contribution.
+
+LNA peak read through the stability port
+----------------------------------------
+
+The first check of the LNA's single peak took |S21| from the stab bench, whose 100 ohm port loads the
+secondary. It put the peak at 2.24 GHz, which is not the response the mixer sees. The check moved to the
+s11 bench, on the gain from the source to the secondary with the mixer as the only load. There a ripple
+about 20 dB down near 1 GHz, from the supply's bond wire and decoupling, counted as a second peak, so
+only maxima within 12 dB of the highest count.
+
+Scratch runs without the kit's start-up settings
+------------------------------------------------
+
+Plain ngspice runs outside signoff, without ``set ngbehavior=hsa`` in .spiceinit, read the kit's models
+differently and gave M1 5.58 mA against 4.72 mA under signoff. Scratch decks now carry the same
+.spiceinit as signoff's runs.
+

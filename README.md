@@ -46,7 +46,7 @@ Verilog-A model is not built, so no figure comes from an extracted layout or fro
 | LNA noise figure (dB) | at most 5 | 2.17 | 2.21 | 2.89 | 1.49 | noise |
 | least mu, 0.1 to 10 GHz | at least 1 | 1.121 | 1.121 | 1.120 | 1.121 | stab |
 | bias settling (us) | at most 5 | 0.94 | 0.96 | 0.96 | 0.94 | startup |
-| balun ratio, peak against formula | within 15 % | 6.9 % | 5.3 % | 4.7 % | 11.0 % | ratio |
+| balun ratio, peak against formula | within 15 % | 7.3 % | 5.4 % | 4.8 % | 11.0 % | ratio |
 
 The cascade noise figure (noise bench) is an estimate with the LO switches held still, because ngspice
 has no periodic noise analysis: 3.3 dB at tt and 4.6 dB at ss_hot. The untrimmed IF offset over 50
