@@ -79,7 +79,7 @@ CI runs `.ci/run`, which installs what it needs and calls `make test`.
 | cells/ | one leaf block a file, and toubal_rx.spice, the top level that the benches include |
 | benches/ | ngspice testbenches: conv, s11, noise, stab, startup, offset, ratio |
 | toubal/ | the FFT gain and IIP3 measurement (measure.py) and the gm/ID sweep (gmid.py) |
-| tests/ | pytest, with its inputs in tests/cases/ |
+| tests/ | pytest, with its inputs in tests/cases/, and the planted faults in tests/faults/ that `signoff run` applies to a copy (crossed quad LO phases, inverted gain-range decode) |
 | signoff/ | toubal.toml, the locked limits copy and the pending list |
 | doc/ | design_review.rst (review findings and what answers them) and notes.rst (design failures) |
 
