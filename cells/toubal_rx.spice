@@ -26,12 +26,22 @@ xcd3 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcd4 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcd5 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcd6 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcd7 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcd8 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcd9 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcd10 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcd11 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcd12 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* damped half of the decoupling
+* The bond wire and the bare MIMs ring near 1.1 GHz with a 3.7 ns time constant. Each of these units
+* has its own 90 ohm poly resistor, 15 ohm for the six, about twice the tank's 6.8 ohm impedance.
+xcd7 vdd dmp7 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcd8 vdd dmp8 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcd9 vdd dmp9 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcd10 vdd dmp10 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcd11 vdd dmp11 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcd12 vdd dmp12 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrdmp7 dmp7 vss vss sky130_fd_pr__res_high_po w=8 l=1
+xrdmp8 dmp8 vss vss sky130_fd_pr__res_high_po w=8 l=1
+xrdmp9 dmp9 vss vss sky130_fd_pr__res_high_po w=8 l=1
+xrdmp10 dmp10 vss vss sky130_fd_pr__res_high_po w=8 l=1
+xrdmp11 dmp11 vss vss sky130_fd_pr__res_high_po w=8 l=1
+xrdmp12 dmp12 vss vss sky130_fd_pr__res_high_po w=8 l=1
 
 * wire loads between blocks, 0.1 fF/um
 cw_pri pri vss 20f

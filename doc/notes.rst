@@ -114,3 +114,19 @@ Plain ngspice runs outside signoff, without ``set ngbehavior=hsa`` in .spiceinit
 differently and gave M1 5.58 mA against 4.72 mA under signoff. Scratch decks now carry the same
 .spiceinit as signoff's runs.
 
+
+Supply ringing after a kick
+---------------------------
+
+The ringdown bench kicks rfin, the primary and vdd in turn with 0.5 pC and takes the envelope 10 ns
+after each kick over its peak. On the first cut the vdd kick left 0.068 of its peak at tt, and the
+primary, which sits on vdd through pc, 0.010, because the 1 nH bond wire and the 21.6 pF of bare MIM
+decoupling form a 1.1 GHz tank with a 3.7 ns time constant. Six of the twelve decoupling units now
+each have their own 90 ohm poly resistor in series, which damps the tank without losing MIM area. The
+worst ratio is now 2.1e-4 at tt, 1.6e-4 at ss_cold and ss_hot and 3.5e-4 at ff_cold (`signoff sim
+signoff/toubal.toml ringdown --corner C`, schematic), all on the primary kick. High-gain conversion
+gain at tt moved from 33.13 to 32.98 dB (conv bench).
+
+This is also the check behind the conv bench's earlier divergence with ``.options interp`` (see
+"Conversion record not whole periods"). The circuit decays from every kick at every corner, so the
+5.3 GHz oscillation seen with interp was numerical, not a loop in the circuit.
