@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/toubal.toml
 
-.PHONY: all venv gmid sim test pytest signoff pending clean
+.PHONY: all venv gmid sim test pytest signoff pending crossings clean
 
 all: test
 
@@ -35,6 +35,10 @@ signoff: venv
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# Crossing runs, outside CI
+crossings: venv
+	$(PY) -m toubal.crossings --out build/crossings --doc doc/crossings.rst
 
 test: venv gmid pytest pending signoff
 
