@@ -20,8 +20,9 @@ IIP3 = CASES["iip3"]
 EDIT = CASES["edit"]
 CLI = CASES["cli"]
 
-# Vector columns of each measurement's record
+# Vector columns of each measurement's record, in their default order
 VECTORS = {"gain": ("rf", "if"), "iip3": ("if",)}
+NAMES = {"rf": measure.RF_VECTOR, "if": measure.IF_VECTOR}
 
 
 def measured(cases):
@@ -52,12 +53,14 @@ def waveform(time, vector):
 
 
 def render(case, kind, path):
-    """Write a case in ngspice wrdata layout (t, v1, t, v2, ...)."""
+    """Write a case in ngspice wrdata layout (t, v1, t, v2, ...) under a wr_vecnames header."""
     time = record_time(case)
     columns = []
-    for name in VECTORS[kind]:
+    header = []
+    for name in case.get("columns", VECTORS[kind]):
         columns += [time, waveform(time, case[name])]
-    np.savetxt(path, np.column_stack(columns), fmt="% .8e")
+        header += ["time", NAMES[name]]
+    np.savetxt(path, np.column_stack(columns), fmt="% .8e", header=" ".join(header), comments="")
     return path
 
 
@@ -162,12 +165,31 @@ def test_bad_record_fails(tmp_path, kind):
         measure.gain_db(corrupt(good, kind, tmp_path / "bad.txt"))
 
 
-def test_header_line_is_skipped(tmp_path):
-    case = GAIN[EDIT["base"]]
-    good = render(case, "gain", tmp_path / "good.txt")
-    path = tmp_path / "named.txt"
-    path.write_text(EDIT["header"] + "\n" + good.read_text())
-    assert measure.gain_db(path) == pytest.approx(case["gain_db"], abs=case["tolerance_db"])
+def test_unnamed_record_fails(tmp_path):
+    good = render(GAIN[EDIT["base"]], "gain", tmp_path / "good.txt")
+    path = tmp_path / "unnamed.txt"
+    path.write_text("\n".join(good.read_text().splitlines()[1:]) + "\n")
+    with pytest.raises(measure.RecordError):
+        measure.gain_db(path)
+
+
+def test_foreign_names_fail(tmp_path):
+    good = render(GAIN[EDIT["base"]], "gain", tmp_path / "good.txt")
+    path = tmp_path / "foreign.txt"
+    rows = good.read_text().splitlines()
+    path.write_text("\n".join([EDIT["foreign_header"]] + rows[1:]) + "\n")
+    with pytest.raises(measure.RecordError):
+        measure.gain_db(path)
+
+
+def test_iip3_column_order(tmp_path):
+    first = IIP3["rf_first"]
+    last = IIP3["rf_last"]
+    forward = measure.iip3_dbm(render(first, "iip3", tmp_path / "first.txt"), first["f1"],
+                               first["f2"], first["lo"], first["pin_dbm"])
+    backward = measure.iip3_dbm(render(last, "iip3", tmp_path / "last.txt"), last["f1"],
+                                last["f2"], last["lo"], last["pin_dbm"])
+    assert list(forward) == pytest.approx(list(backward), abs=1e-9)
 
 
 # Command line
@@ -181,10 +203,12 @@ def test_cli_conv(tmp_path):
     conv = CLI["conv"]
     render(GAIN[conv["high"]], "gain", tmp_path / "hg.txt")
     render(GAIN[conv["low"]], "gain", tmp_path / "lg.txt")
+    render(GAIN[conv["large"]], "gain", tmp_path / "lg10.txt")
     result = run_cli("conv", "--dir", tmp_path)
     assert result.returncode == 0, result.stderr
     figures = parse_figures(result.stdout)
-    assert set(figures) == {"hg_gain_db", "lg_gain_db", "step_db"}
+    assert set(figures) == {"hg_gain_db", "lg_gain_db", "step_db", "lg10_gain_db",
+                            "lg_compression_db"}
     for name, value in figures.items():
         assert value == pytest.approx(conv[name], abs=conv["tolerance_db"]), name
 
@@ -200,23 +224,36 @@ def test_cli_gain_name(tmp_path):
     assert float(value) == pytest.approx(case["gain_db"], abs=case["tolerance_db"])
 
 
-def test_cli_iip3(tmp_path):
-    case = IIP3[CLI["iip3"]["record"]]
-    record = render(case, "iip3", tmp_path / "tt.txt")
-    result = run_cli("iip3", record, "--f1", case["f1"], "--f2", case["f2"], "--lo", case["lo"],
-                     "--pin-dbm", case["pin_dbm"])
+def iip3_cli(case, record):
+    return run_cli("iip3", record, "--f1", case["f1"], "--f2", case["f2"], "--lo", case["lo"],
+                   "--pin-dbm", case["pin_dbm"])
+
+
+@pytest.mark.parametrize("key", ["record", "rf_first"])
+def test_cli_iip3(tmp_path, key):
+    case = IIP3[CLI["iip3"][key]]
+    result = iip3_cli(case, render(case, "iip3", tmp_path / "tt.txt"))
     assert result.returncode == 0, result.stderr
     figures = parse_figures(result.stdout)
     names = ["iip3_dbm", "iip3_dbm_2f1_f2", "iip3_dbm_2f2_f1"]
-    assert set(figures) == set(names)
+    levels = ["fund_f1_dbv", "fund_f2_dbv", "im3_2f1_f2_dbv", "im3_2f2_f1_dbv"]
+    assert set(figures) == set(names + levels)
     assert [figures[name] for name in names] == pytest.approx(iip3_figures(case),
                                                               abs=case["tolerance_db"])
+
+
+def test_cli_iip3_refuses_first_plan(tmp_path):
+    case = IIP3[CLI["iip3"]["first_plan"]]
+    result = iip3_cli(case, render(case, "iip3", tmp_path / "tt.txt"))
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "IM3" in result.stderr
 
 
 @pytest.mark.parametrize("kind", CLI["conv_failure"])
 def test_cli_conv_failure_prints_no_figure(tmp_path, kind):
     setup = CLI["conv_failure"][kind]
-    for side, file_name in [("high", "hg.txt"), ("low", "lg.txt")]:
+    for side, file_name in [("high", "hg.txt"), ("low", "lg.txt"), ("large", "lg10.txt")]:
         if side not in setup:
             continue
         record = render(GAIN[setup[side]], "gain", tmp_path / file_name)

@@ -11,6 +11,10 @@ from scipy.interpolate import CubicSpline
 RF_HZ = 2.45e9
 IF_HZ = 5e6
 
+# Vector names in the benches' records
+RF_VECTOR = "rf_pin"
+IF_VECTOR = "if_diff"
+
 # A tone may miss a whole number of periods by this fraction of its own period.
 # Records interpolated on the tstep grid (.options interp) miss by rounding only,
 # and a 1e-3 misfit leaks under -60 dBc into the next bin and costs under 1e-5 dB.
@@ -33,25 +37,33 @@ class PeriodError(MeasureError):
     """A record that doesn't hold whole periods of a tone or samples it too coarsely."""
 
 
-def read_record(path, vectors):
-    """Return time and the first `vectors` vectors of an ngspice wrdata file."""
+class PlanError(MeasureError):
+    """A two-tone plan whose IM3 products can't be told from other products."""
+
+
+def read_record(path, names):
+    """Return time and the named vectors of an ngspice wrdata file written with wr_vecnames."""
     path = pathlib.Path(path)
     try:
         text = path.read_text()
     except OSError as error:
         raise RecordError(f"{path}: can't read ({error.strerror or error})") from None
 
-    # Parse rows, skipping a wr_vecnames header
+    # Split the header from the rows
+    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)]
+    lines = [(number, tokens) for number, tokens in lines if tokens]
+    if not lines:
+        raise RecordError(f"{path}: empty record")
+    header = lines[0][1]
+    if all(_is_number(token) for token in header):
+        raise RecordError(f"{path}: no vector names, so write it after 'set wr_vecnames'")
+
+    # Parse rows
     rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        tokens = line.split()
-        if not tokens:
-            continue
+    for number, tokens in lines[1:]:
         try:
             rows.append([float(token) for token in tokens])
         except ValueError:
-            if not rows and not any(_is_number(token) for token in tokens):
-                continue
             raise RecordError(f"{path}: line {number} is not numeric") from None
     if not rows:
         raise RecordError(f"{path}: empty record")
@@ -63,13 +75,25 @@ def read_record(path, vectors):
     width = widths.pop()
     if width % 2:
         raise RecordError(f"{path}: {width} columns, expected time and value pairs")
-    if width < 2 * vectors:
-        raise RecordError(f"{path}: {width // 2} vectors, {vectors} needed")
+    if len(header) != width:
+        raise RecordError(f"{path}: {len(header)} names for {width} columns")
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise RecordError(f"{path}: NaN or inf in record")
     if len(data) < 3:
         raise RecordError(f"{path}: only {len(data)} time points")
+
+    # Find each vector by name
+    columns = {}
+    for column in range(1, width, 2):
+        name = header[column]
+        if name in columns:
+            raise RecordError(f"{path}: vector {name} appears twice")
+        columns[name] = column
+    missing = [name for name in names if name not in columns]
+    if missing:
+        raise RecordError(
+            f"{path}: no vector {', '.join(missing)} among {', '.join(columns)}")
 
     # Check the time columns
     time = data[:, 0]
@@ -82,7 +106,7 @@ def read_record(path, vectors):
         if np.max(np.abs(data[:, column] - time)) > 1e-9 * span:
             raise RecordError(f"{path}: time column {column + 1} differs from column 1")
 
-    return time, [data[:, 2 * index + 1] for index in range(vectors)]
+    return time, [data[:, columns[name]] for name in names]
 
 
 def _is_number(token):
@@ -135,47 +159,86 @@ def decibels(amplitude, label):
 
 
 def gain_db(path, rf_hz=RF_HZ, if_hz=IF_HZ):
-    """IF fundamental over RF fundamental, columns t, v(rfin), t, v(if)."""
-    time, (rf, intermediate) = read_record(path, 2)
+    """IF fundamental over RF fundamental, from the rf_pin and if_diff vectors."""
+    time, (rf, intermediate) = read_record(path, [RF_VECTOR, IF_VECTOR])
     check_periods(time, [rf_hz, if_hz], str(path))
     rf_amplitude, = amplitudes(time, rf, [rf_hz])
     if_amplitude, = amplitudes(time, intermediate, [if_hz])
     return decibels(if_amplitude, f"{path}: IF") - decibels(rf_amplitude, f"{path}: RF")
 
 
-def iip3_dbm(path, f1_hz, f2_hz, lo_hz, pin_dbm):
+def tone_plan(f1_hz, f2_hz, lo_hz):
+    """IF fundamentals, IM3 products and second-order products of a two-tone plan."""
+    fund1 = abs(f1_hz - lo_hz)
+    fund2 = abs(f2_hz - lo_hz)
+    return {
+        "fundamentals": {"f1": fund1, "f2": fund2},
+        "im3": {"2f1-f2": abs(2 * f1_hz - f2_hz - lo_hz), "2f2-f1": abs(2 * f2_hz - f1_hz - lo_hz)},
+        "second_order": {"f2-f1": abs(fund2 - fund1), "2f1": 2 * fund1, "2f2": 2 * fund2,
+                         "f1+f2": fund1 + fund2},
+    }
+
+
+def check_plan(plan, resolution_hz):
+    """Raise PlanError if an IM3 product is within resolution_hz of DC, a fundamental or a
+    second-order product."""
+    fundamentals = plan["fundamentals"]
+    if min(fundamentals.values()) < resolution_hz:
+        raise PlanError("a fundamental falls on DC")
+    if abs(fundamentals["f1"] - fundamentals["f2"]) < resolution_hz:
+        raise PlanError("the two fundamentals share one bin")
+    others = {"DC": 0.0, **fundamentals, **plan["second_order"]}
+    for product, frequency in plan["im3"].items():
+        for other, other_frequency in others.items():
+            if abs(frequency - other_frequency) < resolution_hz:
+                raise PlanError(
+                    f"IM3 product {product} at {frequency / 1e6:g} MHz meets {other} at "
+                    f"{other_frequency / 1e6:g} MHz")
+
+
+def two_tone_levels(path, f1_hz, f2_hz, lo_hz):
+    """Output levels in dBV of the IF fundamentals and IM3 products of a two-tone record."""
+    if f1_hz == f2_hz:
+        raise PlanError("the two tones are at one frequency")
+
+    # Check the plan on the record's bins
+    # Every tone holds whole periods once check_periods passes, so two products share a bin only
+    # when they are under half a bin apart.
+    time, (output,) = read_record(path, [IF_VECTOR])
+    plan = tone_plan(f1_hz, f2_hz, lo_hz)
+    tones = {"f1": plan["fundamentals"]["f1"], "f2": plan["fundamentals"]["f2"],
+             "2f1-f2": plan["im3"]["2f1-f2"], "2f2-f1": plan["im3"]["2f2-f1"]}
+    check_periods(time, [tone for tone in tones.values() if tone > 0], str(path))
+    check_plan(plan, 0.5 / (time[-1] - time[0]))
+
+    # Measure the IF tones and IM3 products
+    found = amplitudes(time, output, list(tones.values()))
+    return {name: decibels(amplitude, f"{path}: {tones[name] / 1e6:g} MHz")
+            for name, amplitude in zip(tones, found)}
+
+
+def iip3_from_levels(levels, pin_dbm):
     """Return (worse, from 2f1-f2, from 2f2-f1) input IP3 in dBm."""
     if not math.isfinite(pin_dbm):
         raise MeasureError(f"input power {pin_dbm} dBm is not finite")
-    if f1_hz == f2_hz:
-        raise MeasureError("the two tones are at one frequency")
-
-    # Place the IF tones and IM3 products
-    fund1 = abs(f1_hz - lo_hz)
-    fund2 = abs(f2_hz - lo_hz)
-    im3_1 = abs(2 * f1_hz - f2_hz - lo_hz)
-    im3_2 = abs(2 * f2_hz - f1_hz - lo_hz)
-    tones = [fund1, fund2, im3_1, im3_2]
-    if len({round(tone) for tone in tones}) < 4:
-        raise MeasureError(
-            f"IF tones {', '.join(f'{tone / 1e6:g}' for tone in tones)} MHz overlap")
-
-    time, (output,) = read_record(path, 1)
-    check_periods(time, tones, str(path))
-    levels = [decibels(amplitude, f"{path}: {tone / 1e6:g} MHz")
-              for amplitude, tone in zip(amplitudes(time, output, tones), tones)]
 
     # Pair each IM3 product with the fundamental next to it
-    from_2f1_f2 = pin_dbm + (levels[0] - levels[2]) / 2
-    from_2f2_f1 = pin_dbm + (levels[1] - levels[3]) / 2
+    from_2f1_f2 = pin_dbm + (levels["f1"] - levels["2f1-f2"]) / 2
+    from_2f2_f1 = pin_dbm + (levels["f2"] - levels["2f2-f1"]) / 2
     return min(from_2f1_f2, from_2f2_f1), from_2f1_f2, from_2f2_f1
+
+
+def iip3_dbm(path, f1_hz, f2_hz, lo_hz, pin_dbm):
+    """Return (worse, from 2f1-f2, from 2f2-f1) input IP3 in dBm."""
+    return iip3_from_levels(two_tone_levels(path, f1_hz, f2_hz, lo_hz), pin_dbm)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m toubal.measure")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    conv = commands.add_parser("conv", help="both ranges from DIR/hg.txt and DIR/lg.txt")
+    conv = commands.add_parser(
+        "conv", help="both ranges and the large low-gain case from DIR/hg.txt, lg.txt and lg10.txt")
     conv.add_argument("--dir", required=True, type=pathlib.Path)
     conv.add_argument("--rf", type=float, default=RF_HZ)
     conv.add_argument("--if", dest="if_hz", type=float, default=IF_HZ)
@@ -201,14 +264,18 @@ def main(argv=None):
         if arguments.command == "conv":
             high = gain_db(arguments.dir / "hg.txt", arguments.rf, arguments.if_hz)
             low = gain_db(arguments.dir / "lg.txt", arguments.rf, arguments.if_hz)
-            figures = [("hg_gain_db", high), ("lg_gain_db", low), ("step_db", high - low)]
+            large = gain_db(arguments.dir / "lg10.txt", arguments.rf, arguments.if_hz)
+            figures = [("hg_gain_db", high), ("lg_gain_db", low), ("step_db", high - low),
+                       ("lg10_gain_db", large), ("lg_compression_db", low - large)]
         elif arguments.command == "gain":
             figures = [(arguments.name, gain_db(arguments.record, arguments.rf, arguments.if_hz))]
         else:
-            worse, lower, upper = iip3_dbm(arguments.record, arguments.f1, arguments.f2,
-                                           arguments.lo, arguments.pin_dbm)
+            levels = two_tone_levels(arguments.record, arguments.f1, arguments.f2, arguments.lo)
+            worse, lower, upper = iip3_from_levels(levels, arguments.pin_dbm)
             figures = [(arguments.name, worse), (f"{arguments.name}_2f1_f2", lower),
-                       (f"{arguments.name}_2f2_f1", upper)]
+                       (f"{arguments.name}_2f2_f1", upper),
+                       ("fund_f1_dbv", levels["f1"]), ("fund_f2_dbv", levels["f2"]),
+                       ("im3_2f1_f2_dbv", levels["2f1-f2"]), ("im3_2f2_f1_dbv", levels["2f2-f1"])]
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

@@ -6,7 +6,7 @@
 # plus the sum of amplitude * cos(2 pi frequency t + phase), in volts, hertz and radians.
 # A case gives either its expected figures with a tolerance or the error it must raise.
 
-# Single-tone gain (columns t, rf, t, if)
+# Single-tone gain (columns t, rf, t, if unless columns says otherwise)
 
 [gain.known]
 start = 50e-9
@@ -135,11 +135,13 @@ tones = [{ frequency = 5e6, amplitude = 0.5, phase = 0.0 }]
 
 # Two-tone IIP3 (columns t, if)
 
-# With LO at 2.445 GHz and tones at 2.45 and 2.4525 GHz, the IF holds the
-# fundamentals at 5 and 7.5 MHz, 2f1 - f2 at 2.5 MHz and 2f2 - f1 at 10 MHz.
+# With LO at 2.445 GHz and tones at 2.455 and 2.4575 GHz, the IF holds the
+# fundamentals at 10 and 12.5 MHz, 2f1 - f2 at 7.5 MHz and 2f2 - f1 at 15 MHz.
+# The second-order products (2.5, 20, 22.5 and 25 MHz) lie in bins of their own.
 # Each IIP3 is pin_dbm + (Pfund - PIM3) / 2, with the product paired to the
 # fundamental next to it, and the worse is the lower of the two. With f1 and f2
-# swapped, 2f1 - f2 is the 10 MHz product.
+# swapped, 2f1 - f2 is the 15 MHz product. A 400 ns record holds whole periods
+# of every one of them.
 
 [iip3.equal]
 start = 50e-9
@@ -147,8 +149,8 @@ span = 400e-9
 step = 0.5e-9
 jitter = 0.5
 seed = 2
-f1 = 2.45e9
-f2 = 2.4525e9
+f1 = 2.455e9
+f2 = 2.4575e9
 lo = 2.445e9
 pin_dbm = -30.0
 # -30 + 20 log10(0.1 / 1e-3) / 2 = -30 + 40 / 2 = -10 dBm on both sides
@@ -160,10 +162,41 @@ tolerance_db = 0.05
 [iip3.equal.if]
 offset = 0.05
 tones = [
-    { frequency = 5e6, amplitude = 0.1, phase = 0.2 },
-    { frequency = 7.5e6, amplitude = 0.1, phase = 1.0 },
-    { frequency = 2.5e6, amplitude = 1e-3, phase = 2.1 },
-    { frequency = 10e6, amplitude = 1e-3, phase = -0.7 },
+    { frequency = 10e6, amplitude = 0.1, phase = 0.2 },
+    { frequency = 12.5e6, amplitude = 0.1, phase = 1.0 },
+    { frequency = 7.5e6, amplitude = 1e-3, phase = 2.1 },
+    { frequency = 15e6, amplitude = 1e-3, phase = -0.7 },
+]
+
+# Second-order products 10 times over the IM3 products leave the figure alone,
+# because each sits in a bin of its own.
+[iip3.second_order]
+start = 50e-9
+span = 400e-9
+step = 0.5e-9
+jitter = 0.5
+seed = 6
+f1 = 2.455e9
+f2 = 2.4575e9
+lo = 2.445e9
+pin_dbm = -30.0
+# -30 + 20 log10(0.1 / 1e-3) / 2 = -10 dBm on both sides
+iip3_dbm = -10.0
+iip3_dbm_2f1_f2 = -10.0
+iip3_dbm_2f2_f1 = -10.0
+tolerance_db = 0.05
+
+[iip3.second_order.if]
+offset = 0.05
+tones = [
+    { frequency = 10e6, amplitude = 0.1, phase = 0.2 },
+    { frequency = 12.5e6, amplitude = 0.1, phase = 1.0 },
+    { frequency = 7.5e6, amplitude = 1e-3, phase = 2.1 },
+    { frequency = 15e6, amplitude = 1e-3, phase = -0.7 },
+    { frequency = 2.5e6, amplitude = 1e-2, phase = 0.5 },
+    { frequency = 20e6, amplitude = 1e-2, phase = -1.3 },
+    { frequency = 22.5e6, amplitude = 1e-2, phase = 0.9 },
+    { frequency = 25e6, amplitude = 1e-2, phase = 2.7 },
 ]
 
 [iip3.equal_swapped]
@@ -172,8 +205,8 @@ span = 400e-9
 step = 0.5e-9
 jitter = 0.5
 seed = 2
-f1 = 2.4525e9
-f2 = 2.45e9
+f1 = 2.4575e9
+f2 = 2.455e9
 lo = 2.445e9
 pin_dbm = -30.0
 # -30 + 20 log10(0.1 / 1e-3) / 2 = -10 dBm on both sides
@@ -185,10 +218,10 @@ tolerance_db = 0.05
 [iip3.equal_swapped.if]
 offset = 0.05
 tones = [
-    { frequency = 5e6, amplitude = 0.1, phase = 0.2 },
-    { frequency = 7.5e6, amplitude = 0.1, phase = 1.0 },
-    { frequency = 2.5e6, amplitude = 1e-3, phase = 2.1 },
-    { frequency = 10e6, amplitude = 1e-3, phase = -0.7 },
+    { frequency = 10e6, amplitude = 0.1, phase = 0.2 },
+    { frequency = 12.5e6, amplitude = 0.1, phase = 1.0 },
+    { frequency = 7.5e6, amplitude = 1e-3, phase = 2.1 },
+    { frequency = 15e6, amplitude = 1e-3, phase = -0.7 },
 ]
 
 # The fundamentals differ (0.1 and 0.2), so a product paired with the wrong
@@ -200,8 +233,8 @@ span = 400e-9
 step = 0.5e-9
 jitter = 0.5
 seed = 2
-f1 = 2.45e9
-f2 = 2.4525e9
+f1 = 2.455e9
+f2 = 2.4575e9
 lo = 2.445e9
 pin_dbm = -30.0
 # Lower: -30 + 20 log10(0.1 / 2e-3) / 2 = -30 + 33.9794 / 2 = -13.0103 dBm
@@ -214,10 +247,10 @@ tolerance_db = 0.05
 [iip3.worse_lower.if]
 offset = 0.05
 tones = [
-    { frequency = 5e6, amplitude = 0.1, phase = 0.2 },
-    { frequency = 7.5e6, amplitude = 0.2, phase = 1.0 },
-    { frequency = 2.5e6, amplitude = 2e-3, phase = 2.1 },
-    { frequency = 10e6, amplitude = 1.5e-3, phase = -0.7 },
+    { frequency = 10e6, amplitude = 0.1, phase = 0.2 },
+    { frequency = 12.5e6, amplitude = 0.2, phase = 1.0 },
+    { frequency = 7.5e6, amplitude = 2e-3, phase = 2.1 },
+    { frequency = 15e6, amplitude = 1.5e-3, phase = -0.7 },
 ]
 
 [iip3.worse_lower_swapped]
@@ -226,8 +259,8 @@ span = 400e-9
 step = 0.5e-9
 jitter = 0.5
 seed = 2
-f1 = 2.4525e9
-f2 = 2.45e9
+f1 = 2.4575e9
+f2 = 2.455e9
 lo = 2.445e9
 pin_dbm = -30.0
 # Lower (now 2f2 - f1): -30 + 33.9794 / 2 = -13.0103 dBm
@@ -240,10 +273,10 @@ tolerance_db = 0.05
 [iip3.worse_lower_swapped.if]
 offset = 0.05
 tones = [
-    { frequency = 5e6, amplitude = 0.1, phase = 0.2 },
-    { frequency = 7.5e6, amplitude = 0.2, phase = 1.0 },
-    { frequency = 2.5e6, amplitude = 2e-3, phase = 2.1 },
-    { frequency = 10e6, amplitude = 1.5e-3, phase = -0.7 },
+    { frequency = 10e6, amplitude = 0.1, phase = 0.2 },
+    { frequency = 12.5e6, amplitude = 0.2, phase = 1.0 },
+    { frequency = 7.5e6, amplitude = 2e-3, phase = 2.1 },
+    { frequency = 15e6, amplitude = 1.5e-3, phase = -0.7 },
 ]
 
 [iip3.worse_upper]
@@ -252,8 +285,8 @@ span = 400e-9
 step = 0.5e-9
 jitter = 0.5
 seed = 2
-f1 = 2.45e9
-f2 = 2.4525e9
+f1 = 2.455e9
+f2 = 2.4575e9
 lo = 2.445e9
 pin_dbm = -30.0
 # Lower: -30 + 20 log10(0.1 / 1e-3) / 2 = -30 + 40 / 2 = -10 dBm
@@ -266,10 +299,10 @@ tolerance_db = 0.05
 [iip3.worse_upper.if]
 offset = 0.05
 tones = [
-    { frequency = 5e6, amplitude = 0.1, phase = 0.2 },
-    { frequency = 7.5e6, amplitude = 0.2, phase = 1.0 },
-    { frequency = 2.5e6, amplitude = 1e-3, phase = 2.1 },
-    { frequency = 10e6, amplitude = 3e-3, phase = -0.7 },
+    { frequency = 10e6, amplitude = 0.1, phase = 0.2 },
+    { frequency = 12.5e6, amplitude = 0.2, phase = 1.0 },
+    { frequency = 7.5e6, amplitude = 1e-3, phase = 2.1 },
+    { frequency = 15e6, amplitude = 3e-3, phase = -0.7 },
 ]
 
 [iip3.worse_upper_swapped]
@@ -278,8 +311,8 @@ span = 400e-9
 step = 0.5e-9
 jitter = 0.5
 seed = 2
-f1 = 2.4525e9
-f2 = 2.45e9
+f1 = 2.4575e9
+f2 = 2.455e9
 lo = 2.445e9
 pin_dbm = -30.0
 # Lower (now 2f2 - f1): -30 + 40 / 2 = -10 dBm
@@ -292,16 +325,106 @@ tolerance_db = 0.05
 [iip3.worse_upper_swapped.if]
 offset = 0.05
 tones = [
-    { frequency = 5e6, amplitude = 0.1, phase = 0.2 },
-    { frequency = 7.5e6, amplitude = 0.2, phase = 1.0 },
-    { frequency = 2.5e6, amplitude = 1e-3, phase = 2.1 },
-    { frequency = 10e6, amplitude = 3e-3, phase = -0.7 },
+    { frequency = 10e6, amplitude = 0.1, phase = 0.2 },
+    { frequency = 12.5e6, amplitude = 0.2, phase = 1.0 },
+    { frequency = 7.5e6, amplitude = 1e-3, phase = 2.1 },
+    { frequency = 15e6, amplitude = 3e-3, phase = -0.7 },
 ]
 
-# 390 ns holds 2.5e6 * 390e-9 = 0.975 periods of the 2.5 MHz product
+# The RF pin is written before the IF and after it. The figures are those of
+# worse_lower in both orders, because the IF is found by its name.
+[iip3.rf_first]
+start = 50e-9
+span = 400e-9
+step = 0.5e-9
+jitter = 0.5
+seed = 2
+f1 = 2.455e9
+f2 = 2.4575e9
+lo = 2.445e9
+pin_dbm = -30.0
+columns = ["rf", "if"]
+iip3_dbm = -13.0103
+iip3_dbm_2f1_f2 = -13.0103
+iip3_dbm_2f2_f1 = -8.7506
+tolerance_db = 0.05
+
+[iip3.rf_first.rf]
+offset = 0.9
+tones = [
+    { frequency = 2.455e9, amplitude = 0.02, phase = 0.0 },
+    { frequency = 2.4575e9, amplitude = 0.02, phase = 0.4 },
+]
+
+[iip3.rf_first.if]
+offset = 0.05
+tones = [
+    { frequency = 10e6, amplitude = 0.1, phase = 0.2 },
+    { frequency = 12.5e6, amplitude = 0.2, phase = 1.0 },
+    { frequency = 7.5e6, amplitude = 2e-3, phase = 2.1 },
+    { frequency = 15e6, amplitude = 1.5e-3, phase = -0.7 },
+]
+
+[iip3.rf_last]
+start = 50e-9
+span = 400e-9
+step = 0.5e-9
+jitter = 0.5
+seed = 2
+f1 = 2.455e9
+f2 = 2.4575e9
+lo = 2.445e9
+pin_dbm = -30.0
+columns = ["if", "rf"]
+iip3_dbm = -13.0103
+iip3_dbm_2f1_f2 = -13.0103
+iip3_dbm_2f2_f1 = -8.7506
+tolerance_db = 0.05
+
+[iip3.rf_last.rf]
+offset = 0.9
+tones = [
+    { frequency = 2.455e9, amplitude = 0.02, phase = 0.0 },
+    { frequency = 2.4575e9, amplitude = 0.02, phase = 0.4 },
+]
+
+[iip3.rf_last.if]
+offset = 0.05
+tones = [
+    { frequency = 10e6, amplitude = 0.1, phase = 0.2 },
+    { frequency = 12.5e6, amplitude = 0.2, phase = 1.0 },
+    { frequency = 7.5e6, amplitude = 2e-3, phase = 2.1 },
+    { frequency = 15e6, amplitude = 1.5e-3, phase = -0.7 },
+]
+
+# 390 ns holds 7.5e6 * 390e-9 = 2.925 periods of the 7.5 MHz product
 [iip3.truncated]
 start = 50e-9
 span = 390e-9
+step = 0.5e-9
+jitter = 0.5
+seed = 2
+f1 = 2.455e9
+f2 = 2.4575e9
+lo = 2.445e9
+pin_dbm = -30.0
+error = "PeriodError"
+
+[iip3.truncated.if]
+offset = 0.05
+tones = [
+    { frequency = 10e6, amplitude = 0.1, phase = 0.2 },
+    { frequency = 12.5e6, amplitude = 0.1, phase = 1.0 },
+    { frequency = 7.5e6, amplitude = 1e-3, phase = 2.1 },
+    { frequency = 15e6, amplitude = 1e-3, phase = -0.7 },
+]
+
+# The first plan: tones at 2.45 and 2.4525 GHz with LO at 2.445 GHz put the
+# IF tones at 5 and 7.5 MHz and the IM3 products at 2.5 and 10 MHz, on top of
+# f2 - f1 and the second harmonic of the 5 MHz tone.
+[iip3.first_plan]
+start = 50e-9
+span = 400e-9
 step = 0.5e-9
 jitter = 0.5
 seed = 2
@@ -309,9 +432,9 @@ f1 = 2.45e9
 f2 = 2.4525e9
 lo = 2.445e9
 pin_dbm = -30.0
-error = "PeriodError"
+error = "PlanError"
 
-[iip3.truncated.if]
+[iip3.first_plan.if]
 offset = 0.05
 tones = [
     { frequency = 5e6, amplitude = 0.1, phase = 0.2 },
@@ -320,24 +443,72 @@ tones = [
     { frequency = 10e6, amplitude = 1e-3, phase = -0.7 },
 ]
 
+# Tones at 2.45 and 2.455 GHz with LO at 2.445 GHz put 2f1 - f2 on DC
+[iip3.im3_on_dc]
+start = 50e-9
+span = 400e-9
+step = 0.5e-9
+jitter = 0.5
+seed = 2
+f1 = 2.45e9
+f2 = 2.455e9
+lo = 2.445e9
+pin_dbm = -30.0
+error = "PlanError"
+
+[iip3.im3_on_dc.if]
+offset = 0.05
+tones = [
+    { frequency = 5e6, amplitude = 0.1, phase = 0.2 },
+    { frequency = 10e6, amplitude = 0.1, phase = 1.0 },
+    { frequency = 15e6, amplitude = 1e-3, phase = -0.7 },
+]
+
+# Tones at 2.45 and 2.46 GHz with LO at 2.445 GHz put the IF tones at 5 and
+# 15 MHz, so 2f1 - f2 falls on the 5 MHz fundamental
+[iip3.im3_on_fundamental]
+start = 50e-9
+span = 400e-9
+step = 0.5e-9
+jitter = 0.5
+seed = 2
+f1 = 2.45e9
+f2 = 2.46e9
+lo = 2.445e9
+pin_dbm = -30.0
+error = "PlanError"
+
+[iip3.im3_on_fundamental.if]
+offset = 0.05
+tones = [
+    { frequency = 5e6, amplitude = 0.1, phase = 0.2 },
+    { frequency = 15e6, amplitude = 0.1, phase = 1.0 },
+    { frequency = 25e6, amplitude = 1e-3, phase = -0.7 },
+]
+
 # Edited records
 
-# The bad-record and header tests damage a copy of this gain case, at this row
-# where the damage is to one row.
+# The bad-record and name tests damage a copy of this gain case, at this row
+# where the damage is to one row. A record under foreign_header names neither
+# vector that the measurement reads.
 [edit]
 base = "known"
 row = 100
-header = "time v(rfin) time v(ifp)-v(ifn)"
+foreign_header = "time v(rfin) time v(ifp)-v(ifn)"
 
 # Command line
 
 [cli.conv]
 high = "known"
 low = "unity"
-# 13.9794 dB, 0 dB and 13.9794 - 0 = 13.9794 dB
+large = "if_halved"
+# 13.9794 dB, 0 dB and 13.9794 - 0 = 13.9794 dB, then 7.9588 dB at -10 dBm
+# and 0 - 7.9588 = -7.9588 dB of compression
 hg_gain_db = 13.9794
 lg_gain_db = 0.0
 step_db = 13.9794
+lg10_gain_db = 7.9588
+lg_compression_db = -7.9588
 tolerance_db = 0.01
 
 # Expected figures are those of the named case
@@ -347,6 +518,8 @@ name = "hg_gain_db"
 
 [cli.iip3]
 record = "worse_lower"
+rf_first = "rf_first"
+first_plan = "first_plan"
 
 # Each of these must exit nonzero with one line on stderr and nothing on stdout
 [cli.conv_failure.missing_lg]
@@ -359,4 +532,9 @@ low = "truncated"
 [cli.conv_failure.nan_hg]
 high = "known"
 low = "known"
+large = "known"
 corrupt_high = "nan"
+
+[cli.conv_failure.missing_lg10]
+high = "known"
+low = "known"
