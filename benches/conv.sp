@@ -1,4 +1,4 @@
-Toubal conversion gain, both ranges
+Toubal conversion gain, both ranges and a large low-gain input
 .include ../cells/toubal_rx.spice
 .param vdd=1.8
 
@@ -12,6 +12,7 @@ vgr gr 0 {vdd}
 ven en 0 {vdd}
 
 * RF tone, -40 dBm available from 50 ohm
+* The low-gain large-signal run raises it to 0.2 V peak EMF, -10 dBm available.
 vrf rfs 0 dc 0 sin(0 6.325m 2.45g)
 rrf rfs rfin 50
 cpad rfin 0 150f
@@ -39,6 +40,8 @@ xdut rfin lop lon ifp ifn gr en vdd_chip 0 toubal_rx
 .save @m.xdut.xcore.xm10a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xm10a.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xm10a.msky130_fd_pr__nfet_01v8[id]
 
 .control
+set wr_vecnames
+
 * run high gain
 echo "conv: high gain transient"
 tran 2p 250n 0 5p
@@ -91,10 +94,10 @@ print p_hg_mw headroom_mv iref_ua id_m1_ma
 * linearize starts at zero, so point 25000 is exactly 50 ns and the record holds whole periods.
 linearize v(rfin) v(ifp) v(ifn)
 let record_time = time[25000,125000]
-let record_rf = v(rfin)[25000,125000]
-let record_if = v(ifp)[25000,125000] - v(ifn)[25000,125000]
+let rf_pin = v(rfin)[25000,125000]
+let if_diff = v(ifp)[25000,125000] - v(ifn)[25000,125000]
 setscale record_time
-wrdata hg.txt record_rf record_if
+wrdata hg.txt rf_pin if_diff
 
 * run low gain
 echo "conv: low gain transient"
@@ -102,10 +105,54 @@ alter vgr dc=0
 tran 2p 250n 0 5p
 linearize v(rfin) v(ifp) v(ifn)
 let record_time = time[25000,125000]
-let record_rf = v(rfin)[25000,125000]
-let record_if = v(ifp)[25000,125000] - v(ifn)[25000,125000]
+let rf_pin = v(rfin)[25000,125000]
+let if_diff = v(ifp)[25000,125000] - v(ifn)[25000,125000]
 setscale record_time
-wrdata lg.txt record_rf record_if
+wrdata lg.txt rf_pin if_diff
+
+* run low gain at -10 dBm
+echo "conv: low gain transient at -10 dBm"
+alter @vrf[sin] = [ 0 0.2 2.45g ]
+tran 2p 250n 0 5p
+meas tran lg10_id_m1_a avg @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id] from=50n to=250n
+
+* headroom over the large record
+let h5 = @m.xdut.xcore.xm5a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xm5a.msky130_fd_pr__nfet_01v8[vdsat]
+let h6 = @m.xdut.xcore.xm6a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xm6a.msky130_fd_pr__nfet_01v8[vdsat]
+let h7 = @m.xdut.xcore.xm7a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xm7a.msky130_fd_pr__nfet_01v8[vdsat]
+let h8 = @m.xdut.xcore.xm8a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xm8a.msky130_fd_pr__nfet_01v8[vdsat]
+let h9 = @m.xdut.xcore.xm9a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xm9a.msky130_fd_pr__nfet_01v8[vdsat]
+let h10 = @m.xdut.xcore.xm10a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xm10a.msky130_fd_pr__nfet_01v8[vdsat]
+let on78 = @m.xdut.xcore.xm7a.msky130_fd_pr__nfet_01v8[id] gt @m.xdut.xcore.xm8a.msky130_fd_pr__nfet_01v8[id]
+let on910 = @m.xdut.xcore.xm9a.msky130_fd_pr__nfet_01v8[id] gt @m.xdut.xcore.xm10a.msky130_fd_pr__nfet_01v8[id]
+let hq1 = on78*h7 + (1-on78)*h8
+let hq2 = on910*h9 + (1-on910)*h10
+let early = 10*(time lt 50n)
+let h5 = h5 + early
+let h6 = h6 + early
+let hq1 = hq1 + early
+let hq2 = hq2 + early
+let hmin = vecmin(h5)
+if vecmin(h6) < hmin
+  let hmin = vecmin(h6)
+end
+if vecmin(hq1) < hmin
+  let hmin = vecmin(hq1)
+end
+if vecmin(hq2) < hmin
+  let hmin = vecmin(hq2)
+end
+let lg10_headroom_mv = hmin*1e3
+let lg10_id_m1_ma = lg10_id_m1_a*1e3
+print lg10_headroom_mv lg10_id_m1_ma
+
+* write the large record
+linearize v(rfin) v(ifp) v(ifn)
+let record_time = time[25000,125000]
+let rf_pin = v(rfin)[25000,125000]
+let if_diff = v(ifp)[25000,125000] - v(ifn)[25000,125000]
+setscale record_time
+wrdata lg10.txt rf_pin if_diff
 echo "conv: done"
 .endc
 
