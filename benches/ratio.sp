@@ -47,7 +47,7 @@ let ratio_stop = 1.2
 let ntune = 5
 
 * C2 width at the design point, the default of mixer_io's c2w
-let c2w_0 = 15.8
+let c2w_0 = 16.6
 let fcheck = 2.44e9
 let w = 2*pi*fcheck
 

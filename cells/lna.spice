@@ -54,10 +54,11 @@ xrdegb s3 vss vss sky130_fd_pr__res_high_po w=10 l=1.1
 xm4 pri hgb4 d3 vss sky130_fd_pr__nfet_01v8 w=110 l=0.15 nf=22 ad=31.9 as=31.9 pd=232.8 ps=232.8
 
 * primary tuning and damper, across the winding
-* C1 with C2 puts the balun mode at 2.50 GHz, so that with the input match the LNA gain peaks at 2.42 GHz
-xc1 pri pc sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-* Rd1 sets the loaded R1 for a mode Q of 5
-xrd1 pri pc vss sky130_fd_pr__res_high_po w=4 l=2.6
+* C1 with C2 puts the gate-referred balun mode at 2.70 GHz, so that with the input match the LNA
+* gain peaks at 2.45 GHz at tt (ratio and s11 benches, schematic)
+xc1 pri pc sky130_fd_pr__cap_mim_m3_1 w=14.35 l=14.35
+* Rd1 (130 ohm) sets the loaded R1 at 87 ohm, a primary Q near 2.8 (ratio bench at tt)
+xrd1 pri pc vss sky130_fd_pr__res_high_po w=10 l=2.7
 
 * wire loads
 cw_g g vss 10f

@@ -1,12 +1,12 @@
 * Toubal mixer passives and bleed
 
-.subckt mixer_io inp inn lop lon lop_g lon_g ifp ifn ifp_c ifn_c csp csn vblo vbp vdd vss params: c2w=15.8
+.subckt mixer_io inp inn lop lon lop_g lon_g ifp ifn ifp_c ifn_c csp csn vblo vbp vdd vss params: c2w=16.6
 
 * secondary tuning and damper
 * C2 about 0.52 pF differential, tuned with C1 for one balun mode at 2.50 GHz
 xc2 inp inn sky130_fd_pr__cap_mim_m3_1 w={c2w} l={c2w}
 * Rd2 is 443 ohm and sets the loaded R2 near 330 ohm. It also gives real loss up to 10 GHz for mu.
-xrd2 inp inn vss sky130_fd_pr__res_high_po w=4 l=4.2
+xrd2 inp inn vss sky130_fd_pr__res_high_po w=8 l=4.5
 
 * LO coupling
 * 0.97 pF against about 60 fF of quad gate, so almost all of the LO reaches the gates
