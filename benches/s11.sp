@@ -51,8 +51,8 @@ set hgac = $curplot
 
 * sweep the LNA gain, high gain
 * The gain is from the source's EMF to the secondary. A balun that split into two modes would show two
-* peaks from 1 to 4 GHz. Only local maxima within 12 dB of the highest count, because the supply's
-* bond-wire resonance near 1 GHz leaves a ripple about 20 dB down.
+* peaks from 1 to 4 GHz. Only local maxima above 1.5 GHz and within 12 dB of the highest count, because
+* the supply's bond wire with the decoupling leaves a ripple near 1.05 GHz, 11 dB down at ff_cold.
 echo "s11: high gain LNA response, 1 to 4 GHz"
 ac lin 301 1g 4g
 let lna_gain = mag(v(xdut.s1) - v(xdut.s2))/mag(v(rfs))
@@ -62,10 +62,24 @@ let lna_floor = vecmax(lna_gain)/4
 let lna_peaks = 0
 let k = 1
 while k < length(lna_gain) - 1
-  if lna_gain[k] > lna_floor and lna_gain[k] > lna_gain[k-1] and lna_gain[k] > lna_gain[k+1]
+  if fghz[k] > 1.5 and lna_gain[k] > lna_floor and lna_gain[k] > lna_gain[k-1] and lna_gain[k] > lna_gain[k+1]
     let lna_peaks = lna_peaks + 1
   end
   let k = k + 1
+end
+
+* take the in-band droop
+* The 10 MHz grid holds 2.40 and 2.48 GHz, each as exactly one point.
+let at240 = abs(fghz - 2.40) lt 1e-3
+let at248 = abs(fghz - 2.48) lt 1e-3
+let lna_band = (fghz gt 2.3999) and (fghz lt 2.4801)
+let band_points_ok = (mean(at240)*length(at240) eq 1) and (mean(at248)*length(at248) eq 1) and (mean(lna_band)*length(lna_band) eq 9)
+let lna_band_peak_db = db(vecmax(lna_gain*lna_band))
+let lna_2g40_db = db(vecmax(lna_gain*at240))
+let lna_2g48_db = db(vecmax(lna_gain*at248))
+let lna_droop_db = lna_band_peak_db - lna_2g40_db
+if lna_band_peak_db - lna_2g48_db > lna_droop_db
+  let lna_droop_db = lna_band_peak_db - lna_2g48_db
 end
 set lnaac = $curplot
 
@@ -107,6 +121,11 @@ let lg_best_ghz = vecmax((lg eq vecmin(lg))*freq)/1e9
 let hg_min_db = vecmin(hg)
 let lna_peak_ghz = {$lnaac}.lna_peak_ghz
 let lna_peaks = {$lnaac}.lna_peaks
+let lna_band_peak_db = {$lnaac}.lna_band_peak_db
+let lna_2g40_db = {$lnaac}.lna_2g40_db
+let lna_2g48_db = {$lnaac}.lna_2g48_db
+let lna_droop_db = {$lnaac}.lna_droop_db
+let bias_ok = bias_ok and {$lnaac}.band_points_ok
 let lg_min_db = vecmin(lg)
 wrdata s11.txt hg lg
 
@@ -115,11 +134,12 @@ wrdata s11.txt hg lg
 if bias_ok
   print hg_max_db lg_max_db hg_best_ghz lg_best_ghz hg_min_db lg_min_db iref_ua id_m1_ma
   print lna_peak_ghz lna_peaks
+  print lna_band_peak_db lna_2g40_db lna_2g48_db lna_droop_db
   if (hg_best_ghz lt 1.81) or (hg_best_ghz gt 3.19) or (lg_best_ghz lt 1.81) or (lg_best_ghz gt 3.19)
     echo "s11: match minimum at the sweep edge, so the best frequency is only a bound"
   end
 else
-  echo "s11: FAILED, bias state wrong or ac operating point differs, no figures printed"
+  echo "s11: FAILED, bias state wrong, ac operating point differs or band points missing, no figures printed"
 end
 echo "s11: done"
 .endc
