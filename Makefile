@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/toubal.toml
 
-.PHONY: all venv gmid sim test pytest signoff pending clean
+.PHONY: all venv gmid sim twotone test pytest signoff pending clean
 
 all: test
 
@@ -25,6 +25,10 @@ gmid: venv
 # Main job: conversion gain at tt
 sim: venv
 	signoff sim $(CONFIG) conv --corner tt
+
+# Two-tone record, not part of CI
+twotone: venv
+	$(PY) -m toubal.twotone
 
 pytest: venv
 	$(PY) -m pytest tests -v
