@@ -114,3 +114,53 @@ Plain ngspice runs outside signoff, without ``set ngbehavior=hsa`` in .spiceinit
 differently and gave M1 5.58 mA against 4.72 mA under signoff. Scratch decks now carry the same
 .spiceinit as signoff's runs.
 
+
+High-gain IIP3 spent on LNA gain
+--------------------------------
+
+With Rd1 at 315 ohm and Rd2 at 443 ohm the LNA gave 26.0 dB from rfin to the secondary (ratio bench,
+tt), so the conversion gain was 33.1 dB and the mixer's M5 and M6 set a high-gain IIP3 of -14.6 dBm at
+tt (twotone bench, -40 dBm a tone). Rd1 was cut to 130 ohm (w 10, l 2.7) and Rd2 to about 235 ohm
+(w 8, l 4.5). The loaded R1 and R2 are now 87 and 190 ohm, and the LNA gives 20.7 dB from rfin to the
+secondary at 2.44 GHz (`signoff sim signoff/toubal.toml ratio --corner tt`). The high-gain IIP3 is
+now -9.4 dBm at tt, -8.2 dBm at ss_cold, -9.2 dBm at ss_hot and -9.4 dBm at ff_cold (``make
+twotone``, recorded in doc/twotone.rst), and the conversion gain is 27.9, 27.9, 28.3 and 28.4 dB
+(conv bench). The cascade
+noise estimate rose from 3.3 to 5.4 dB at tt and from 4.6 to 7.0 dB at ss_hot (noise bench), because
+the mixer's noise is now divided by 5 dB less gain.
+
+Balun ratio after the damper change
+-----------------------------------
+
+With the new dampers the ratio bench put the gain peak at n1/n2 0.673 against the cell's 0.598, because
+sqrt(R1/R2) moved from 0.66 to 0.67 and the coil's share of R2 changed. L2 was cut from 5.6 to 4.4 nH
+(n1/n2 0.674), with C2 widened to hold the secondary's resonance. At tt the peak is now at 0.679
+against the formula's 0.678 (0.13 %), and 0.4 to 1.5 % at the other corners.
+
+LNA peak low after the damper change
+------------------------------------
+
+With the dampers lowered and C1 and C2 left for the same mode, the LNA's gain peak fell to 2.37 GHz at
+tt and 2.30 GHz at ss_hot (s11 bench, scratch copy), because the lower balun Q lets the input match's
+tilt pull the response down. C1 was cut to 14.35 um and C2 to 16.6 um, which raise the gate-referred
+mode to 2.70 GHz at tt. The LNA now peaks at 2.45 GHz at tt and ff_cold, 2.40 GHz at ss_cold and
+2.41 GHz at ss_hot, and the in-band droop is at most 0.11 dB at every corner (s11 bench).
+
+Bond-wire ripple counted as a balun peak
+----------------------------------------
+
+At ff_cold the s11 bench counted two LNA peaks. The second was the ripple at 1.05 GHz from the supply's
+1 nH bond wire with the 21.6 pF decoupling, which now sits 11 dB under the main peak because the main
+peak is 5 dB lower. Peaks are now counted from 1.5 GHz, where a split balun would still show, and
+ff_cold gives one peak.
+
+Low-gain compression at -10 dBm
+-------------------------------
+
+The conv bench now runs low gain at -10 dBm available. The compression against -40 dBm is 0.98 dB at
+tt, 1.01 dB at ss_cold, 0.72 dB at ss_hot and 0.95 dB at ff_cold, so ss_cold misses the 1 dB row.
+M1's average current at -10 dBm is 8.2 mA at tt and 10.0 mA at ff_cold against 4.1 and 5.7 mA at
+-40 dBm, because its gate still rectifies the match's voltage gain. The least headroom over that record
+is 151 mV at tt, 79 mV at ss_cold, 57 mV at ss_hot and 201 mV at ff_cold (conv bench). The fix is a
+dump feed and M1 drive sized for the rectified current. Both are in the LNA's low-gain branch, which
+was not changed with the dampers, so the row stays missed at ss_cold for now.

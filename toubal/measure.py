@@ -55,7 +55,7 @@ def read_record(path, names):
     if not lines:
         raise RecordError(f"{path}: empty record")
     header = lines[0][1]
-    if all(_is_number(token) for token in header):
+    if any(_is_number(token) for token in header):
         raise RecordError(f"{path}: no vector names, so write it after 'set wr_vecnames'")
 
     # Parse rows
