@@ -3,9 +3,12 @@
 PYTHON_BASE ?= /usr/bin/python3
 VENV := .venv
 PY := $(VENV)/bin/python
+PYTHON_EXE ?= python3
 CONFIG := signoff/toubal.toml
+CONFIGS := $(wildcard signoff/*.toml)
+LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all venv gmid sim test pytest signoff pending clean
+.PHONY: all venv gmid layout sim test pytest signoff pending clean
 
 all: test
 
@@ -22,6 +25,10 @@ venv: $(VENV)/done
 gmid: venv
 	$(PY) toubal/gmid.py --out build/gmid
 
+# Mixer core GDS and its picture
+layout: venv
+	PYTHON_EXE=$(PYTHON_EXE) $(PY) layout/mixer_core.py --gds build/gds/mixer_core.gds --png doc/mixer_core_layout.png
+
 # Main job: conversion gain at tt
 sim: venv
 	signoff sim $(CONFIG) conv --corner tt
@@ -29,14 +36,17 @@ sim: venv
 pytest: venv
 	$(PY) -m pytest tests -v
 
-signoff: venv
-	signoff run $(CONFIG)
+# Run every configuration, and fail at the end if any failed
+signoff: venv layout
+	@status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
+	  echo "signoff run $$config"; signoff run $$config || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: venv gmid pytest pending signoff
+test: venv gmid layout pytest pending signoff
 
 clean:
 	rm -rf build $(VENV)
