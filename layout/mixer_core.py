@@ -33,9 +33,9 @@ CUT = 0.17
 LICON_PITCH = 0.34
 MCON_PITCH = 0.36
 VIA_CUT = 0.15
-VIA_PAD_W = 0.26
-VIA_PAD_H = 0.32
-BUS_H = 0.4
+VIA_PAD_WIDTH = 0.26
+VIA_PAD_HEIGHT = 0.32
+BUS_HEIGHT = 0.4
 BUS_PITCH = 0.8
 RING_W = 0.41
 RING_GAP = 0.6
@@ -46,13 +46,13 @@ BAR_BOTTOM = -0.75
 GATE_CONTACT_Y = -0.575
 
 # bus levels above (sources and drains) and below (gates)
-TOP_BUSES = {"vss": 0, "csp": 1, "csn": 2, "ifp": 3, "ifn": 4}
+TOP_BUSES = {"vss": 0, "csp": 1, "ifp": 2, "ifn": 3, "csn": 4}
 GATE_BUSES = {"inp": 0, "lop_g": 0, "inn": 1, "lon_g": 1}
+PAIRS = [("csp", "csn"), ("ifp", "ifn"), ("inp", "inn"), ("lop_g", "lon_g")]
 
-# quad drains run to the highest IF bus, and every gate stub to the lowest gate bus,
-# so that ifp and ifn, lop_g and lon_g, inp and inn each carry the same wire
-QUAD_COLUMN_TOP_LEVEL = 4
-XCONDUCTOR_COLUMN_TOP_LEVEL = 2
+# every column runs to the highest bus and every gate stub to the lowest,
+# so that each net of a differential pair carries the same wire
+COLUMN_TOP_LEVEL = 4
 STUB_BOTTOM_LEVEL = 1
 
 # units in row order: name, gate, source and drain columns
@@ -115,7 +115,7 @@ class Drawing:
         self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def via_pad(self, x, y):
-        self.rect(MET1, x - VIA_PAD_W / 2, y - VIA_PAD_H / 2, x + VIA_PAD_W / 2, y + VIA_PAD_H / 2)
+        self.rect(MET1, x - VIA_PAD_WIDTH / 2, y - VIA_PAD_HEIGHT / 2, x + VIA_PAD_WIDTH / 2, y + VIA_PAD_HEIGHT / 2)
         self.square(VIA, x, y, VIA_CUT)
 
     def label(self, net, x, y):
@@ -136,7 +136,7 @@ class Drawing:
             self.square(MCON, centre, y, CUT)
         bus = BUS_NAME.get(net, net)
         via_y = top_bus_y(TOP_BUSES[bus])
-        top = max(top_bus_y(top_level), via_y) + VIA_PAD_H / 2
+        top = max(top_bus_y(top_level), via_y) + VIA_PAD_HEIGHT / 2
         self.rect(MET1, centre - 0.115, mcons[0] - CUT / 2 - 0.06, centre + 0.115, top)
         self.via_pad(centre, via_y)
         self.top_vias.setdefault(bus, []).append(centre)
@@ -144,9 +144,7 @@ class Drawing:
 
     # one unit: its own diffusion island, fingers joined by a poly bar below
     def unit(self, x, gate, columns):
-        top_level = QUAD_COLUMN_TOP_LEVEL if gate in ("lop_g", "lon_g") else XCONDUCTOR_COLUMN_TOP_LEVEL
-        if gate == "vss":
-            top_level = 0
+        top_level = 0 if gate == "vss" else COLUMN_TOP_LEVEL
         fingers = len(columns) - 1
         island_right = x + fingers * PITCH + COLUMN
         self.rect(DIFF, x, 0, island_right, FINGER_W)
@@ -176,7 +174,7 @@ class Drawing:
         # drop a stub to the gate bus
         centre = (x + island_right) / 2
         via_y = gate_bus_y(GATE_BUSES[gate])
-        bottom = min(gate_bus_y(STUB_BOTTOM_LEVEL), via_y) - VIA_PAD_H / 2
+        bottom = min(gate_bus_y(STUB_BOTTOM_LEVEL), via_y) - VIA_PAD_HEIGHT / 2
         self.rect(MET1, centre - 0.115, bottom, centre + 0.115, GATE_CONTACT_Y)
         self.via_pad(centre, via_y)
         self.gate_vias.setdefault(gate, []).append(centre)
@@ -203,8 +201,8 @@ def draw(gds_path):
     # draw the guard ring
     ring_left = -RING_GAP - RING_W
     ring_right = row_right + RING_GAP + RING_W
-    ring_top = top_bus_y(QUAD_COLUMN_TOP_LEVEL) + VIA_PAD_H / 2 + RING_GAP + RING_W
-    ring_bottom = gate_bus_y(STUB_BOTTOM_LEVEL) - VIA_PAD_H / 2 - RING_GAP - RING_W
+    ring_top = top_bus_y(COLUMN_TOP_LEVEL) + VIA_PAD_HEIGHT / 2 + RING_GAP + RING_W
+    ring_bottom = gate_bus_y(STUB_BOTTOM_LEVEL) - VIA_PAD_HEIGHT / 2 - RING_GAP - RING_W
     sides = [
         (ring_left, ring_bottom, ring_left + RING_W, ring_top, "vertical"),
         (ring_right - RING_W, ring_bottom, ring_right, ring_top, "vertical"),
@@ -239,14 +237,20 @@ def draw(gds_path):
     for side in (ring_left + RING_W / 2, ring_right - RING_W / 2):
         drawing.via_pad(side, vss_y)
         drawing.top_vias["vss"].append(side)
+    # give both nets of a pair the same bus length
+    extent = {}
+    for first, second in PAIRS:
+        xs = drawing.top_vias.get(first, []) + drawing.gate_vias.get(first, [])
+        xs += drawing.top_vias.get(second, []) + drawing.gate_vias.get(second, [])
+        extent[first] = extent[second] = (min(xs) - 0.3, max(xs) + 0.3)
+    vss_xs = drawing.top_vias["vss"]
+    extent["vss"] = (min(vss_xs) - 0.3, max(vss_xs) + 0.3)
     for bus, level in TOP_BUSES.items():
-        xs = drawing.top_vias[bus]
         y = top_bus_y(level)
-        drawing.rect(MET2, min(xs) - 0.3, y - BUS_H / 2, max(xs) + 0.3, y + BUS_H / 2)
+        drawing.rect(MET2, extent[bus][0], y - BUS_HEIGHT / 2, extent[bus][1], y + BUS_HEIGHT / 2)
     for gate, level in GATE_BUSES.items():
-        xs = drawing.gate_vias[gate]
         y = gate_bus_y(level)
-        drawing.rect(MET2, min(xs) - 0.3, y - BUS_H / 2, max(xs) + 0.3, y + BUS_H / 2)
+        drawing.rect(MET2, extent[gate][0], y - BUS_HEIGHT / 2, extent[gate][1], y + BUS_HEIGHT / 2)
 
     # label every port on met1
     for net in ("inp", "inn", "lop_g", "lon_g", "ifp_c", "ifn_c", "csp", "csn", "vss"):
@@ -321,7 +325,7 @@ def render(gds_path, png_path, width_px):
 def main():
     parser = argparse.ArgumentParser(description="Draw the mixer core in common centroid.")
     parser.add_argument("--gds", type=pathlib.Path, default=pathlib.Path("build/gds/mixer_core.gds"))
-    parser.add_argument("--png", type=pathlib.Path)
+    parser.add_argument("--png", type=pathlib.Path, default=pathlib.Path("doc/mixer_core_layout.png"))
     parser.add_argument("--render-only", action="store_true")
     parser.add_argument("--width", type=int, default=800)
     args = parser.parse_args()
