@@ -114,3 +114,94 @@ Plain ngspice runs outside signoff, without ``set ngbehavior=hsa`` in .spiceinit
 differently and gave M1 5.58 mA against 4.72 mA under signoff. Scratch decks now carry the same
 .spiceinit as signoff's runs.
 
+
+Mixer core diffusion drawn in pieces
+------------------------------------
+
+The first GDS from layout/mixer_core.py drew each source and drain column as its own diffusion
+rectangle, so the poly fingers lay between the pieces and made no channel. `signoff run
+signoff/mixer_core.toml` found no nfet in the layout and 2752 poly.4 errors in Magic. Every unit is now
+one diffusion island under its fingers. The same run found met1.2 errors where the dummies' via pads,
+0.32 um wide at the 0.44 um column pitch, came within 0.12 um of each other. The pads are now 0.26 um
+wide and 0.32 um tall, which keeps 0.085 um of met1 beyond the via along the column.
+
+Core bench bias at ff_cold
+--------------------------
+
+With the top level's tt bias (vbmix 0.948 V, vblo 1.272 V, 0.62 mA of bleed) at every corner, the
+core bench at ff_cold drew 1.66 mA a side through RL and refused to print, because its bias check
+allows at most 1.6 mA. The bias in the bench was not the top level's at that corner. Each corner of
+signoff/mixer_core.toml now carries the top level's own operating point, taken from a scratch
+transient of the whole front-end with the LO running:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vbmix (V)
+     - vblo (V)
+     - bleed a side (mA)
+   * - tt
+     - 0.948
+     - 1.272
+     - 0.620
+   * - ss_cold
+     - 0.964
+     - 1.203
+     - 0.415
+   * - ss_hot
+     - 0.975
+     - 1.304
+     - 0.572
+   * - ff_cold
+     - 0.919
+     - 1.232
+     - 0.689
+
+The bias check now allows 0.5 to 2 mA a side. The core's conversion gain from the secondary's EMF to
+the IF is then 7.13 dB at tt, 7.48 dB at ss_cold, 7.32 dB at ss_hot and 6.87 dB at ff_cold on the
+extracted core, against 7.25, 7.65, 7.48 and 6.94 dB on the schematic (`signoff sim
+signoff/mixer_core.toml core --corner C`, with and without ``--schematic``).
+
+IF buses of unequal length
+--------------------------
+
+In the first common-centroid layout each bus ran only between its own outermost vias. The ifp bus
+spans M7a to M7b and the ifn bus only M8a to M8b, so `signoff extract signoff/mixer_core.toml` gave
+ifp_c 13.56 fF of wiring against 12.72 fF on ifn_c, and lop_g 5.32 fF against 5.15 fF on lon_g. Both
+buses of every pair now span the same length and every column runs to the highest bus, which gives
+13.85 and 13.86 fF on the IF nets and 5.54 and 5.70 fF on lop_g and lon_g.
+
+Conv bench on the extracted core
+--------------------------------
+
+With the mixer core's layout key in signoff/toubal.toml, `signoff sim signoff/toubal.toml conv
+--corner tt` prints no figure. The bench reads vds, vdsat and id of xm5a, xm6a and xm7a to xm10a
+inside xcore, and the extracted core holds one device a finger with other names, so ngspice rejects
+every headroom expression. The bench must take its headroom from devices that the extraction keeps
+by name, or from port nodes, before the conv rows can be judged on the extracted core.
+
+To compare the two sources meanwhile, a scratch copy of that run's deck had its probes pointed at
+one extracted finger of each device, with the drain and source in the same order as the schematic
+(x5 for xm5a, x6 for xm6a, x2 for xm7a, x18 for xm8a, x7 for xm9a and x0 for xm10a), and was run in
+ngspice with signoff's start-up file and measured by ``toubal.measure conv``. The headroom of the
+scratch run is taken on single 5 um fingers, not on whole units.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure at tt
+     - schematic (`signoff sim signoff/toubal.toml conv --corner tt --schematic`)
+     - extracted core (scratch copy of `signoff sim signoff/toubal.toml conv --corner tt`)
+   * - high-gain conversion gain (dB)
+     - 33.13
+     - 32.99
+   * - gain step (dB)
+     - 13.78
+     - 13.77
+   * - mixer headroom (mV)
+     - 221.7
+     - 231.1
+   * - supply power, high gain (mW)
+     - 13.78
+     - 13.78
