@@ -75,7 +75,8 @@ let if_amplitude = 2*sqrt(in_phase^2 + quadrature^2)
 let gain_db = 20*log10(if_amplitude/20e-3)
 
 * print only from a sound bias state
-* The load current window is 0.5 to 2 mA a side around the 1.07 mA of the top level at tt, and
+* The load current, taken through the nominal 430 ohm, must lie within 0.5 to 2 mA a side around
+* the 1.07 mA of the top level at tt, and
 * csp and csn must stay above 0.3 V so that M5 and M6 are saturated.
 if (i_load_ma > 0.5) & (i_load_ma < 2) & (cs_v > 0.3)
   print gain_db i_load_ma cs_v

@@ -125,9 +125,9 @@ class Drawing:
     # one source or drain column, contacted up to met1
     def column(self, x, net, top_level):
         centre = x + COLUMN / 2
-        for y in cut_row(0.06, FINGER_W - 0.06, LICON_PITCH):
-            self.square(LICON, centre, y, CUT)
         licon_rows = cut_row(0.06, FINGER_W - 0.06, LICON_PITCH)
+        for y in licon_rows:
+            self.square(LICON, centre, y, CUT)
         li_bottom = licon_rows[0] - CUT / 2 - 0.08
         li_top = licon_rows[-1] + CUT / 2 + 0.08
         self.rect(LI, centre - CUT / 2, li_bottom, centre + CUT / 2, li_top)
