@@ -1,10 +1,11 @@
 Toubal conversion gain, both ranges and a large low-gain input
 .include ../cells/toubal_rx.spice
 .param vdd=1.8
+.param lwire=1n
 
 * supply through the bond wire
 vsup vsrc 0 {vdd}
-lbond vsrc vbond 1n
+lbond vsrc vbond {lwire}
 rbond vbond vdd_chip 0.2
 
 * controls
@@ -32,12 +33,31 @@ xdut rfin lop lon ifp ifn gr en vdd_chip 0 toubal_rx
 
 .save v(rfin) v(ifp) v(ifn) v(vsrc) i(vsup)
 .save @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xcore.xm5a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xm5a.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xcore.xm6a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xm6a.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xcore.xm7a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xm7a.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xm7a.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xcore.xm8a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xm8a.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xm8a.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xcore.xm9a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xm9a.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xm9a.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xcore.xm10a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xm10a.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xm10a.msky130_fd_pr__nfet_01v8[id]
+* headroom monitors
+* The mixer core may be its extraction, whose devices are one per finger under other names, so the
+* bench reads VDS less VDSAT from monitor fingers of its own. Each is a 5 um finger like those of M5, M6
+* and the quad, with every terminal a buffered copy of the core's node, so it sits at exactly their
+* bias and loads nothing.
+ecs1 mon_s1 0 xdut.s1 0 1
+ecs2 mon_s2 0 xdut.s2 0 1
+ecsp mon_csp 0 xdut.csp 0 1
+ecsn mon_csn 0 xdut.csn 0 1
+eclop mon_lop 0 xdut.lop_g 0 1
+eclon mon_lon 0 xdut.lon_g 0 1
+ecifp mon_ifp 0 xdut.ifp_c 0 1
+ecifn mon_ifn 0 xdut.ifn_c 0 1
+xmon5 mon_csp mon_s1 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmon6 mon_csn mon_s2 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmon7 mon_ifp mon_lop mon_csp 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmon8 mon_ifn mon_lon mon_csp 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmon9 mon_ifp mon_lon mon_csn 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmon10 mon_ifn mon_lop mon_csn 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+.save @m.xmon5.msky130_fd_pr__nfet_01v8[vds] @m.xmon5.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xmon6.msky130_fd_pr__nfet_01v8[vds] @m.xmon6.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xmon7.msky130_fd_pr__nfet_01v8[vds] @m.xmon7.msky130_fd_pr__nfet_01v8[vdsat] @m.xmon7.msky130_fd_pr__nfet_01v8[id]
+.save @m.xmon8.msky130_fd_pr__nfet_01v8[vds] @m.xmon8.msky130_fd_pr__nfet_01v8[vdsat] @m.xmon8.msky130_fd_pr__nfet_01v8[id]
+.save @m.xmon9.msky130_fd_pr__nfet_01v8[vds] @m.xmon9.msky130_fd_pr__nfet_01v8[vdsat] @m.xmon9.msky130_fd_pr__nfet_01v8[id]
+.save @m.xmon10.msky130_fd_pr__nfet_01v8[vds] @m.xmon10.msky130_fd_pr__nfet_01v8[vdsat] @m.xmon10.msky130_fd_pr__nfet_01v8[id]
 
 .control
 set wr_vecnames
@@ -54,14 +74,14 @@ meas tran id_m1_a avg @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id] from=50n to=
 
 * headroom of M5, M6 and the ON quad device
 * The ON device of each pair is taken at every point as the one with the larger drain current.
-let h5 = @m.xdut.xcore.xm5a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xm5a.msky130_fd_pr__nfet_01v8[vdsat]
-let h6 = @m.xdut.xcore.xm6a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xm6a.msky130_fd_pr__nfet_01v8[vdsat]
-let h7 = @m.xdut.xcore.xm7a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xm7a.msky130_fd_pr__nfet_01v8[vdsat]
-let h8 = @m.xdut.xcore.xm8a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xm8a.msky130_fd_pr__nfet_01v8[vdsat]
-let h9 = @m.xdut.xcore.xm9a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xm9a.msky130_fd_pr__nfet_01v8[vdsat]
-let h10 = @m.xdut.xcore.xm10a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xm10a.msky130_fd_pr__nfet_01v8[vdsat]
-let on78 = @m.xdut.xcore.xm7a.msky130_fd_pr__nfet_01v8[id] gt @m.xdut.xcore.xm8a.msky130_fd_pr__nfet_01v8[id]
-let on910 = @m.xdut.xcore.xm9a.msky130_fd_pr__nfet_01v8[id] gt @m.xdut.xcore.xm10a.msky130_fd_pr__nfet_01v8[id]
+let h5 = @m.xmon5.msky130_fd_pr__nfet_01v8[vds] - @m.xmon5.msky130_fd_pr__nfet_01v8[vdsat]
+let h6 = @m.xmon6.msky130_fd_pr__nfet_01v8[vds] - @m.xmon6.msky130_fd_pr__nfet_01v8[vdsat]
+let h7 = @m.xmon7.msky130_fd_pr__nfet_01v8[vds] - @m.xmon7.msky130_fd_pr__nfet_01v8[vdsat]
+let h8 = @m.xmon8.msky130_fd_pr__nfet_01v8[vds] - @m.xmon8.msky130_fd_pr__nfet_01v8[vdsat]
+let h9 = @m.xmon9.msky130_fd_pr__nfet_01v8[vds] - @m.xmon9.msky130_fd_pr__nfet_01v8[vdsat]
+let h10 = @m.xmon10.msky130_fd_pr__nfet_01v8[vds] - @m.xmon10.msky130_fd_pr__nfet_01v8[vdsat]
+let on78 = @m.xmon7.msky130_fd_pr__nfet_01v8[id] gt @m.xmon8.msky130_fd_pr__nfet_01v8[id]
+let on910 = @m.xmon9.msky130_fd_pr__nfet_01v8[id] gt @m.xmon10.msky130_fd_pr__nfet_01v8[id]
 let hq1 = on78*h7 + (1-on78)*h8
 let hq2 = on910*h9 + (1-on910)*h10
 
@@ -117,14 +137,14 @@ tran 2p 250n 0 5p
 meas tran lg10_id_m1_a avg @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id] from=50n to=250n
 
 * headroom over the large record
-let h5 = @m.xdut.xcore.xm5a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xm5a.msky130_fd_pr__nfet_01v8[vdsat]
-let h6 = @m.xdut.xcore.xm6a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xm6a.msky130_fd_pr__nfet_01v8[vdsat]
-let h7 = @m.xdut.xcore.xm7a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xm7a.msky130_fd_pr__nfet_01v8[vdsat]
-let h8 = @m.xdut.xcore.xm8a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xm8a.msky130_fd_pr__nfet_01v8[vdsat]
-let h9 = @m.xdut.xcore.xm9a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xm9a.msky130_fd_pr__nfet_01v8[vdsat]
-let h10 = @m.xdut.xcore.xm10a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xm10a.msky130_fd_pr__nfet_01v8[vdsat]
-let on78 = @m.xdut.xcore.xm7a.msky130_fd_pr__nfet_01v8[id] gt @m.xdut.xcore.xm8a.msky130_fd_pr__nfet_01v8[id]
-let on910 = @m.xdut.xcore.xm9a.msky130_fd_pr__nfet_01v8[id] gt @m.xdut.xcore.xm10a.msky130_fd_pr__nfet_01v8[id]
+let h5 = @m.xmon5.msky130_fd_pr__nfet_01v8[vds] - @m.xmon5.msky130_fd_pr__nfet_01v8[vdsat]
+let h6 = @m.xmon6.msky130_fd_pr__nfet_01v8[vds] - @m.xmon6.msky130_fd_pr__nfet_01v8[vdsat]
+let h7 = @m.xmon7.msky130_fd_pr__nfet_01v8[vds] - @m.xmon7.msky130_fd_pr__nfet_01v8[vdsat]
+let h8 = @m.xmon8.msky130_fd_pr__nfet_01v8[vds] - @m.xmon8.msky130_fd_pr__nfet_01v8[vdsat]
+let h9 = @m.xmon9.msky130_fd_pr__nfet_01v8[vds] - @m.xmon9.msky130_fd_pr__nfet_01v8[vdsat]
+let h10 = @m.xmon10.msky130_fd_pr__nfet_01v8[vds] - @m.xmon10.msky130_fd_pr__nfet_01v8[vdsat]
+let on78 = @m.xmon7.msky130_fd_pr__nfet_01v8[id] gt @m.xmon8.msky130_fd_pr__nfet_01v8[id]
+let on910 = @m.xmon9.msky130_fd_pr__nfet_01v8[id] gt @m.xmon10.msky130_fd_pr__nfet_01v8[id]
 let hq1 = on78*h7 + (1-on78)*h8
 let hq2 = on910*h9 + (1-on910)*h10
 let early = 10*(time lt 50n)

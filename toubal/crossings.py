@@ -97,10 +97,10 @@ def main():
                           arguments.cores)
         cases.append((crossing["case"], crossing, result))
     for wire in BOND_WIRES:
-        result = simulate(config, ["conv"], "tt", arguments.out / f"bond_{wire}", ["--at", f"lbond={wire}"],
+        result = simulate(config, ["conv"], "tt", arguments.out / f"bond_{wire}", ["--at", f"lwire={wire}"],
                           arguments.cores)
         label = f"vdd bond wire {float(wire) * 1e9:g} nH"
-        cases.append((label, {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27, "lbond": wire}, result))
+        cases.append((label, {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27, "lwire": wire}, result))
 
     # Write the record
     lines = [
