@@ -54,11 +54,19 @@ xmsn st nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4
 xmsd st enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmst pg st vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* vb replica, M1 density, 50 uA
-* One 5 um finger like M1's, because the models are binned by width and a 2 um replica ran M1 at 10.6 mA at ff_cold.
-xmfb vb pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
-xmrb vb vb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* vb replica, M1 density, 100 uA
+* Two 5 um fingers like M1's, under a cascode with its gate at vdd like M2's, so its drain sits at d1.
+* The kit's corner shift scales with one over the finger count, so a single finger misses M1 by 5 %.
+* The diode connection goes through a follower from the cascode's drain, because d1 is above vb.
+xmfb yb plo vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=1 nf=40 ad=29 as=29 pd=211.6 ps=211.6
+xmcb yb vdd xb vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmrb xb vb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmfvb vdd yb vb vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xmsfb vb nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmoffb vb enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoffyb yb enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* yb is the loop's dominant pole
+xcyb yb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcvb vb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * vb3 replica, M3 density with 86 mV on a 1.7 kohm source resistor, 50 uA
@@ -70,24 +78,35 @@ xrb3 sb3 vss vss sky130_fd_pr__res_high_po w=1 l=3.98
 xmoffb3 vb3 hgbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcvb3 vb3 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* vbmix replica, M5 density, 50 uA
-xmfmx vbmix pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
-xmrmx vbmix vbmix vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* vbmix replica, M5 density, 250 uA
+* One 5 um finger like M5's, under a cascode at quad density with its gate at vblo, so its drain sits at csp
+xmfmx vbmix pg vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 nf=20 ad=14.5 as=14.5 pd=105.8 ps=105.8
+xmcmx vbmix vblo xmx vss sky130_fd_pr__nfet_01v8 w=12.5 l=0.15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xmrmx xmx vbmix vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmoffmx vbmix enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * vbmix is the balun centre tap, so it is bypassed hard to keep RF off the M5, M6 gates
 xcmx1 vbmix vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcmx2 vbmix vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* vblo replica stack, quad at 20 uA/um on a VDSAT plus 0.1 V source node, 50 uA
-xmflo vblo pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
-xmrlo vblo vblo slo vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
-xrlo slo vss vss sky130_fd_pr__res_high_po w=1 l=25
+* vblo mirror, 100 uA
+* A wide, low-density PMOS pair fed from nref keeps the mirror saturated at fast, hot and 1.62 V,
+* where a copy of the reference PMOS had under 1 mV of VSD over VDSAT.
+xmsklo plo nref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9
+xmdlo plo plo vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=1 nf=40 ad=29 as=29 pd=211.6 ps=211.6
+xmflo vblo plo vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=1 nf=40 ad=29 as=29 pd=211.6 ps=211.6
+xmoffplo plo en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* vblo replica, quad at 20 uA/um on a VDSAT plus 0.1 V source node
+* One 5 um finger like the quad's
+xmrlo vblo vblo slo vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrlo slo vss vss sky130_fd_pr__res_high_po w=2 l=25
 xmofflo vblo enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcvlo vblo vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* vbp replica, bleed density, 20 uA
-xmsinkp vbp nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmrp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* vbp replica, bleed density, 50 uA
+* One 5 um finger like the bleed's
+xmsinkp vbp nref vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmrp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmoffp2 vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcvbp vdd vbp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
