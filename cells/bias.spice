@@ -69,12 +69,12 @@ xmoffyb yb enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 xcyb yb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcvb vb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* vb3 replica, M3 density with 86 mV on a 1.7 kohm source resistor, 50 uA
+* vb3 replica, M3 density on 44 times Rdeg, 100 uA
 * One 5 um finger like M3's. The resistor is 44 times Rdeg, as M3 is 44 fingers.
-xmfb3 fvb3 pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xmfb3 fvb3 pg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=5.8 as=5.8 pd=42.3 ps=42.3
 xmsb3 vb3 hgbn fvb3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmrb3 vb3 vb3 sb3 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xrb3 sb3 vss vss sky130_fd_pr__res_high_po w=1 l=3.98
+xrb3 sb3 vss vss sky130_fd_pr__res_high_po w=1 l=8.67
 xmoffb3 vb3 hgbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcvb3 vb3 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 

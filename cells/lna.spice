@@ -22,10 +22,13 @@ xm2 pri hgf d1 vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=58 as=58 pd=423
 xm2d dump hgbf d1 vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=58 as=58 pd=423.2 ps=423.2
 
 * dump node feed and decoupling
-* About 125 ohm drops 0.5 V at 4 mA. The local 3.6 pF returns the dumped RF current to vss, not to pc.
-xrdmp vdd dump vss sky130_fd_pr__res_high_po w=20 l=6.5
+* About 64 ohm drops 0.5 V at the 8 mA that M1 rectifies to with -10 dBm at the pin in low gain.
+* The local 7.2 pF returns all but about 14 % of the dumped RF current to vss, not to pc.
+xrdmp vdd dump vss sky130_fd_pr__res_high_po w=40 l=6.5
 xcdmp1 dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdmp2 dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdmp3 dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdmp4 dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * cascode gate filters
 * 3.6 kohm with 0.8 pF, so the gates are AC ground at RF and switch in about 3 ns
@@ -42,15 +45,16 @@ xcc3 g g3 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xrb3 vb3 g3 vss sky130_fd_pr__res_high_po w=1 l=60
 
 * low-gain device
-* 2.2 mA at 10 uA/um, L 0.15 (gm/ID 14), gm 31 mS, 44 fingers of the vb3 replica
+* 4.4 mA at 20 uA/um, L 0.15, 44 fingers of the vb3 replica
 xm3 d3 g3 s3 vss sky130_fd_pr__nfet_01v8 w=220 l=0.15 nf=44 ad=63.8 as=63.8 pd=465.5 ps=465.5
-* Rdeg 39 ohm, the replica's 1.7 kohm over 44, drops 86 mV, so gm3 Rdeg is 1.2 and the step follows Rdeg
-* At 48 ohm the step was 16.8 dB at ff_cold, so it was lowered to centre the step over the corners.
-xrdega s3 vss vss sky130_fd_pr__res_high_po w=10 l=1.1
-xrdegb s3 vss vss sky130_fd_pr__res_high_po w=10 l=1.1
+* Rdeg 73 ohm, the replica's 3.26 kohm over 44, so gm3 Rdeg is about 3
+* M3 runs at twice M1's density and this much degeneration so that it stays linear at -10 dBm.
+* A larger Rdeg would lower the mixer's drive further but push the step past 17 dB at ff_cold.
+xrdega s3 vss vss sky130_fd_pr__res_high_po w=10 l=3.2
+xrdegb s3 vss vss sky130_fd_pr__res_high_po w=10 l=3.2
 
 * low-gain cascode
-* 2.2 mA at 20 uA/um, L 0.15
+* 4.4 mA at 40 uA/um, L 0.15
 xm4 pri hgb4 d3 vss sky130_fd_pr__nfet_01v8 w=110 l=0.15 nf=22 ad=31.9 as=31.9 pd=232.8 ps=232.8
 
 * primary tuning and damper, across the winding
