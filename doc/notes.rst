@@ -114,3 +114,110 @@ Plain ngspice runs outside signoff, without ``set ngbehavior=hsa`` in .spiceinit
 differently and gave M1 5.58 mA against 4.72 mA under signoff. Scratch decks now carry the same
 .spiceinit as signoff's runs.
 
+
+Bias replicas did not track
+---------------------------
+
+The first replicas were diodes. The vb replica sat at a VDS of 0.76 V against M1's 0.89 V at tt, and
+the vbmix replica was one 1 um finger against M5's 5 um fingers. The replica bench (LO at rest) gave
+M1 at +5.7 % of its replica times the design ratio at tt and +31.8 % at ff_cold, M5 at +19.5 % and the
+quad at +47.5 % at ss_cold. Each replica now uses its device's 5 um finger. The vb replica sits under a
+cascode with its gate at vdd, so its drain follows d1, and its diode connection goes through an lvt
+follower. The vbmix replica sits under a cascode with its gate at vblo, so its drain follows csp. The
+vbp replica is one bleed finger. The largest error is now -4.0 % (M1) at tt, +5.5 % (M5) and +6.7 %
+(quad) at ff_cold, and -6.1 % (M1) at ff, 85 C and 1.62 V (`signoff sim signoff/toubal.toml replica
+--corner C`, and `--corner ff_cold --at temp=85 --at vdd=1.62`, schematic).
+
+Two things in the kit's models cost time here:
+
+- The corner shift of nfet_01v8 scales with one over the finger count. At equal bias a one-finger device
+  missed an 80-finger one by +5.3 % at ss_cold and -3.3 % at ff_cold, two fingers by half that. The vb
+  replica has two fingers for this reason.
+- A 2.5 um finger falls in another width bin and carried 52 % less than half of a 5 um finger at
+  ff_cold, so no replica or cascode uses a finger narrower than 5 um.
+
+The vblo mirror, a copy of the reference PMOS, had 0.56 mV of VSD over VDSAT at ff, 85 C and 1.62 V.
+It is now fed from a wide, low-density PMOS pair and keeps 147 mV there.
+
+Low gain compressed at -10 dBm
+------------------------------
+
+With one tone at -10 dBm available in low gain, a scratch copy of the conv bench gave 1.69 dB of
+compression at tt. A Fourier split of the chain showed three parts. M1 rectified to 7.9 mA and the
+125 ohm dump feed fell to 0.61 V, so M1 left saturation and the pin voltage rose by 0.57 dB. M3, at
+2.2 mA with gm3 Rdeg of 1.2, lost 0.5 dB from its gate to the secondary. The mixer lost 0.85 dB.
+
+The dump feed is now 64 ohm with 7.2 pF, which keeps the dump node above 1.16 V at tt. M3 runs at
+20 uA/um (4.4 mA by design) over a 73 ohm Rdeg, so its branch is linear to within 0.1 dB, and the
+lower low-gain gain relieves the mixer. The mixer's own compression cannot be changed from the LNA
+side except through the gain step.
+
+On the way, a 69 ohm Rdeg left the quad 45.9 mV of headroom at ss_hot. An lvt diode in place of the
+vblo replica's source resistor, meant to give csp a negative temperature coefficient, put csp at
+0.66 V and the quad at -108 mV. The resistor stayed, and Rdeg went to 73 ohm.
+
+The figures below are from the scratch conv copy at each corner, run through `signoff sim`, on the
+schematic. Compression is the low-gain conversion gain at -40 dBm less that at -10 dBm, and headroom
+is the least VDS less VDSAT of M5, M6 and the ON quad device over the -10 dBm record.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - gain at -40 dBm (dB)
+     - gain at -10 dBm (dB)
+     - compression (dB)
+     - headroom (mV)
+   * - tt
+     - 17.80
+     - 17.21
+     - 0.59
+     - 122
+   * - ss_cold
+     - 17.97
+     - 17.13
+     - 0.83
+     - 65
+   * - ss_hot
+     - 18.03
+     - 17.23
+     - 0.80
+     - 58
+   * - ff_cold
+     - 16.19
+     - 15.94
+     - 0.24
+     - 166
+
+Gain step high at ff_cold
+-------------------------
+
+Because M3 is now heavily degenerated, low gain follows Rdeg while high gain follows M1's gm, and the
+step spreads over the corners. It is 14.9 dB at tt, 14.0 dB at ss_cold, 14.5 dB at ss_hot and
+16.9 dB at ff_cold (`signoff sim signoff/toubal.toml conv --corner C`, schematic), inside the
+specification's 17 dB but outside the 14 plus or minus 1 dB target at ff_cold. Two values of Rdeg
+were tried:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rdeg (ohm)
+     - step at ff_cold (dB)
+     - least headroom at ss_hot, -10 dBm low gain (mV)
+   * - 69
+     - 16.5
+     - 45.9
+   * - 73
+     - 16.9
+     - 58.3
+
+The second is kept, because the headroom is a limit and the step meets its own.
+
+Noise figure without the low-gain branch
+----------------------------------------
+
+With every device of the low-gain branch deleted (Cc3, the vb3 feed, M3, Rdeg, M4 and the M4 gate
+filter), a scratch copy of the noise bench gives an LNA noise figure of 2.01 dB at tt. The committed
+circuit gives 2.25 dB (`signoff sim signoff/toubal.toml noise --corner tt`, nf_db), so the branch costs
+0.25 dB, of which its own noise is 0.07 dB (nf_db_no_lg 2.19 dB) and the rest is its load on g. Both
+figures are from the schematic.
