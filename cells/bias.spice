@@ -79,9 +79,9 @@ xmoffb3 vb3 hgbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29
 xcvb3 vb3 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * vbmix replica, M5 density, 250 uA
-* One 5 um finger like M5's, under a cascode at quad density with its gate at vblo, so its drain sits at csp
+* One 5 um finger like M5's, under a cascode of three 5 um fingers with its gate at vblo, so its drain sits at csp
 xmfmx vbmix pg vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 nf=20 ad=14.5 as=14.5 pd=105.8 ps=105.8
-xmcmx vbmix vblo xmx vss sky130_fd_pr__nfet_01v8 w=12.5 l=0.15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xmcmx vbmix vblo xmx vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
 xmrmx xmx vbmix vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmoffmx vbmix enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * vbmix is the balun centre tap, so it is bypassed hard to keep RF off the M5, M6 gates

@@ -124,9 +124,43 @@ M1 at +5.7 % of its replica times the design ratio at tt and +31.8 % at ff_cold,
 quad at +47.5 % at ss_cold. Each replica now uses its device's 5 um finger. The vb replica sits under a
 cascode with its gate at vdd, so its drain follows d1, and its diode connection goes through an lvt
 follower. The vbmix replica sits under a cascode with its gate at vblo, so its drain follows csp. The
-vbp replica is one bleed finger. The largest error is now -4.0 % (M1) at tt, +5.5 % (M5) and +6.7 %
-(quad) at ff_cold, and -6.1 % (M1) at ff, 85 C and 1.62 V (`signoff sim signoff/toubal.toml replica
---corner C`, and `--corner ff_cold --at temp=85 --at vdd=1.62`, schematic).
+vbp replica is one bleed finger. The errors are now as below (`signoff sim signoff/toubal.toml replica
+--corner C`, and `--corner ff_cold --at temp=85 --at vdd=1.62` for the last column, schematic).
+M6 equals M5, and every quad device equals M7, because the LO is at rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff, 85 C, 1.62 V
+   * - M1 against the vb replica (%)
+     - -4.0
+     - -2.2
+     - -2.6
+     - -3.2
+     - -6.1
+   * - M5 against the vbmix replica (%)
+     - 0.7
+     - 1.6
+     - 1.0
+     - 2.8
+     - -0.2
+   * - M7 against the vblo replica (%)
+     - -0.9
+     - 4.0
+     - 1.4
+     - 1.7
+     - 3.3
+   * - supply power, LO at rest (mW)
+     - 13.0
+     - 8.1
+     - 10.8
+     - 16.3
+     - 15.7
 
 Two things in the kit's models cost time here:
 
@@ -169,25 +203,25 @@ is the least VDS less VDSAT of M5, M6 and the ON quad device over the -10 dBm re
      - compression (dB)
      - headroom (mV)
    * - tt
-     - 17.80
-     - 17.21
-     - 0.59
-     - 122
+     - 17.79
+     - 17.18
+     - 0.60
+     - 124
    * - ss_cold
-     - 17.97
-     - 17.13
-     - 0.83
-     - 65
+     - 17.94
+     - 17.10
+     - 0.85
+     - 66
    * - ss_hot
-     - 18.03
-     - 17.23
-     - 0.80
-     - 58
+     - 18.02
+     - 17.21
+     - 0.81
+     - 61
    * - ff_cold
-     - 16.19
-     - 15.94
-     - 0.24
-     - 166
+     - 16.18
+     - 15.92
+     - 0.27
+     - 170
 
 Gain step high at ff_cold
 -------------------------
@@ -209,7 +243,7 @@ were tried:
      - 45.9
    * - 73
      - 16.9
-     - 58.3
+     - 61.3
 
 The second is kept, because the headroom is a limit and the step meets its own.
 
