@@ -171,7 +171,8 @@ Two things in the kit's models cost time here:
   ff_cold, so no replica or cascode uses a finger narrower than 5 um.
 
 The vblo mirror, a copy of the reference PMOS, had 0.56 mV of VSD over VDSAT at ff, 85 C and 1.62 V.
-It is now fed from a wide, low-density PMOS pair and keeps 147 mV there.
+It is now fed from a wide, low-density PMOS pair and keeps 147 mV there (a scratch copy of the
+replica bench that also prints the mirror's VSD and VDSAT, run at that point, schematic).
 
 Low gain compressed at -10 dBm
 ------------------------------
