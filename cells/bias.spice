@@ -74,7 +74,7 @@ xcvb vb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xmfb3 fvb3 pg vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=5.8 as=5.8 pd=42.3 ps=42.3
 xmsb3 vb3 hgbn fvb3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmrb3 vb3 vb3 sb3 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xrb3 sb3 vss vss sky130_fd_pr__res_high_po w=1 l=8.67
+xrb3 sb3 vss vss sky130_fd_pr__res_high_po w=1 l=6.58
 xmoffb3 vb3 hgbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcvb3 vb3 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 

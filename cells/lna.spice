@@ -47,11 +47,12 @@ xrb3 vb3 g3 vss sky130_fd_pr__res_high_po w=1 l=60
 * low-gain device
 * 4.4 mA at 20 uA/um, L 0.15, 44 fingers of the vb3 replica
 xm3 d3 g3 s3 vss sky130_fd_pr__nfet_01v8 w=220 l=0.15 nf=44 ad=63.8 as=63.8 pd=465.5 ps=465.5
-* Rdeg 73 ohm, the replica's 3.26 kohm over 44, so gm3 Rdeg is about 3
-* M3 runs at twice M1's density and this much degeneration so that it stays linear at -10 dBm.
-* A larger Rdeg would lower the mixer's drive further but push the step past 17 dB at ff_cold.
-xrdega s3 vss vss sky130_fd_pr__res_high_po w=10 l=3.2
-xrdegb s3 vss vss sky130_fd_pr__res_high_po w=10 l=3.2
+* Rdeg 56 ohm, the replica's 2.46 kohm over 44, so gm3 Rdeg is about 2.3
+* M3 runs at twice M1's density with this much degeneration so that it stays linear at -10 dBm.
+* With the balun at its 20.7 dB budget, 73 ohm put the step at 17.2 dB at ff_cold, so Rdeg was cut to
+* centre the step over the corners (13.1 to 15.5 dB).
+xrdega s3 vss vss sky130_fd_pr__res_high_po w=10 l=2.21
+xrdegb s3 vss vss sky130_fd_pr__res_high_po w=10 l=2.21
 
 * low-gain cascode
 * 4.4 mA at 40 uA/um, L 0.15

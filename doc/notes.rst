@@ -131,6 +131,7 @@ This is also the check behind the conv bench's earlier divergence with ``.option
 "Conversion record not whole periods"). The circuit decays from every kick at every corner, so the
 5.3 GHz oscillation seen with interp was numerical, not a loop in the circuit.
 
+
 High-gain IIP3 spent on LNA gain
 --------------------------------
 
@@ -181,6 +182,10 @@ is 151 mV at tt, 79 mV at ss_cold, 57 mV at ss_hot and 201 mV at ff_cold (conv b
 dump feed and M1 drive sized for the rectified current. Both are in the LNA's low-gain branch, which
 was not changed with the dampers, so the row stays missed at ss_cold for now.
 
+The low-gain branch was then reworked (see "Low gain compressed at -10 dBm" below), and with the
+lowered dampers the compression is now 0.22 dB at tt, 0.32 dB at ss_cold, 0.35 dB at ss_hot and
+0.05 dB at ff_cold (conv bench, extracted mixer core).
+
 Mixer core diffusion drawn in pieces
 ------------------------------------
 
@@ -199,6 +204,79 @@ core bench at ff_cold drew 1.66 mA a side through RL and refused to print, becau
 allows at most 1.6 mA. The bias in the bench was not the top level's at that corner. Each corner of
 signoff/mixer_core.toml now carries the top level's own operating point, taken from a scratch
 transient of the whole front-end with the LO running:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vbmix (V)
+     - vblo (V)
+     - bleed a side (mA)
+   * - tt
+     - 0.948
+     - 1.272
+     - 0.620
+   * - ss_cold
+     - 0.964
+     - 1.203
+     - 0.415
+   * - ss_hot
+     - 0.975
+     - 1.304
+     - 0.572
+   * - ff_cold
+     - 0.919
+     - 1.232
+     - 0.689
+
+The bias check now allows 0.5 to 2 mA a side. The core's conversion gain from the secondary's EMF to
+the IF is then 7.13 dB at tt, 7.48 dB at ss_cold, 7.32 dB at ss_hot and 6.87 dB at ff_cold on the
+extracted core, against 7.25, 7.65, 7.48 and 6.94 dB on the schematic (`signoff sim
+signoff/mixer_core.toml core --corner C`, with and without ``--schematic``).
+
+IF buses of unequal length
+--------------------------
+
+In the first common-centroid layout each bus ran only between its own outermost vias. The ifp bus
+spans M7a to M7b and the ifn bus only M8a to M8b, so `signoff extract signoff/mixer_core.toml` gave
+ifp_c 13.56 fF of wiring against 12.72 fF on ifn_c, and lop_g 5.32 fF against 5.15 fF on lon_g. Both
+buses of every pair now span the same length and every column runs to the highest bus, which gives
+13.85 and 13.86 fF on the IF nets and 5.54 and 5.70 fF on lop_g and lon_g.
+
+Conv bench on the extracted core
+--------------------------------
+
+With the mixer core's layout key in signoff/toubal.toml, `signoff sim signoff/toubal.toml conv
+--corner tt` printed no figure. The bench read vds, vdsat and id of xm5a, xm6a and xm7a to xm10a
+inside xcore, and the extracted core holds one device a finger with other names, so ngspice rejected
+every headroom expression. The conv and replica benches now read the core through monitor fingers of
+their own: one 5 um finger for each of M5, M6 and M7 to M10, whose terminals are buffered copies of
+the core's nodes, so each sits at exactly the bias of that device's fingers and loads nothing. The
+replica bench also checks the monitors' M5 and M6 currents against what the IF loads and bleeds
+deliver, and prints nothing if they differ by 1 % or more.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure at tt
+     - schematic core (`signoff sim signoff/toubal.toml conv --corner tt --schematic`)
+     - extracted core (`signoff sim signoff/toubal.toml conv --corner tt`)
+   * - high-gain conversion gain (dB)
+     - 27.23
+     - 27.10
+   * - gain step (dB)
+     - 13.91
+     - 13.91
+   * - mixer headroom, high gain (mV)
+     - 270.7
+     - 283.6
+   * - mixer headroom, low gain at -10 dBm (mV)
+     - 177.3
+     - 183.8
+   * - supply power, high gain (mW)
+     - 13.60
+     - 13.59
+
 
 Bias replicas did not track
 ---------------------------
@@ -284,55 +362,6 @@ is the least VDS less VDSAT of M5, M6 and the ON quad device over the -10 dBm re
    :header-rows: 1
 
    * - corner
-     - vbmix (V)
-     - vblo (V)
-     - bleed a side (mA)
-   * - tt
-     - 0.948
-     - 1.272
-     - 0.620
-   * - ss_cold
-     - 0.964
-     - 1.203
-     - 0.415
-   * - ss_hot
-     - 0.975
-     - 1.304
-     - 0.572
-   * - ff_cold
-     - 0.919
-     - 1.232
-     - 0.689
-
-The bias check now allows 0.5 to 2 mA a side. The core's conversion gain from the secondary's EMF to
-the IF is then 7.13 dB at tt, 7.48 dB at ss_cold, 7.32 dB at ss_hot and 6.87 dB at ff_cold on the
-extracted core, against 7.25, 7.65, 7.48 and 6.94 dB on the schematic (`signoff sim
-signoff/mixer_core.toml core --corner C`, with and without ``--schematic``).
-
-IF buses of unequal length
---------------------------
-
-In the first common-centroid layout each bus ran only between its own outermost vias. The ifp bus
-spans M7a to M7b and the ifn bus only M8a to M8b, so `signoff extract signoff/mixer_core.toml` gave
-ifp_c 13.56 fF of wiring against 12.72 fF on ifn_c, and lop_g 5.32 fF against 5.15 fF on lon_g. Both
-buses of every pair now span the same length and every column runs to the highest bus, which gives
-13.85 and 13.86 fF on the IF nets and 5.54 and 5.70 fF on lop_g and lon_g.
-
-Conv bench on the extracted core
---------------------------------
-
-With the mixer core's layout key in signoff/toubal.toml, `signoff sim signoff/toubal.toml conv
---corner tt` prints no figure. The bench reads vds, vdsat and id of xm5a, xm6a and xm7a to xm10a
-inside xcore, and the extracted core holds one device a finger with other names, so ngspice rejects
-every headroom expression. The bench must take its headroom from devices that the extraction keeps
-by name, or from port nodes, before the conv rows can be judged on the extracted core.
-
-To compare the two sources meanwhile, a scratch copy of that run's deck had its probes pointed at
-one extracted finger of each device, with the drain and source in the same order as the schematic
-(x5 for xm5a, x6 for xm6a, x2 for xm7a, x18 for xm8a, x7 for xm9a and x0 for xm10a), and was run in
-ngspice with signoff's start-up file and measured by ``toubal.measure conv``. The headroom of the
-scratch run is taken on single 5 um fingers, not on whole units.
-
      - gain at -40 dBm (dB)
      - gain at -10 dBm (dB)
      - compression (dB)
@@ -361,42 +390,39 @@ scratch run is taken on single 5 um fingers, not on whole units.
 Gain step high at ff_cold
 -------------------------
 
-Because M3 is now heavily degenerated, low gain follows Rdeg while high gain follows M1's gm, and the
-step spreads over the corners. It is 14.9 dB at tt, 14.0 dB at ss_cold, 14.5 dB at ss_hot and
-16.9 dB at ff_cold (`signoff sim signoff/toubal.toml conv --corner C`, schematic), inside the
-specification's 17 dB but outside the 14 plus or minus 1 dB target at ff_cold. Two values of Rdeg
-were tried:
+Because M3 is heavily degenerated, low gain follows Rdeg while high gain follows M1's gm, and the
+step spreads over the corners. With the first balun it was 14.9 dB at tt, 14.0 dB at ss_cold, 14.5 dB
+at ss_hot and 16.9 dB at ff_cold (`signoff sim signoff/toubal.toml conv --corner C`, schematic).
+Once the balun dampers brought the LNA to 20.7 dB, the same 73 ohm gave 17.16 dB at ff_cold, past
+the specification's 17 dB. Three values of Rdeg were recorded (the vb3 replica's resistor is 44 times
+Rdeg in each):
 
 .. list-table::
    :header-rows: 1
 
-   * - figure at tt
-     - schematic (`signoff sim signoff/toubal.toml conv --corner tt --schematic`)
-     - extracted core (scratch copy of `signoff sim signoff/toubal.toml conv --corner tt`)
-   * - high-gain conversion gain (dB)
-     - 33.13
-     - 32.99
-   * - gain step (dB)
-     - 13.78
-     - 13.77
-   * - mixer headroom (mV)
-     - 221.7
-     - 231.1
-   * - supply power, high gain (mW)
-     - 13.78
-     - 13.78
+   * - Rdeg (ohm), balun
+     - step over the four corners (dB)
+     - least headroom, low gain at -10 dBm (mV)
+   * - 69, first balun
+     - 16.5 at ff_cold
+     - 45.9 at ss_hot
+   * - 73, first balun
+     - 14.0 to 16.9
+     - 61.3 at ss_hot
+   * - 73, dampers lowered
+     - 14.5 to 17.16
+     - 142.7 at ss_cold
+   * - 63, dampers lowered
+     - 13.7 to 16.3
+     - 133.2 at ss_cold
+   * - 56, dampers lowered
+     - 13.1 to 15.5
+     - 124.7 at ss_cold
 
-   * - Rdeg (ohm)
-     - step at ff_cold (dB)
-     - least headroom at ss_hot, -10 dBm low gain (mV)
-   * - 69
-     - 16.5
-     - 45.9
-   * - 73
-     - 16.9
-     - 61.3
-
-The second is kept, because the headroom is a limit and the step meets its own.
+56 ohm is kept. The step is 13.9 dB at tt, and the low-gain compression at -10 dBm is at most
+0.35 dB (ss_hot). The lower LNA gain relieved the mixer enough that the headroom no longer sets
+Rdeg. Figures after the first balun are from `signoff sim signoff/toubal.toml conv --corner
+tt,ss_cold,ss_hot,ff_cold`, with the extracted mixer core.
 
 Noise figure without the low-gain branch
 ----------------------------------------
