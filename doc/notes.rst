@@ -428,7 +428,8 @@ Noise figure without the low-gain branch
 ----------------------------------------
 
 With every device of the low-gain branch deleted (Cc3, the vb3 feed, M3, Rdeg, M4 and the M4 gate
-filter), a scratch copy of the noise bench gives an LNA noise figure of 2.01 dB at tt. The committed
-circuit gives 2.25 dB (`signoff sim signoff/toubal.toml noise --corner tt`, nf_db), so the branch costs
-0.25 dB, of which its own noise is 0.07 dB (nf_db_no_lg 2.19 dB) and the rest is its load on g. Both
-figures are from the schematic.
+filter), a scratch copy of the noise bench gives an LNA noise figure of 2.17 dB at tt. The committed
+circuit gives 2.44 dB (`signoff sim signoff/toubal.toml noise --corner tt --schematic`, nf_db), so the
+branch costs 0.27 dB, of which its own noise is 0.06 dB (nf_db_no_lg 2.38 dB) and the rest is its load
+on g. Both figures are from the schematic, on the final circuit with the 56 ohm Rdeg and the lowered
+balun dampers.
