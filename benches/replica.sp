@@ -39,7 +39,7 @@ xdut rfin lop lon ifp ifn gr en vdd_chip 0 toubal_rx
 * working state of the reference loop
 .nodeset v(xdut.xbias.nref)=0.75 v(xdut.xbias.pg)={vdd-1.0}
 
-.save v(vsrc) i(vsup)
+.save v(vsrc) i(vsup) v(xdut.vbmix) v(xdut.vblo)
 .save @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
 .save @m.xdut.xbias.xmrb.msky130_fd_pr__nfet_01v8[id]
 .save @m.xdut.xbias.xmrmx.msky130_fd_pr__nfet_01v8[id]
@@ -104,6 +104,10 @@ meas tran m8_a avg i_m8 from=2u to=3u
 meas tran m9_a avg i_m9 from=2u to=3u
 meas tran m10_a avg i_m10 from=2u to=3u
 meas tran loads_a avg i_loads from=2u to=3u
+meas tran vbmix_v avg v(xdut.vbmix) from=2u to=3u
+meas tran vblo_v avg v(xdut.vblo) from=2u to=3u
+let i_bleed = abs(@m.xdut.xio.xmbp.msky130_fd_pr__pfet_01v8[id])
+meas tran bleed_a avg i_bleed from=2u to=3u
 
 * errors against replica times ratio
 let err_m1_pct = 100*(m1_a/(rep_vb_a*ratio_m1) - 1)
@@ -136,6 +140,8 @@ print monitor_err_pct
 if settled and in_window and replicas_on and monitors_ok
   print err_m1_pct err_m5_pct err_m6_pct err_m7_pct err_m8_pct err_m9_pct err_m10_pct
   print iref_ua id_m1_ma p_mw rep_vb_ua rep_mix_ua rep_lo_ua
+  let bleed_ma = bleed_a*1e3
+  print vbmix_v vblo_v bleed_ma
 else
   echo "replica: FAILED, bias state wrong, not settled or monitors off the core, no figures printed"
 end

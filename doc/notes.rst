@@ -234,6 +234,12 @@ the IF is then 7.13 dB at tt, 7.48 dB at ss_cold, 7.32 dB at ss_hot and 6.87 dB 
 extracted core, against 7.25, 7.65, 7.48 and 6.94 dB on the schematic (`signoff sim
 signoff/mixer_core.toml core --corner C`, with and without ``--schematic``).
 
+Once the bias replicas were reworked, the corner parameters were renewed from the replica bench of
+signoff/toubal.toml (LO at rest): vbmix 0.937, 0.942, 0.947 and 0.901 V, vblo 1.277, 1.202, 1.325 and
+1.200 V and 0.677, 0.466, 0.622 and 0.759 mA of bleed a side at tt, ss_cold, ss_hot and ff_cold. The
+extracted core then gives 7.02, 7.05, 7.12 and 6.87 dB (`signoff sim signoff/mixer_core.toml core
+--corner tt,ss_cold,ss_hot,ff_cold`).
+
 IF buses of unequal length
 --------------------------
 
