@@ -77,7 +77,7 @@ let id_tran = -1
 let iref_op = -1
 let id_op = -1
 let gm1 = -1
-let ifc = 50
+let ifc = 100
 let l1 = -1
 let rs1 = -1
 let l2_0 = -1
@@ -146,7 +146,7 @@ let cw_pri = @c.xdut.cw_pri[capacitance]
 let ratio_design = sqrt(l1/l2_0)
 
 * run the design point with RF drive
-ac lin 101 1.94g 2.94g
+ac lin 201 1.44g 3.44g
 let freq_ok = abs(real(frequency[ifc])/fcheck - 1) lt 1e-6
 let vg_a = v(xdut.g)[ifc]
 let vp_a = v(xdut.pri)[ifc]
@@ -175,7 +175,7 @@ end
 alter vrf acmag=0
 alter vlop acmag=1
 alter vlon acmag=1
-ac lin 101 1.94g 2.94g
+ac lin 201 1.44g 3.44g
 let vg_b = v(xdut.g)[ifc]
 let vp_b = v(xdut.pri)[ifc]
 let vc_b = v(vdd_chip)[ifc]
@@ -253,7 +253,7 @@ while k < npts
     let ok_op = 0
     let ok_op = (abs(@m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]/iref_tran - 1) lt 0.02) & (abs(@m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id]/id_tran - 1) lt 0.02)
     let c2_v[k] = @c.xdut.xio.xc2.c1[capacitance]
-    ac lin 101 1.94g 2.94g
+    ac lin 201 1.44g 3.44g
     let ggate = db((v(xdut.s1) - v(xdut.s2))/v(xdut.g))
     let atpk = ggate ge vecmax(ggate)
     let ipk = mean(vector(length(ggate))*atpk)/mean(atpk)

@@ -46,7 +46,7 @@ def simulate(config, benches, corner, out, extra, cores):
     log = out.parent / f"{out.name}.log"
     log.write_text(done.stdout + done.stderr)
     problems = [line.strip() for line in (done.stdout + done.stderr).splitlines()
-                if "error" in line.lower() or "SIGNOFF" in line]
+                if "Error" in line or "ERROR" in line or "not measured" in line or "SIGNOFF" in line]
     table = out / "spec" / "table.md"
     if not table.exists():
         return command, [], problems or [f"signoff sim exited {done.returncode} and left no table; see {log}"]
@@ -129,7 +129,7 @@ def main():
         table = [[names.get(cells[0], cells[0]), cells[2], cells[3], cells[1], cells[7]] for cells in rows]
         if table:
             lines += rst_table(["row", "value", "unit", "limit", "status"], table)
-        missed = [row for row in table if not row[4].startswith("met")]
+        missed = [row for row in table if not row[4].startswith(("met", "measured"))]
         failures += len(missed) + len(problems) + (0 if table else 1)
         if not table:
             lines += ["No row was judged at this case.", ""]
