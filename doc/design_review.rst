@@ -1,11 +1,16 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any circuit was drawn. Each finding below gives
-the case that failed, its severity, the fix that went into the plan and the bench, row or run that now
-answers it. Figures are from `signoff sim signoff/toubal.toml BENCH --corner C` on the schematic, with
-the wire loads, as of this landing. Rows named in the last column are judged by `signoff run` at every
-corner unless the row says otherwise.
+The plan was reviewed against the specification before any circuit was drawn, and the first cut was
+reviewed again by reading its netlists and re-running its benches. Each finding below gives the case
+that failed, its severity, the fix and the bench, row or run that now answers it. Unless a line says
+otherwise, figures are from one run on the final circuit, `signoff sim signoff/toubal.toml conv s11
+noise stab startup ringdown replica ratio --corner tt,ss_cold,ss_hot,ff_cold`, which simulates every
+block as its schematic with wire loads except the mixer core, which is its extraction. Rows named in
+the last column are judged by `signoff run` at every corner unless the row says otherwise.
+
+Findings on the plan
+--------------------
 
 .. list-table::
    :header-rows: 1
@@ -21,56 +26,53 @@ corner unless the row says otherwise.
        has a mode Q near 23, a MIM corner detunes it by 8 to 10 dB, and gain rises with the ratio, so
        there is no optimum.
      - serious
-     - Rd1 and Rd2 (res_high_po) across the windings set R1 and R2 and hold the mode Q near 4 to 6. The
+     - Rd1 and Rd2 (res_high_po) across the windings set R1 and R2 and hold the loaded Q near 3. The
        ratio is set at the simulated gain peak.
-     - Bench ratio, rows ratio_peak_inside and ratio_against_formula: at tt the peak is at n1/n2 0.615
-       against the formula's 0.664 (7.3 %), 0.9 dB above the least-loss ratio, and 5.4, 4.8 and
-       11.0 % at ss_cold, ss_hot and ff_cold. Bench s11, rows lna_peak_frequency and
-       lna_single_peak: one peak, at 2.42 GHz at tt, 2.33 GHz at ss_cold and ss_hot and 2.48 GHz at
-       ff_cold. Row conv_gain_hg: 33.1 dB at tt, 32.6 to 33.8 dB over the corners.
+     - Bench ratio, rows ratio_peak_inside and ratio_against_formula: the peak lies at n1/n2 0.682
+       against the formula's 0.679 at tt (0.37 %), 0.27 dB above the least-loss ratio, and within
+       0.04 to 0.61 % at the other corners. Bench s11, rows lna_peak_frequency and lna_single_peak:
+       one peak, at 2.40 to 2.46 GHz. Row conv_gain_hg: 26.96 to 27.63 dB.
    * - F2
      - M3 on M1's gate node with its channel present in high gain loads g, costing Gm, NF and low-gain
        S11.
      - serious
      - M3 is AC-coupled by its own MIM, biased from vb3, pulled to vss in high gain. Lg is tuned
        between the two ranges.
-     - Rows s11_hg and s11_lg: -10.7 and -10.6 dB at tt, -10.4 and -9.6 dB at ss_cold. Row nf_lna:
-       2.17 dB at tt with the low-gain branch attached, and removing only its own noise gives 2.11 dB
-       (bench noise, nf_db_no_lg). A scratch copy with the whole branch deleted gave 1.85 dB against
-       2.03 dB, with the earlier M3 of W 120, and was not repeated for the present M3.
+     - Rows s11_hg and s11_lg: worst -9.99 and -9.81 dB (ss_cold). Row nf_lna: 2.44 dB at tt. A
+       scratch copy of the noise bench with the whole low-gain branch deleted gives 2.17 dB, and
+       removing only the branch's own noise gives 2.38 dB (doc/notes.rst, "Noise figure without the
+       low-gain branch").
    * - F3
      - M1's current, dumped in low gain, returns through the bond wire and pc into the primary and moves
        the step.
      - serious
-     - C1 goes across the winding (pri to pc). M2d drains into its own node, fed through 125 ohm and
-       decoupled by 3.6 pF.
-     - Row gain_step: 13.8 dB at tt, 13.0 dB at ss_cold, 13.1 dB at ss_hot, 16.1 dB at ff_cold. The
-       crossing run with the bond wire at 0.5 nH and 2 nH is not run yet and stands in signoff/pending.
+     - C1 goes across the winding (pri to pc). M2d drains into its own node, fed through 64 ohm and
+       decoupled by 7.2 pF.
+     - Row gain_step: 13.08 to 15.53 dB, 13.91 dB at tt. `make crossings` repeats conv at tt with the
+       vdd bond wire at 0.5 and 2 nH (doc/crossings.rst).
    * - F4
      - Mixer headroom at hot, low supply: RL's drop is largest at ss_hot, and the LO lifts csp and csn.
      - serious
      - RL drop near 0.4 V at tt, PMOS bleed into csp and csn, vblo from a replica.
-     - Row mixer_headroom (at least 50 mV): 222 mV at tt, 158 mV at ss_cold, 182 mV at ss_hot, 250 mV
-       at ff_cold. The fast, hot, low-supply crossing run is not run yet (pending).
+     - Row mixer_headroom (at least 50 mV): 246.9 to 291.8 mV. The fast, hot, low-supply crossing is in
+       doc/crossings.rst.
    * - F5
      - A bench that starts from .op, or a settle time against the loop's own final value, passes a
        dead bias. A start-up device that doesn't release steals current.
      - serious
      - The startup bench ramps vdd from zero, then drops and raises en, and measures against the design
        value. Every bench prints iref and M1's current.
-     - Row bias_startup: 0.94 us at tt, 0.96 us at ss_cold, 0.96 us at ss_hot, 0.94 us at ff_cold. The
-       leftover start-up current is under 2 pA. Rows iref_BENCH (12 to 30 uA) and m1_current_BENCH
-       (2 to 8 mA) on all seven benches.
+     - Row bias_startup: 0.91 to 0.96 us. Row startup_leftover: at most 9.1e-6 % of iref. Rows
+       iref_BENCH (12 to 30 uA) and m1_current_BENCH (2 to 8 mA) on every bench.
    * - F6
      - With near-lossless ports mu sits at about 1.04 at 0.1 GHz and 1.0003 at 10 GHz.
      - serious
      - Rd2 across the secondary gives real loss up to 10 GHz.
-     - Row lna_stability: mu_min 1.121 at tt, 1.121 at ss_cold, 1.120 at ss_hot, 1.121 at ff_cold. At
-       tt mu is 1.121, 2.24 and 1.200 at 0.1, 2.45 and 10 GHz in high gain, and 1.121, 2.22 and 1.204
-       in low gain.
+     - Row lna_stability: mu_min 1.094 at every corner. At tt mu is 1.094, 5.67 and 1.33 at 0.1, 2.45
+       and 10 GHz in high gain, and 1.094, 5.35 and 1.34 in low gain. See also R6.
    * - F7
-     - 500 ns transients for offset samples and two-tone records in CI came to about 98 whole-chain
-       runs.
+     - 500 ns transients for offset samples and two-tone records in CI came to about 98
+       whole-chain runs.
      - serious
      - A 200 ns single-tone record after 50 ns of settling, 60 ns offset samples with the LO only, and
        no two-tone record in CI.
@@ -84,4 +86,82 @@ corner unless the row says otherwise.
      - res_high_po's head mismatch dominates short RL units and sets the IF offset.
      - minor
      - RL is one 8 um wide unit per side.
-     - Stretch row if_offset: 3-sigma of 7.3 mV over 50 fixed-seed samples at tt.
+     - Stretch row if_offset: 3-sigma from -7.1 to 6.5 mV over 50 fixed-seed samples at tt (`signoff
+       sim signoff/toubal.toml offset --corner tt`).
+
+Findings on the first cut
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 32
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and what it shows
+   * - R1
+     - The LNA gave 26 dB to the secondary against its 20 dB budget, so high-gain IIP3 was -14.7 dBm
+       at tt on transistors and the chain was 2 dB compressed at -20 dBm.
+     - serious
+     - Rd1 cut to 130 ohm and Rd2 to about 235 ohm, L2 moved to the new gain peak (4.4 nH), C1 and C2
+       retuned. The LNA gives 20.2 dB from rfin to the secondary at tt.
+     - `make twotone` (doc/twotone.rst, mixer core extracted): high-gain IIP3 -8.11 dBm at tt and
+       -9.72, -9.63 and -9.74 dBm at ss_cold, ss_hot and ff_cold (-40 dBm a tone), against the target
+       of -12 dBm, and low-gain IIP3 0.92 dBm at tt. Conversion gain is 26.96 to 27.63 dB (row
+       conv_gain_hg). The model's IIP3 rows are not built yet.
+   * - R2
+     - Replicas at the wrong finger width and drain voltage: M1 +32 % at ff_cold, M5 and M6 +39 %, the
+       quad 20 % off, the vblo mirror with 0.5 mV of headroom at ff, 85 C, 1.62 V.
+     - serious
+     - Every replica uses 5 um fingers, M1's and M5's sit under cascodes that follow d1 and csp, and
+       the vblo mirror is a wide, low-density pair.
+     - Bench replica, rows replica_m1, replica_m5, replica_m6 and replica_m7 to replica_m10 (at most
+       10 %): M1 -4.0 to -2.2 %, M5 and M6 -0.2 to 3.9 %, the quad -0.9 to 3.8 %. Supply power in
+       conv: 13.59, 8.43, 11.06 and 17.82 mW at tt, ss_cold, ss_hot and ff_cold.
+   * - R3
+     - Low gain at -8 dBm was 2.3 dB compressed, M1 rectified to 9.7 mA and the 125 ohm dump feed
+       collapsed.
+     - serious
+     - Dump feed 64 ohm with 7.2 pF, M3 at 20 uA/um over a 56 ohm Rdeg. The lower LNA gain also
+       relieves the mixer.
+     - Conv bench, low gain at -10 dBm, rows lg_compression (at most 1 dB) and lg_large_headroom (at
+       least 50 mV): 0.05 to 0.35 dB and 124.7 to 210.7 mV.
+   * - R4
+     - The two-tone plan put IM3 on second-order products, and the conv LO period left the IF 269 Hz
+       off.
+     - serious
+     - Tones at 2.455 and 2.4575 GHz with the LO at exactly 408.997955 ps over 400 ns. The
+       measurement refuses a plan whose IM3 bin meets DC, a fundamental or a second-order product.
+     - tests/test_measure.py refuses the first plan and two other colliding ones; benches/twotone.sp
+       runs the new plan (doc/twotone.rst).
+   * - R5
+     - The measurement took the first value column as the IF, so a record with the RF first gave
+       -42.07 dBm and exit 0.
+     - serious
+     - Records are written with wr_vecnames, and toubal/measure.py selects rf_pin and if_diff by name
+       and refuses a record without them.
+     - tests/test_measure.py: records with the columns in either order give the same figure, and
+       records without names or with other names are refused.
+   * - R6
+     - Stability was shown on a two-port only, and a conv transient with ``.options interp`` had
+       diverged to volts at 5.3 GHz.
+     - serious
+     - Bench ringdown kicks rfin, the primary and vdd with 0.5 pC each, LO at rest. It found the
+       supply tank (1 nH bond wire, bare MIM decoupling) left 0.068 of its peak after 10 ns, so half of
+       the decoupling now has a 90 ohm series resistor per unit.
+     - Row ringdown_decay (at most 0.01): 1.8e-4 to 3.2e-4, worst on the primary kick. At tt the rfin,
+       primary and vdd kicks leave 8.7e-6, 2.2e-4 and 5.1e-5. The interp divergence was numerical
+       (doc/notes.rst, "Supply ringing after a kick").
+   * - R7
+     - The LNA's gain peaked 70 MHz under the band at the slow corners, and gain was measured at
+       2.45 GHz only.
+     - minor
+     - The balun retune put the peak at 2.40 to 2.46 GHz.
+     - Bench s11, row lna_droop (at most 2 dB): 0.03 to 0.11 dB.
+   * - R8
+     - The start-up leftover current was printed but not held, and F2's figure came from an earlier M3.
+     - minor
+     - A row on the leftover current, and F2 re-measured.
+     - Row startup_leftover (at most 1 %): at most 9.1e-6 %. F2 above.
