@@ -22,7 +22,7 @@ loaded tank resistances R1 and R2 fixed by dampers across each winding.
 | ifp, ifn | IF output, differential, for a baseband input of 10 kohm differential and 0.5 pF each side |
 | gr | gain range: high for high gain; a weak pull-down gives low gain when the pin floats |
 | en | enable: high is on; a weak pull-down keeps the IP off when the pin floats |
-| vdd, vss | 1.62 to 1.98 V, through a bond wire of about 1 nH; the IP holds 21.6 pF of MIM decoupling |
+| vdd, vss | 1.62 to 1.98 V, through a bond wire of about 1 nH; the IP holds 21.6 pF of MIM decoupling, half of it damped by series poly resistors |
 
 Toubal has no clocked logic. gr and en drive static CMOS gates inside the bias cell, which every bench
 simulates as transistors, so the specification's clauses on logic benches, Icarus reset tests, the
@@ -30,44 +30,68 @@ OpenROAD flow and logic faults have nothing to apply to.
 
 ## Results
 
-Every figure is from the schematic (hand-written SPICE with junction areas and estimated wire loads) in
-ngspice 45, run by `signoff sim signoff/toubal.toml BENCH --corner C`. No layout is drawn yet and the
-Verilog-A model is not built, so no figure comes from an extracted layout or from the model.
+Every figure in this table is from one run on the final circuit,
+`signoff sim signoff/toubal.toml conv s11 noise stab startup ringdown replica ratio --corner tt,ss_cold,ss_hot,ff_cold`
+in ngspice 45. Every block is simulated as its hand-written SPICE schematic with junction areas and
+estimated wire loads, except the mixer core, which is drawn (doc/mixer_core_layout.png) and simulated
+as its Magic extraction. The Verilog-A model is not built yet, so no figure comes from the model.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|---|
-| high-gain conversion gain (dB) | at least 20 | 33.1 | 32.6 | 32.9 | 33.8 | conv |
-| gain step (dB) | 14 plus or minus 3 | 13.8 | 13.0 | 13.1 | 16.1 | conv |
-| supply power, high gain (mW) | at most 20 at tt | 13.8 | 8.8 | 11.4 | 20.5 | conv |
-| mixer headroom (mV) | at least 50 | 222 | 158 | 182 | 250 | conv |
-| S11 high gain, worst in band (dB) | at most -8 | -10.7 | -10.4 | -10.7 | -12.2 | s11 |
-| S11 low gain, worst in band (dB) | at most -8 | -10.6 | -9.6 | -9.9 | -14.5 | s11 |
-| LNA gain peak (GHz) | one peak, 2.3 to 2.6 | 2.42 | 2.33 | 2.33 | 2.48 | s11 |
-| LNA noise figure (dB) | at most 5 | 2.17 | 2.21 | 2.89 | 1.49 | noise |
-| least mu, 0.1 to 10 GHz | at least 1 | 1.121 | 1.121 | 1.120 | 1.121 | stab |
-| bias settling (us) | at most 5 | 0.94 | 0.96 | 0.96 | 0.94 | startup |
-| balun ratio, peak against formula | within 15 % | 7.3 % | 5.4 % | 4.8 % | 11.0 % | ratio |
+| high-gain conversion gain (dB) | at least 20 | 27.10 | 26.96 | 27.63 | 27.37 | conv |
+| gain step (dB) | 14 plus or minus 3 | 13.91 | 13.08 | 13.51 | 15.53 | conv |
+| supply power, high gain (mW) | at most 20 at tt | 13.59 | 8.43 | 11.06 | 17.82 | conv |
+| mixer headroom, high gain (mV) | at least 50 | 283.6 | 246.9 | 291.8 | 279.3 | conv |
+| low-gain compression at -10 dBm (dB) | at most 1 | 0.22 | 0.32 | 0.35 | 0.05 | conv |
+| mixer headroom, low gain at -10 dBm (mV) | at least 50 | 183.8 | 124.7 | 155.6 | 210.7 | conv |
+| S11 high gain, worst in band (dB) | at most -8 | -10.40 | -9.99 | -10.19 | -11.65 | s11 |
+| S11 low gain, worst in band (dB) | at most -8 | -10.39 | -9.81 | -9.99 | -12.03 | s11 |
+| LNA gain peak (GHz) | one peak, 2.3 to 2.6 | 2.45 | 2.40 | 2.41 | 2.46 | s11 |
+| LNA in-band droop (dB) | at most 2 | 0.03 | 0.11 | 0.09 | 0.03 | s11 |
+| LNA noise figure (dB) | at most 5 | 2.44 | 2.45 | 3.14 | 1.73 | noise |
+| least mu, 0.1 to 10 GHz | at least 1 | 1.094 | 1.094 | 1.094 | 1.094 | stab |
+| ring-down, envelope after 10 ns over peak | at most 0.01 | 2.2e-4 | 1.8e-4 | 1.8e-4 | 3.2e-4 | ringdown |
+| bias settling (us) | at most 5 | 0.94 | 0.91 | 0.96 | 0.94 | startup |
+| start-up leftover current (% of iref) | at most 1 | 6e-7 | 9e-9 | 9e-6 | 3e-8 | startup |
+| M1 against its replica (%) | within 10 | -4.0 | -2.2 | -2.6 | -3.2 | replica |
+| M5 and M6 against their replica (%) | within 10 | 0.7 | 0.1 | -0.2 | 3.9 | replica |
+| each quad device against its replica (%) | within 10 | -0.9 | 1.2 | -0.8 | 3.8 | replica |
+| balun ratio, peak against formula (%) | within 15 | 0.37 | 0.61 | 0.24 | 0.04 | ratio |
 
 The cascade noise figure (noise bench) is an estimate with the LO switches held still, because ngspice
-has no periodic noise analysis: 3.3 dB at tt and 4.6 dB at ss_hot. The untrimmed IF offset over 50
-fixed-seed mismatch samples at tt (offset bench) has a 3-sigma of 7.3 mV against the stretch limit of
-20 mV. Supply power is a row at tt only. The IIP3 rows need the Verilog-A model and are open.
+has no periodic noise analysis: 5.8 dB at tt and 7.4 dB at ss_hot. It rose from the first cut's 3.3 dB
+because the LNA now gives 20 dB ahead of the mixer, where it gave 26. The untrimmed IF offset over 50
+fixed-seed mismatch samples at tt has a 3-sigma range of -7.1 to 6.5 mV against the stretch limit of
+20 mV (`signoff sim signoff/toubal.toml offset --corner tt`). Supply power is a row at tt only.
+
+The transistor two-tone (`make twotone`, doc/twotone.rst, mixer core extracted) gives a high-gain IIP3
+of -8.1 dBm at tt and -9.6 to -9.7 dBm at the other three corners, and a low-gain IIP3 of 0.9 dBm at
+tt. The IIP3 rows of the specification are judged on the Verilog-A model, which is not built yet, so
+they stand in signoff/pending. `make crossings` runs the benches once at crossings of supply,
+temperature and passives that the four corners leave out, and at two bond wires (doc/crossings.rst).
 signoff/pending lists every row, cell and planted fault that is not built or not met yet, with its
 reason.
 
+The mixer core alone (signoff/mixer_core.toml) passes DRC in KLayout's and Magic's decks and LVS in
+netgen, and its extraction gives a conversion gain of 6.87 to 7.12 dB from the secondary's EMF to the
+IF over the four corners (`signoff sim signoff/mixer_core.toml core --corner tt,ss_cold,ss_hot,ff_cold`).
+
 ## Using the checks
 
-You need ngspice 45, the SKY130 kit under `PDK_ROOT` (sky130A), Python 3 with venv, GNU make and the
-project's sign-off tool `signoff`, which must be on `PATH`. Only a run whose last line reads
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
-signoff/pending.
+You need ngspice 45, Magic, netgen and KLayout (with its Python module in `$PYTHON_EXE` or `python3`),
+the SKY130 kit under `PDK_ROOT` (sky130A), Python 3 with venv, GNU make, patch and the project's
+sign-off tool `signoff`, which must be on `PATH`. Only a run whose last line reads `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
 | command | what it does |
 |---|---|
-| `make test` | the test command: builds the Python environment, sweeps the gm/ID tables, runs pytest, prints signoff/pending and runs `signoff run signoff/toubal.toml` |
+| `make test` | the test command: builds the Python environment, sweeps the gm/ID tables, draws the mixer core, runs pytest, prints signoff/pending and runs `signoff run` on every configuration in signoff/ |
+| `make layout` | draws the mixer core into build/gds/mixer_core.gds and doc/mixer_core_layout.png |
 | `make sim` | runs the conv bench at tt and prints the conversion gain in both ranges |
 | `make gmid` | sweeps nfet_01v8 and pfet_01v8 into build/gmid/ (gm/ID, ID/W, gm/gds and fT against VGS) |
 | `make pytest` | the measurement tests |
+| `make twotone` | the transistor two-tone at tt in both ranges and at the other corners in high gain, recorded in doc/twotone.rst (not part of CI) |
+| `make crossings` | the benches at the crossings, recorded in doc/crossings.rst (not part of CI) |
 | `signoff sim signoff/toubal.toml BENCH --corner C` | one bench at one corner while you work |
 
 CI runs `.ci/run`, which installs what it needs and calls `make test`.
@@ -77,11 +101,12 @@ CI runs `.ci/run`, which installs what it needs and calls `make test`.
 | folder | contents |
 |---|---|
 | cells/ | one leaf block a file, and toubal_rx.spice, the top level that the benches include |
-| benches/ | ngspice testbenches: conv, s11, noise, stab, startup, offset, ratio |
-| toubal/ | the FFT gain and IIP3 measurement (measure.py) and the gm/ID sweep (gmid.py) |
-| tests/ | pytest, with its inputs in tests/cases/, and the planted faults in tests/faults/ that `signoff run` applies to a copy (crossed quad LO phases, inverted gain-range decode) |
-| signoff/ | toubal.toml, the locked limits copy and the pending list |
-| doc/ | design_review.rst (review findings and what answers them) and notes.rst (design failures) |
+| benches/ | ngspice testbenches: conv, s11, noise, stab, startup, ringdown, replica, offset, ratio, twotone and mixer_core (the core alone) |
+| layout/ | mixer_core.py, the gdstk script that draws the mixer core |
+| toubal/ | the FFT gain and IIP3 measurement (measure.py), the gm/ID sweep (gmid.py) and the two-tone and crossing runs |
+| tests/ | pytest, with its inputs in tests/cases/, and the planted faults in tests/faults/ that `signoff run` applies to a copy (crossed quad LO phases in the schematic and layout alike, inverted gain-range decode, one common-centroid quad gate on the wrong LO phase in the layout only) |
+| signoff/ | toubal.toml, mixer_core.toml, the locked limits copy and the pending list |
+| doc/ | design_review.rst (review findings and what answers them), notes.rst (design failures), twotone.rst and crossings.rst (generated records) and the layout picture |
 
 ## Sources
 
