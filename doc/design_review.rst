@@ -49,13 +49,13 @@ Findings on the plan
      - C1 goes across the winding (pri to pc). M2d drains into its own node, fed through 64 ohm and
        decoupled by 7.2 pF.
      - Row gain_step: 13.08 to 15.53 dB, 13.91 dB at tt. `make crossings` repeats conv at tt with the
-       vdd bond wire at 0.5 and 2 nH (doc/crossings.rst).
+       vdd bond wire at 0.5 and 2 nH: 13.90 and 13.92 dB (doc/crossings.rst).
    * - F4
      - Mixer headroom at hot, low supply: RL's drop is largest at ss_hot, and the LO lifts csp and csn.
      - serious
      - RL drop near 0.4 V at tt, PMOS bleed into csp and csn, vblo from a replica.
-     - Row mixer_headroom (at least 50 mV): 246.9 to 291.8 mV. The fast, hot, low-supply crossing is in
-       doc/crossings.rst.
+     - Row mixer_headroom (at least 50 mV): 246.9 to 291.8 mV. At the fast, hot, low-supply crossing, and at the
+       three other crossings, every row is met (`make crossings`, doc/crossings.rst).
    * - F5
      - A bench that starts from .op, or a settle time against the loop's own final value, passes a
        dead bias. A start-up device that doesn't release steals current.
