@@ -153,7 +153,8 @@ Findings on the first cut
        the decoupling now has a 90 ohm series resistor per unit.
      - Row ringdown_decay (at most 0.01): 1.8e-4 to 3.2e-4, worst on the primary kick. At tt the rfin,
        primary and vdd kicks leave 8.7e-6, 2.2e-4 and 5.1e-5. The interp divergence was numerical
-       (doc/notes.rst, "Supply ringing after a kick").
+       (doc/notes.rst, "Supply ringing after a kick"). A fourth kick into the vb replica's follower
+       loop, row replica_loop_damping (swing back at most 0.2 of the undershoot): 0.040 to 0.076.
    * - R7
      - The LNA's gain peaked 70 MHz under the band at the slow corners, and gain was measured at
        2.45 GHz only.

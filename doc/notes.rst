@@ -439,3 +439,17 @@ circuit gives 2.44 dB (`signoff sim signoff/toubal.toml noise --corner tt --sche
 branch costs 0.27 dB, of which its own noise is 0.06 dB (nf_db_no_lg 2.38 dB) and the rest is its load
 on g. Both figures are from the schematic, on the final circuit with the 56 ohm Rdeg and the lowered
 balun dampers.
+
+Replica loop judged at a fixed time
+-----------------------------------
+
+The vb replica's diode connection runs through a follower, so it is a local feedback loop with yb as
+its dominant node. The ringdown bench kicks yb with 0.5 pC. The first figure was vb's envelope 30 to
+32 ns after the kick over its peak, which gave 0.003 at tt but 0.031 at ss_cold_hv and 0.036 at
+ff_cold_high_rc (`signoff sim build/crossings/toubal.toml ringdown --corner C`, a generated copy with
+the crossings as corners). The waveforms showed the same shape at every case, only 35 % slower with
+high capacitance, so the fixed window caught the loop's second extremum rather than any loss of
+damping. The bench now prints vb's swing back after its main undershoot over that undershoot, which a
+second-order loop with a phase margin near 45 degrees puts at about 0.2. It is 0.044 at tt, 0.047 at
+ss_cold, 0.076 at ss_hot and 0.040 at ff_cold, and 0.041 to 0.056 at the four crossings (schematic,
+mixer core extracted).

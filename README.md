@@ -51,6 +51,7 @@ as its Magic extraction. The Verilog-A model is not built yet, so no figure come
 | LNA noise figure (dB) | at most 5 | 2.44 | 2.45 | 3.14 | 1.73 | noise |
 | least mu, 0.1 to 10 GHz | at least 1 | 1.094 | 1.094 | 1.094 | 1.094 | stab |
 | ring-down, envelope after 10 ns over peak | at most 0.01 | 2.2e-4 | 1.8e-4 | 1.8e-4 | 3.2e-4 | ringdown |
+| vb replica loop, swing back over undershoot | at most 0.2 | 0.044 | 0.047 | 0.076 | 0.040 | ringdown |
 | bias settling (us) | at most 5 | 0.94 | 0.91 | 0.96 | 0.94 | startup |
 | start-up leftover current (% of iref) | at most 1 | 6e-7 | 9e-9 | 9e-6 | 3e-8 | startup |
 | M1 against its replica (%) | within 10 | -4.0 | -2.2 | -2.6 | -3.2 | replica |
