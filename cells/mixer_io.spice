@@ -43,6 +43,10 @@ xmbn csn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=14 ad=20.3 as=20.3 pd
 * IF wires to the pads
 rw_ifp ifp_c ifp 2
 rw_ifn ifn_c ifn 2
+
+* wires from the drawn core to these devices
+* The core's own wiring is in its extraction. These loads stand for the routes outside it, to the
+* IF loads, the LO coupling MIMs and the bleeds, which are not drawn yet.
 cw_ifp_c ifp_c vss 20f
 cw_ifn_c ifn_c vss 20f
 cw_lop_g lop_g vss 10f
