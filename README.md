@@ -30,9 +30,9 @@ OpenROAD flow and logic faults have nothing to apply to.
 
 ## Results
 
-Every figure in this table is from one run on the final circuit,
-`signoff sim signoff/toubal.toml conv s11 noise stab startup ringdown replica ratio --corner tt,ss_cold,ss_hot,ff_cold`
-in ngspice 45. Every block is simulated as its hand-written SPICE schematic with junction areas and
+Every figure in this table is from `signoff run signoff/toubal.toml` as `make test` runs it (the last
+`.ci/run` in a fresh clone), in ngspice 45, and `signoff sim signoff/toubal.toml BENCH --corner C`
+gives the same figures bench by bench. Every block is simulated as its hand-written SPICE schematic with junction areas and
 estimated wire loads, except the mixer core, which is drawn (doc/mixer_core_layout.png) and simulated
 as its Magic extraction. The Verilog-A model is not built yet, so no figure comes from the model.
 
