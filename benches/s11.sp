@@ -52,7 +52,8 @@ set hgac = $curplot
 * sweep the LNA gain, high gain
 * The gain is from the source's EMF to the secondary. A balun that split into two modes would show two
 * peaks from 1 to 4 GHz. Only local maxima above 1.5 GHz and within 12 dB of the highest count, because
-* the supply's bond wire with the decoupling leaves a ripple near 1.05 GHz, 11 dB down at ff_cold.
+* the supply's bond wire with the decoupling leaves a ripple near 1.05 GHz, which came within 12 dB at
+* ff_cold before half of the decoupling was damped.
 echo "s11: high gain LNA response, 1 to 4 GHz"
 ac lin 301 1g 4g
 let lna_gain = mag(v(xdut.s1) - v(xdut.s2))/mag(v(rfs))

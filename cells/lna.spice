@@ -10,7 +10,7 @@ xcdc2 rfin lga sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrb vb g vss sky130_fd_pr__res_high_po w=1 l=60
 
 * input device
-* 4.0 mA at 10 uA/um, L 0.15 (gm/ID 14, fT 31 GHz), Cgg about 0.29 pF
+* 3.7 mA at tt, 9 uA/um, L 0.15 (gm/ID about 14), Cgg about 0.29 pF (replica bench)
 xm1 d1 g s vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80 ad=116 as=116 pd=846.4 ps=846.4
 
 * high-gain cascode
@@ -49,7 +49,7 @@ xrb3 vb3 g3 vss sky130_fd_pr__res_high_po w=1 l=60
 xm3 d3 g3 s3 vss sky130_fd_pr__nfet_01v8 w=220 l=0.15 nf=44 ad=63.8 as=63.8 pd=465.5 ps=465.5
 * Rdeg 56 ohm, the replica's 2.46 kohm over 44, so gm3 Rdeg is about 2.3
 * M3 runs at twice M1's density with this much degeneration so that it stays linear at -10 dBm.
-* With the balun at its 20.7 dB budget, 73 ohm put the step at 17.2 dB at ff_cold, so Rdeg was cut to
+* With the LNA at its 20 dB budget, 73 ohm put the step at 17.2 dB at ff_cold, so Rdeg was cut to
 * centre the step over the corners (13.1 to 15.5 dB).
 xrdega s3 vss vss sky130_fd_pr__res_high_po w=10 l=2.21
 xrdegb s3 vss vss sky130_fd_pr__res_high_po w=10 l=2.21
