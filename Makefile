@@ -8,7 +8,7 @@ CONFIG := signoff/toubal.toml
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all venv gmid layout sim twotone test pytest signoff pending crossings clean
+.PHONY: all venv gmid layout model modelcheck sim twotone test pytest signoff pending crossings clean
 
 all: test
 
@@ -28,6 +28,16 @@ gmid: venv
 # Mixer core GDS and its picture
 layout: venv
 	PYTHON_EXE=$(PYTHON_EXE) $(PY) layout/mixer_core.py --gds build/gds/mixer_core.gds --png doc/mixer_core_layout.png
+
+# Verilog-A model
+model:
+	@command -v openvaf >/dev/null || { echo "make model: openvaf is not on PATH" >&2; exit 1; }
+	mkdir -p build/model
+	openvaf model/toubal_fe.va -o build/model/toubal_fe.osdi
+
+# Model decks against their formulas, not part of CI
+modelcheck: venv model
+	$(PY) -m toubal.modelcheck --out build/modelcheck
 
 # Main job: conversion gain at tt
 sim: venv
@@ -54,7 +64,7 @@ pending:
 crossings: venv
 	$(PY) -m toubal.crossings --out build/crossings --doc doc/crossings.rst
 
-test: venv gmid layout pytest pending signoff
+test: venv gmid layout model pytest pending signoff
 
 clean:
 	rm -rf build $(VENV)
