@@ -1,0 +1,277 @@
+"""Front-end model fit."""
+
+import dataclasses
+import math
+import pathlib
+import re
+
+import numpy as np
+
+from toubal import measure
+
+F1_HZ = 2.455e9
+IF_HZ = 10e6
+
+# Bench LO, differential at the model's pins
+LO_PEAK_V = 0.8
+LO_EDGE_S = 60e-12
+LO_PERIOD_S = 408.997955e-12
+
+# Bench source and baseband load
+SOURCE_OHM = 50.0
+PAD_F = 150e-15
+BASEBAND_OHM = 10e3
+BASEBAND_F = 0.5e-12
+
+BOLTZMANN = 1.380649e-23
+NOISE_KELVIN = 290.0
+
+# Model parameters in card order, with the ranges that model/toubal_fe.va checks
+PARAMETERS = {
+    "rin": (0.0, 1e5, False),
+    "lin": (0.0, 1e-6, True),
+    "cin": (0.0, 1e-9, True),
+    "en": (0.0, 1e-6, True),
+    "a_hg": (0.0, 1e4, False),
+    "a3_hg": (-1e6, 1e6, True),
+    "a_lg": (0.0, 1e4, False),
+    "a3_lg": (-1e6, 1e6, True),
+    "g_mix": (0.0, 10.0, False),
+    "b3": (-1e6, 1e6, True),
+    "v_sw": (0.0, 10.0, False),
+    "i_dc": (0.0, 0.1, True),
+    "rl": (0.0, 1e7, False),
+    "cl": (0.0, 1e-9, True),
+}
+
+SCALAR_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(.*?)\s*$")
+
+
+class FitError(Exception):
+    """A log, record or figure that can't give a model parameter."""
+
+
+@dataclasses.dataclass
+class CubicFit:
+    """Gain against input amplitude as gain (1 + 0.75 cubic X^2 + fifth X^4)."""
+
+    gain: float
+    cubic: float
+    fifth: float
+    residual: float
+    points: int
+
+
+def read_scalars(path, names):
+    """Return the named `name = value` figures that a deck printed into its log."""
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise FitError(f"{path}: can't read ({error.strerror or error})") from None
+
+    # Collect every printed value of a wanted name
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        match = SCALAR_LINE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, token = match.groups()
+        try:
+            value = float(token)
+        except ValueError:
+            raise FitError(f"{path}: line {number}: {name} = {token!r} is not a number") from None
+        if not math.isfinite(value):
+            raise FitError(f"{path}: line {number}: {name} is {token}")
+        if name in found and found[name] != value:
+            raise FitError(f"{path}: {name} printed twice, as {found[name]:g} and {value:g}")
+        found[name] = value
+
+    # Refuse a log that lacks a name
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise FitError(f"{path}: no {', '.join(missing)} printed")
+    return found
+
+
+def fit_cubic(amplitudes, gains):
+    """Least-squares fit of gain against amplitude, weighted by relative error."""
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    gains = np.asarray(gains, dtype=float)
+    if amplitudes.shape != gains.shape or amplitudes.ndim != 1:
+        raise FitError("amplitudes and gains differ in shape")
+    if len(amplitudes) < 3:
+        raise FitError(f"{len(amplitudes)} amplitudes, at least 3 needed")
+    if not (np.all(np.isfinite(amplitudes)) and np.all(np.isfinite(gains))):
+        raise FitError("amplitude or gain not finite")
+    if np.any(amplitudes <= 0) or np.any(gains <= 0):
+        raise FitError("amplitude or gain not positive")
+
+    # Solve for gain, gain*0.75*cubic and gain*fifth
+    squares = amplitudes**2
+    basis = np.column_stack([np.ones_like(squares), squares, squares**2]) / gains[:, None]
+    solution, _, rank, _ = np.linalg.lstsq(basis, np.ones_like(gains), rcond=None)
+    if rank < 3:
+        raise FitError("amplitudes too few or too close to separate the terms")
+    gain = solution[0]
+    if gain <= 0:
+        raise FitError(f"fitted small-signal gain {gain:g} is not positive")
+
+    # Report the worst relative misfit
+    model = np.column_stack([np.ones_like(squares), squares, squares**2]) @ solution
+    residual = float(np.max(np.abs(model / gains - 1)))
+    return CubicFit(float(gain), float(solution[1] / (0.75 * gain)), float(solution[2] / gain),
+                    residual, len(amplitudes))
+
+
+def record_gains(paths, input_vector, input_hz, output_vector, output_hz):
+    """Input amplitude and gain of each record, from whole periods of both tones."""
+    if not paths:
+        raise FitError("no records")
+    amplitudes, gains = [], []
+    for path in paths:
+        try:
+            time, (source, output) = measure.read_record(path, [input_vector, output_vector])
+            measure.check_periods(time, sorted({input_hz, output_hz}), str(path))
+            source_amplitude, = measure.amplitudes(time, source, [input_hz])
+            output_amplitude, = measure.amplitudes(time, output, [output_hz])
+        except measure.MeasureError as error:
+            raise FitError(str(error)) from None
+        if source_amplitude <= 0 or output_amplitude <= 0:
+            raise FitError(f"{path}: zero tone")
+        amplitudes.append(source_amplitude)
+        gains.append(output_amplitude / source_amplitude)
+    return amplitudes, gains
+
+
+def fit_lna(paths):
+    """Gain A and cubic term a3 on V(rfin) from lna_*.txt records."""
+    return fit_cubic(*record_gains(paths, "rf_pin", F1_HZ, "sec_diff", F1_HZ))
+
+
+def fit_mixer(paths):
+    """Conversion gain cg0 and cubic term b3 on the secondary from mixer_*.txt records."""
+    return fit_cubic(*record_gains(paths, "sec_diff", F1_HZ, "if_diff", IF_HZ))
+
+
+def lo_fundamental(v_sw, peak=LO_PEAK_V, edge=LO_EDGE_S, period=LO_PERIOD_S, samples=1 << 16):
+    """Fundamental amplitude of tanh(v_LO/v_sw) for a 50 % trapezoid LO."""
+    if not (v_sw > 0 and peak > 0 and period > 0 and 0 <= edge < period / 2):
+        raise FitError(f"LO of v_sw {v_sw:g} V, peak {peak:g} V, edge {edge:g} s, "
+                       f"period {period:g} s can't be drawn")
+
+    # Draw one period as the bench's pulse source gives it
+    time = period * np.arange(samples) / samples
+    width = period / 2 - edge
+    corners = [0.0, edge, edge + width, 2 * edge + width, period]
+    levels = [-peak, peak, peak, -peak, -peak]
+    switched = np.tanh(np.interp(time, corners, levels) / v_sw)
+
+    # Take the fundamental's Fourier sum
+    return float(abs(2 / samples * np.dot(switched, np.exp(-2j * np.pi * time / period))))
+
+
+def side_impedance(rl, cl, frequency=IF_HZ):
+    """One IF side to AC ground, with half the differential baseband load."""
+    omega = 2 * math.pi * frequency
+    return 1 / (1 / rl + 2 / BASEBAND_OHM + 1j * omega * (cl + BASEBAND_F))
+
+
+def mixer_transconductance(cg0, c1, rl, cl):
+    """g_mix from the IF over secondary conversion gain.
+
+    The model sinks half its mixer current from each side, so the IF difference is
+    g_mix c1 / 2 times the secondary amplitude times one side's load.
+    """
+    if not (cg0 > 0 and c1 > 0 and rl > 0 and cl >= 0):
+        raise FitError(f"cg0 {cg0:g}, c1 {c1:g}, rl {rl:g}, cl {cl:g} give no g_mix")
+    return 2 * cg0 / (c1 * abs(side_impedance(rl, cl)))
+
+
+def input_network(zin_re, zin_im, frequency=F1_HZ):
+    """rin, lin and cin that give zin_re + j zin_im at frequency."""
+    if not (zin_re > 0 and math.isfinite(zin_im)):
+        raise FitError(f"input impedance {zin_re:g} {zin_im:+g}j ohm has no passive model")
+    omega = 2 * math.pi * frequency
+
+    # Place an inductive part in series
+    if zin_im >= 0:
+        return {"rin": zin_re, "lin": zin_im / omega, "cin": 0.0}
+
+    # Place a capacitive part across rin
+    magnitude = zin_re**2 + zin_im**2
+    return {"rin": magnitude / zin_re, "lin": 0.0, "cin": -zin_im / (omega * magnitude)}
+
+
+def input_impedance(network, frequency=F1_HZ):
+    omega = 2 * math.pi * frequency
+    return 1j * omega * network["lin"] + 1 / (1 / network["rin"] + 1j * omega * network["cin"])
+
+
+def source_transfer(network, frequency=F1_HZ, pad=PAD_F):
+    """V(rfin) over the 50 ohm source's EMF, with the bench's pad capacitor."""
+    omega = 2 * math.pi * frequency
+    shunt = 1 / (1 / input_impedance(network, frequency) + 1j * omega * pad)
+    return shunt / (SOURCE_OHM + shunt)
+
+
+def input_noise(nf_db, network, frequency=F1_HZ, pad=PAD_F):
+    """White noise voltage en on x, in V/sqrt(Hz), that gives nf_db from the 50 ohm source."""
+    if not (math.isfinite(nf_db) and nf_db >= 0):
+        raise FitError(f"noise figure {nf_db:g} dB is below 0 dB")
+    excess = 10 ** (nf_db / 10) - 1
+    source_density = 4 * BOLTZMANN * NOISE_KELVIN * SOURCE_OHM
+    return math.sqrt(excess * source_density) * abs(source_transfer(network, frequency, pad))
+
+
+def dc_sink(if_dc_v, vdd, rl):
+    """i_dc at each output from the IF DC level."""
+    current = (vdd - if_dc_v) / rl
+    if not (rl > 0 and current >= 0):
+        raise FitError(f"IF DC {if_dc_v:g} V against vdd {vdd:g} V gives no sink current")
+    return current
+
+
+def model_card(parameters, name="toubal_fe_fit"):
+    """The .model line of model_card.spice."""
+    unknown = sorted(set(parameters) - set(PARAMETERS))
+    missing = [key for key in PARAMETERS if key not in parameters]
+    if unknown or missing:
+        raise FitError(f"card parameters unknown {unknown}, missing {missing}")
+
+    # Check each value against the model's own range
+    fields = []
+    for key, (low, high, closed) in PARAMETERS.items():
+        value = float(parameters[key])
+        inside = (low <= value if closed else low < value) and value <= high
+        if not (math.isfinite(value) and inside):
+            raise FitError(f"{key} = {value:g} is outside the model's range")
+        fields.append(f"{key}={value:.10g}")
+    return f".model {name} toubal_fe ({' '.join(fields)})\n"
+
+
+def conversion_gain_db(parameters, gain_range, amplitude, c1):
+    """Model's IF over V(rfin) at 10 MHz for a single tone of amplitude on x."""
+    suffix = "hg" if gain_range else "lg"
+    gain, cubic = parameters[f"a_{suffix}"], parameters[f"a3_{suffix}"]
+
+    # Cascade the LNA, the mixer and one side's load
+    secondary = gain * amplitude * (1 + 0.75 * cubic * amplitude**2)
+    mixer = (parameters["g_mix"] * c1 / 2 * abs(side_impedance(parameters["rl"], parameters["cl"]))
+             * (1 + 0.75 * parameters["b3"] * secondary**2))
+    return 20 * math.log10(secondary / amplitude * mixer)
+
+
+def cascade_iip3_dbm(parameters, gain_range, pad=PAD_F):
+    """Available power a tone at the model's input IP3, from c3 = a3 + b3 A^2 on x."""
+    suffix = "hg" if gain_range else "lg"
+    gain, cubic = parameters[f"a_{suffix}"], parameters[f"a3_{suffix}"]
+    third = cubic + parameters["b3"] * gain**2
+    if third == 0:
+        raise FitError("no third-order term, so no IP3")
+
+    # Refer the intercept amplitude back to the source's EMF
+    amplitude = math.sqrt(4 / (3 * abs(third)))
+    network = {key: parameters[key] for key in ("rin", "lin", "cin")}
+    emf = amplitude / abs(source_transfer(network, F1_HZ, pad))
+    return 10 * math.log10(emf**2 / (8 * SOURCE_OHM) / 1e-3)
