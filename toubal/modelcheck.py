@@ -1,0 +1,199 @@
+"""Model decks against their formulas."""
+
+import argparse
+import math
+import pathlib
+import shutil
+import subprocess
+import sys
+
+from toubal import fit, measure
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+DECKS = ROOT / "benches" / "model"
+OSDI = ROOT / "build" / "model" / "toubal_fe.osdi"
+
+F2_HZ = 2.4575e9
+LO_HZ = 2.445e9
+
+GAIN_TOLERANCE_DB = 0.05
+IIP3_TOLERANCE_DB = 0.3
+FLOOR_MARGIN_DB = 40.0
+NOISE_TOLERANCE_DB = 0.01
+NOISE_FIGURE_DB = 2.4
+
+# Known cards, one with each sign of input reactance
+BASE = {"en": 0.0, "a_hg": 10.0, "a3_hg": -2.0, "a_lg": 2.0, "a3_lg": -1.0, "g_mix": 0.02,
+        "b3": -0.8, "v_sw": 0.1, "i_dc": 1e-3, "rl": 430.0, "cl": 9e-12}
+CARDS = {
+    "inductive": {**BASE, **fit.input_network(48.0, 12.0)},
+    "capacitive": {**BASE, **fit.input_network(45.0, -20.0)},
+}
+CARDS["linear"] = {**CARDS["inductive"], "a3_hg": 0.0, "a3_lg": 0.0, "b3": 0.0}
+
+# Header with only what the model decks read
+HEADER = ".option seed=1 reltol=1e-4\n.temp 27\n.param vdd=1.8\n"
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+osdi '{osdi}'
+"""
+
+
+# Noise figure of the model alone, LO held in one state so the mixer passes the secondary
+NOISE_DECK = """Toubal front-end model, noise figure check
+.include setup.spice
+.include model_card.spice
+
+vsup vdd 0 {vdd}
+vgr gr 0 {vdd*gain_range}
+
+* RF source, noiseless 50 ohm
+vrf rfs 0 dc 0 ac 1
+rrf rfs rfin 50 noisy=0
+cpad rfin 0 150f
+
+* LO held high
+vlop lop 0 dc 0.4
+vlon lon 0 dc -0.4
+
+* baseband filter input, noiseless
+rbb ifp ifn 10k noisy=0
+cbbp ifp 0 0.5p
+cbbn ifn 0 0.5p
+
+nfe rfin lop lon gr ifp ifn vdd 0 toubal_fe_fit
+
+.control
+noise v(ifp,ifn) vrf lin 3 2.45g 2.46g
+let nf = 10*log10(1 + noise1.inoise_spectrum[1]^2/(4*1.380649e-23*290*50))
+print nf
+.endc
+
+.end
+"""
+
+
+class CheckError(Exception):
+    """A run that gave no record or missed its formula."""
+
+
+def run_deck(out, name, deck, card, parameters):
+    """Run one model deck in its own folder and return the folder."""
+    folder = out / name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+
+    # Write the run's inputs
+    (folder / "header.spice").write_text(HEADER)
+    lines = [f".include {folder / 'header.spice'}"]
+    lines += [f".param {key}={value}" for key, value in parameters.items()]
+    (folder / "setup.spice").write_text("\n".join(lines) + "\n")
+    (folder / "model_card.spice").write_text(fit.model_card(card))
+    (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=OSDI))
+    if deck.endswith(".sp"):
+        shutil.copy(DECKS / deck, folder / "deck.sp")
+    else:
+        (folder / "deck.sp").write_text(deck)
+
+    # Run ngspice on one thread
+    print(f"modelcheck: {name}: ngspice {deck if deck.endswith('.sp') else 'noise deck'}",
+          flush=True)
+    with (folder / "deck.log").open("w") as log:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, check=False)
+    if result.returncode != 0:
+        raise CheckError(f"{name}: ngspice exited with {result.returncode}, see {folder}/deck.log")
+    return folder
+
+
+def check_tone(out, name, card_name, gain_range):
+    """fe_tone's conversion gain against the cascade of the model's own terms."""
+    card = CARDS[card_name]
+    folder = run_deck(out, name, "fe_tone.sp", card, {"gain_range": gain_range})
+    record = folder / "fe_tone.txt"
+    measured = measure.gain_db(record, rf_hz=fit.F1_HZ, if_hz=fit.IF_HZ)
+
+    # Predict from the amplitude that the record holds at rfin
+    time, (rf,) = measure.read_record(record, [measure.RF_VECTOR])
+    amplitude, = measure.amplitudes(time, rf, [fit.F1_HZ])
+    expected = fit.conversion_gain_db(card, gain_range, amplitude, fit.lo_fundamental(card["v_sw"]))
+    return [(name, "gain_db", measured, expected, GAIN_TOLERANCE_DB)]
+
+
+def two_tone(out, name, card_name, gain_range, pin_dbm):
+    folder = run_deck(out, name, "fe_twotone.sp", CARDS[card_name],
+                      {"gain_range": gain_range, "pin_dbm": pin_dbm})
+    return measure.two_tone_levels(folder / "fe_twotone.txt", fit.F1_HZ, F2_HZ, LO_HZ)
+
+
+def check_two_tone(out, name, card_name, gain_range, pin_dbm):
+    """fe_twotone's IIP3 against the cascade, and the IM3 floor of a linear card."""
+    levels = two_tone(out, name, card_name, gain_range, pin_dbm)
+    worse, _, _ = measure.iip3_from_levels(levels, pin_dbm)
+    expected = fit.cascade_iip3_dbm(CARDS[card_name], gain_range)
+    rows = [(name, "iip3_dbm", worse, expected, IIP3_TOLERANCE_DB)]
+
+    # Hold the linear card's IM3 well under the products measured
+    floor = two_tone(out, name + "_floor", "linear", gain_range, pin_dbm)
+    products = ("2f1-f2", "2f2-f1")
+    margin = min(levels[product] for product in products) - max(floor[product] for product in products)
+    print(f"modelcheck: {name}: IM3 {max(levels[p] for p in products):.1f} dBV, "
+          f"floor {max(floor[p] for p in products):.1f} dBV", flush=True)
+    rows.append((name, "floor_margin_db", margin, None, FLOOR_MARGIN_DB))
+    return rows
+
+
+def check_noise(out, name, card_name, gain_range):
+    """Noise figure of a card whose en is fitted to NOISE_FIGURE_DB."""
+    card = dict(CARDS[card_name])
+    card["en"] = fit.input_noise(NOISE_FIGURE_DB, card)
+    folder = run_deck(out, name, NOISE_DECK, card, {"gain_range": gain_range})
+    measured = fit.read_scalars(folder / "deck.log", ["nf"])["nf"]
+    return [(name, "nf_db", measured, NOISE_FIGURE_DB, NOISE_TOLERANCE_DB)]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m toubal.modelcheck")
+    parser.add_argument("--out", type=pathlib.Path, default=ROOT / "build" / "modelcheck")
+    arguments = parser.parse_args(argv)
+    out = arguments.out.resolve()
+    if not OSDI.is_file():
+        print(f"modelcheck: {OSDI} is missing, so run make model", file=sys.stderr)
+        return 1
+
+    # Run every check, then judge
+    try:
+        rows = []
+        rows += check_tone(out, "tone_hg", "inductive", 1)
+        rows += check_tone(out, "tone_lg", "capacitive", 0)
+        rows += check_two_tone(out, "twotone_hg", "inductive", 1, -40)
+        rows += check_two_tone(out, "twotone_lg", "capacitive", 0, -30)
+        rows += check_noise(out, "noise_hg", "inductive", 1)
+        rows += check_noise(out, "noise_lg", "capacitive", 0)
+    except (CheckError, measure.MeasureError, fit.FitError) as error:
+        print(f"modelcheck: error: {error}", file=sys.stderr)
+        return 1
+
+    # Print each figure with its formula
+    failed = 0
+    for name, figure, measured, expected, tolerance in rows:
+        if expected is None:
+            passed = measured >= tolerance
+            print(f"{name}.{figure} = {measured:.3f} (at least {tolerance:g}) "
+                  f"{'pass' if passed else 'FAIL'}")
+        else:
+            passed = abs(measured - expected) <= tolerance
+            print(f"{name}.{figure} = {measured:.3f} against {expected:.3f} "
+                  f"(within {tolerance:g}) {'pass' if passed else 'FAIL'}")
+        failed += not passed
+    print(f"modelcheck: {len(rows) - failed} of {len(rows)} passed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
