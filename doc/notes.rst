@@ -453,3 +453,21 @@ damping. The bench now prints vb's swing back after its main undershoot over tha
 second-order loop with a phase margin near 45 degrees puts at about 0.2. It is 0.044 at tt, 0.047 at
 ss_cold, 0.076 at ss_hot and 0.040 at ff_cold, and 0.041 to 0.056 at the four crossings (schematic,
 mixer core extracted).
+
+Model record not whole periods
+------------------------------
+
+The first fe_tone.sp wrote 100 ns after 50 ns of settling, and ``toubal.measure.gain_db`` refused the
+record, because 100 ns holds 245.5 periods of 2.455 GHz. The record is now 200 ns, which holds 491
+periods of 2.455 GHz and two of 10 MHz. Any record that is measured at both 2.455 GHz and 10 MHz must
+be a multiple of 200 ns long, which applies to the mixer's fit records too.
+
+Model gain low at 5 ps steps
+----------------------------
+
+With the transient's largest step at 5 ps, fe_tone.sp gave a conversion gain of 33.776 dB against the
+33.798 dB of the model's own formula (A 10, a3 -2, g_mix 20 mS, b3 -0.8, v_sw 0.1 V, rl 430 ohm, cl
+9 pF). At 2 ps it gave 33.794 dB and at 0.5 ps 33.797 dB. The error comes from the mixer's product
+of the RF with the LO edges, which the coarser steps sample too sparsely. Both model decks now hold
+their steps to 2 ps, which costs about 0.6 s a run. The figures are from the model, in scratch runs
+of fe_tone.sp with the tt header.
