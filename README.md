@@ -34,7 +34,7 @@ Every figure in this table is from `signoff run signoff/toubal.toml` as `make te
 `.ci/run` in a fresh clone), in ngspice 45, and `signoff sim signoff/toubal.toml BENCH --corner C`
 gives the same figures bench by bench. Every block is simulated as its hand-written SPICE schematic with junction areas and
 estimated wire loads, except the mixer core, which is drawn (doc/mixer_core_layout.png) and simulated
-as its Magic extraction. The Verilog-A model is not built yet, so no figure comes from the model.
+as its Magic extraction. The model bench is not built yet, so no figure comes from the model.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|---|
@@ -67,7 +67,7 @@ fixed-seed mismatch samples at tt has a 3-sigma range of -7.1 to 6.5 mV against 
 
 The transistor two-tone (`make twotone`, doc/twotone.rst, mixer core extracted) gives a high-gain IIP3
 of -8.1 dBm at tt and -9.6 to -9.7 dBm at the other three corners, and a low-gain IIP3 of 0.9 dBm at
-tt. The IIP3 rows of the specification are judged on the Verilog-A model, which is not built yet, so
+tt. The IIP3 rows of the specification are judged on the Verilog-A model, whose bench is not built yet, so
 they stand in signoff/pending. `make crossings` runs the benches once at crossings of supply,
 temperature and passives that the four corners leave out, and at two bond wires (doc/crossings.rst).
 signoff/pending lists every row, cell and planted fault that is not built or not met yet, with its
@@ -86,9 +86,11 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in signof
 
 | command | what it does |
 |---|---|
-| `make test` | the test command: builds the Python environment, sweeps the gm/ID tables, draws the mixer core, runs pytest, prints signoff/pending and runs `signoff run` on every configuration in signoff/ |
+| `make test` | the test command: builds the Python environment, sweeps the gm/ID tables, draws the mixer core, compiles the model, runs pytest, prints signoff/pending and runs `signoff run` on every configuration in signoff/ |
 | `make layout` | draws the mixer core into build/gds/mixer_core.gds and doc/mixer_core_layout.png |
 | `make sim` | runs the conv bench at tt and prints the conversion gain in both ranges |
+| `make model` | compiles the Verilog-A model (model/toubal_fe.va) with OpenVAF into build/model/toubal_fe.osdi |
+| `make modelcheck` | runs the model's decks with known cards against the model's formulas (doc/model.rst, not part of CI) |
 | `make gmid` | sweeps nfet_01v8 and pfet_01v8 into build/gmid/ (gm/ID, ID/W, gm/gds and fT against VGS) |
 | `make pytest` | the measurement tests |
 | `make twotone` | the transistor two-tone at tt in both ranges and at the other corners in high gain, recorded in doc/twotone.rst (not part of CI) |
@@ -102,12 +104,13 @@ CI runs `.ci/run`, which installs what it needs and calls `make test`.
 | folder | contents |
 |---|---|
 | cells/ | one leaf block a file, and toubal_rx.spice, the top level that the benches include |
-| benches/ | ngspice testbenches: conv, s11, noise, stab, startup, ringdown, replica, offset, ratio, twotone and mixer_core (the core alone) |
+| benches/ | ngspice testbenches: conv, s11, noise, stab, startup, ringdown, replica, offset, ratio, twotone and mixer_core (the core alone), and in benches/model/ the model's own decks |
+| model/ | toubal_fe.va, the Verilog-A model of the whole front-end |
 | layout/ | mixer_core.py, the gdstk script that draws the mixer core |
-| toubal/ | the FFT gain and IIP3 measurement (measure.py), the gm/ID sweep (gmid.py) and the two-tone and crossing runs |
+| toubal/ | the FFT gain and IIP3 measurement (measure.py), the model fit (fit.py), the gm/ID sweep (gmid.py) and the two-tone, crossing and model check runs |
 | tests/ | pytest, with its inputs in tests/cases/, and the planted faults in tests/faults/ that `signoff run` applies to a copy (crossed quad LO phases in the schematic and layout alike, inverted gain-range decode, one common-centroid quad gate on the wrong LO phase in the layout only) |
 | signoff/ | toubal.toml, mixer_core.toml, the locked limits copy and the pending list |
-| doc/ | design_review.rst (review findings and what answers them), notes.rst (design failures), twotone.rst and crossings.rst (generated records) and the layout picture |
+| doc/ | design_review.rst (review findings and what answers them), notes.rst (design failures), model.rst (the Verilog-A model and its fit), twotone.rst and crossings.rst (generated records) and the layout picture |
 
 ## Sources
 
