@@ -39,6 +39,9 @@ echo "chain_tone: transient, 50 ns settling and a 200 ns record"
 tran 2p 250n 0 5p
 
 * check the bias
+* A failed measure leaves its vector at zero, so the bias check fails.
+let iref_a = 0
+let id_m1_a = 0
 meas tran iref_a avg @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] from=50n to=250n
 meas tran id_m1_a avg @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id] from=50n to=250n
 let iref_ua = iref_a*1e6

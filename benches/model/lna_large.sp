@@ -57,6 +57,9 @@ foreach emf $emfs
 
   * check the bias
   * Rectification raises M1's current with the input, so its upper bound holds on the first run only.
+  * A failed measure keeps its old value, so both start at zero in every run.
+  let iref_a = 0
+  let id_m1_a = 0
   meas tran iref_a avg @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] from=50n to=58.554n
   meas tran id_m1_a avg @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id] from=50n to=58.554n
   let iref_ua = iref_a*1e6
@@ -79,6 +82,7 @@ foreach emf $emfs
     wrdata lna_{$n}.txt rf_pin sec_diff
   else
     set all_ok = 0
+    break
   end
   let next = $n + 1
   set n = "$&next"
