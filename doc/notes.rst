@@ -453,3 +453,13 @@ damping. The bench now prints vb's swing back after its main undershoot over tha
 second-order loop with a phase margin near 45 degrees puts at about 0.2. It is 0.044 at tt, 0.047 at
 ss_cold, 0.076 at ss_hot and 0.040 at ff_cold, and 0.041 to 0.056 at the four crossings (schematic,
 mixer core extracted).
+
+Model bench records of 100 ns
+-----------------------------
+
+The model bench's transistor decks were first planned with 100 ns IF records after 50 ns of settling.
+At 2.455 GHz a 100 ns record holds 245.5 periods, so the measurement refuses it ("100 ns holds
+245.500000 periods of 2455 MHz, not a whole number", toubal.measure.gain_db on the first 100 ns of
+chain.txt from benches/model/chain_tone.sp at tt). The shortest record that holds whole periods of
+both 2.455 GHz and the 10 MHz IF is 200 ns, so chain_tone.sp and mixer_large.sp write 200 ns after
+50 ns of settling. The two-tone model record of 400 ns is not affected.

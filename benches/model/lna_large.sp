@@ -36,18 +36,20 @@ xdut rfin lop lon ifp ifn gr en vdd_chip 0 toubal_rx
 set wr_vecnames
 
 * pick source amplitudes, peak EMF in volts
-* The first is small signal. The others put the gain 0.05 to 1 dB off it at tt, where the high range
-* expands and the low range compresses.
+* The first is small signal. The high range is close to cubic only up to about 45 mV at rfin, where
+* its gain moves by under 0.03 dB at tt and by 0.05 to 0.45 dB at the other corners. The low range
+* moves by 0.05 to 0.6 dB, mostly in compression. Figures are from this deck at each corner on the
+* schematic, mixer core extracted.
 if gain_level > 0.5
-  set emfs = ( 0.002 0.16 0.18 0.20 )
+  set emfs = ( 0.002 0.08 0.10 0.12 )
 else
   set emfs = ( 0.01 0.27 0.31 0.35 )
 end
 
 * run each amplitude
-* The gate bias nodes recover from the start of the tone through 20 kohm with a time constant near
-* 35 ns, so 50 ns of settling leaves about 0.01 dB of gain error at the largest inputs. The record is
-* 21 periods of f1, which is 4277 steps of 2 ps to within 0.03 ps.
+* The gain drifts after the tone starts with a time constant near 35 ns, so 50 ns of settling leaves
+* at most about 0.01 dB (100 ns runs of this deck at tt, schematic). The record is 21 periods of f1,
+* which is 4277 steps of 2 ps to within 0.03 ps.
 set n = 1
 set all_ok = 1
 foreach emf $emfs

@@ -49,7 +49,8 @@ let iref_ac = @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]*1e6
 set acplot = $curplot
 
 * run each secondary swing, peak volts
-* The first is small signal. The others compress the conversion gain by about 0.1 to 1 dB at tt.
+* The first is small signal. The others compress the conversion gain by 0.14 to 1 dB over the corners
+* (this deck at each corner, schematic, mixer core extracted).
 * A 100 ns record holds 245.5 periods of 2.455 GHz, so each record is 200 ns long.
 set n = 1
 set all_ok = 1
