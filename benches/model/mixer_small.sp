@@ -21,8 +21,10 @@ rlop los lop 50
 rlon lons lon 50
 
 * IF test currents, no baseband load
-* Both sides are driven in phase, so the quad's drain currents cancel at csp and csn and each side
-* shows its own load, as it does behind the ON device while the LO switches.
+* Both sides are driven in phase, so each quad pair only cascodes M5 or M6 and each side shows its own
+* load, as it does behind the ON device while the LO switches. Driven in antiphase with the LO at
+* rest, both devices of a pair conduct between the sides and the figure falls from 425 to 362 ohm at
+* tt (this deck, schematic, mixer core extracted).
 iifp 0 ifp dc 0 ac 1
 iifn 0 ifn dc 0 ac 1
 
