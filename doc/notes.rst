@@ -457,10 +457,12 @@ mixer core extracted).
 Model record not whole periods
 ------------------------------
 
-The first fe_tone.sp wrote 100 ns after 50 ns of settling, and ``toubal.measure.gain_db`` refused the
-record, because 100 ns holds 245.5 periods of 2.455 GHz. The record is now 200 ns, which holds 491
-periods of 2.455 GHz and two of 10 MHz. Any record that is measured at both 2.455 GHz and 10 MHz must
-be a multiple of 200 ns long, which applies to the mixer's fit records too.
+The model bench's single-tone records were first written as 100 ns after 50 ns of settling, and
+``toubal.measure.gain_db`` refused them ("100 ns holds 245.500000 periods of 2455 MHz, not a whole
+number", on fe_tone.sp and on chain.txt of benches/model/chain_tone.sp at tt). The records are now
+200 ns, which hold 491 periods of 2.455 GHz and two of 10 MHz. Every record that is measured at both
+2.455 GHz and 10 MHz must be a multiple of 200 ns long, so fe_tone.sp, chain_tone.sp and
+mixer_large.sp write 200 ns. The two-tone record of 400 ns is not affected.
 
 Model gain low at 5 ps steps
 ----------------------------
