@@ -1,0 +1,208 @@
+"""Model bench: block runs, fit and model runs at one corner."""
+
+import os
+import pathlib
+import shutil
+import subprocess
+import sys
+
+from toubal import fit, measure
+
+ROOT = pathlib.Path.cwd()
+DECKS = pathlib.Path("benches/model")
+TOP = pathlib.Path("cells/toubal_rx.spice")
+OSDI = pathlib.Path("build/model/toubal_fe.osdi")
+
+F1_HZ = 2.455e9
+F2_HZ = 2.4575e9
+LO_HZ = 2.445e9
+IF_HZ = F1_HZ - LO_HZ
+
+# Two-tone power per tone, where IM3 still rises 3 dB/dB
+TWO_TONE_DBM = {"hg": -40.0, "lg": -30.0}
+RANGES = {"hg": 1, "lg": 0}
+
+# The LNA's small-signal gain from its tones must match its .ac gain this closely
+AC_GAP = 0.05
+
+SPICEINIT = [
+    "set num_threads=1",
+    "set ng_nomodcheck",
+    "set norefvalue",
+    "set numdgt=10",
+    "set ngbehavior=hsa",
+]
+
+class BenchError(Exception):
+    """A run, record or fit that gives no figure."""
+
+
+def environment():
+    """Return the run folder, header and netlist that signoff gives the command."""
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set: run this through signoff")
+    folder, header, netlist = (pathlib.Path(os.environ[name]).resolve() for name in names)
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"{path} does not exist")
+    return folder, header, netlist
+
+
+def top_level():
+    """The toubal_rx subcircuit without its includes, which the netlist already holds."""
+    lines = (ROOT / TOP).read_text().splitlines()
+    kept = [line for line in lines if not line.lower().startswith(".include")]
+    if not any(line.lower().startswith(".subckt toubal_rx") for line in kept):
+        raise BenchError(f"{TOP} holds no toubal_rx subcircuit")
+    return "\n".join(kept[1:])
+
+
+class Runner:
+    """Runs the decks of benches/model, each in its own subfolder of the run folder."""
+
+    def __init__(self, folder, header, netlist):
+        self.folder = folder
+        self.header = header
+        self.netlist = netlist
+        self.top = top_level()
+
+    def run(self, deck, label, params=None, card=None):
+        work = self.folder / label
+        if work.exists():
+            shutil.rmtree(work)
+        work.mkdir(parents=True)
+
+        # Write the setup, the start-up file and the deck
+        setup = [f"* setup for {deck} ({label}), written by toubal.modelbench",
+                 f".include {self.header}", f".include {self.netlist}", self.top]
+        setup += [f".param {name}={value}" for name, value in (params or {}).items()]
+        (work / "setup.spice").write_text("\n".join(setup) + "\n")
+        init = list(SPICEINIT)
+        if card is not None:
+            (work / "model_card.spice").write_text(card)
+            init.append(f"osdi '{(ROOT / OSDI).resolve()}'")
+        (work / ".spiceinit").write_text("\n".join(init) + "\n")
+        shutil.copy(ROOT / DECKS / deck, work / deck)
+
+        # Run ngspice on one thread
+        print(f"model: {label}: ngspice {deck}", flush=True)
+        result = subprocess.run(["ngspice", "-b", deck], cwd=work, capture_output=True, text=True)
+        (work / "run.log").write_text(result.stdout)
+        (work / "run.err").write_text(result.stderr)
+        if result.returncode != 0:
+            raise BenchError(f"{label}: ngspice {deck} exited with {result.returncode}, see {work}")
+        return work
+
+
+def records(work, stem, count, label):
+    paths = [work / f"{stem}_{index}.txt" for index in range(1, int(count) + 1)]
+    missing = [path.name for path in paths if not path.is_file()]
+    if int(count) < 3 or missing:
+        raise BenchError(f"{label}: {int(count)} records, missing {', '.join(missing) or 'none'}")
+    return paths
+
+
+def main():
+    folder, header, netlist = environment()
+    if not (ROOT / OSDI).is_file():
+        raise BenchError(f"{OSDI} missing: run make model")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not vdd > 0:
+        raise BenchError("SIGNOFF_VDD not set")
+    runner = Runner(folder, header, netlist)
+    bias = ["iref_ua", "id_m1_ma"]
+    figures = {}
+
+    # Run the LNA blocks in both ranges
+    lna = {}
+    for name, level in RANGES.items():
+        work = runner.run("lna_small.sp", f"lna_small_{name}", {"gain_range": level})
+        small = fit.read_scalars(work / "run.log", ["lna_gain", "zin_re", "zin_im", "nf_db"] + bias)
+        work = runner.run("lna_large.sp", f"lna_large_{name}", {"gain_range": level})
+        count = fit.read_scalars(work / "run.log", ["lna_records"] + bias)["lna_records"]
+        lna[name] = {**small, "fit": fit.fit_lna(records(work, "lna", count, f"lna_large_{name}"))}
+
+        # Hold the fit's small-signal gain to the .ac gain
+        gap = lna[name]["fit"].gain / small["lna_gain"] - 1
+        print(f"model: {name} LNA gain {lna[name]['fit'].gain:.4g} from the tones, "
+              f"{small['lna_gain']:.4g} from .ac", flush=True)
+        if abs(gap) > AC_GAP:
+            raise BenchError(f"{name} LNA: tone gain and .ac gain differ by {100 * gap:.1f} %")
+
+    # Run the mixer blocks
+    work = runner.run("mixer_small.sp", "mixer_small", {"gain_range": 1})
+    small = fit.read_scalars(work / "run.log", ["rl_ohm", "cl_pf", "vsw_v", "if_dc_v"] + bias)
+    work = runner.run("mixer_large.sp", "mixer_large", {"gain_range": 1})
+    count = fit.read_scalars(work / "run.log", ["mixer_records"] + bias)["mixer_records"]
+    mixer = fit.fit_mixer(records(work, "mixer", count, "mixer_large"))
+
+    # Run the whole chain on transistors
+    work = runner.run("chain_tone.sp", "chain_tone", {"gain_range": 1})
+    chain = fit.read_scalars(work / "run.log", bias)
+    chain_gain_db = measure.gain_db(work / "chain.txt", F1_HZ, IF_HZ)
+
+    # Fit the model card
+    # The model holds one input network, the high-gain range's, which is the one the noise
+    # figure and the first IIP3 row are read in.
+    network = fit.input_network(lna["hg"]["zin_re"], lna["hg"]["zin_im"])
+    c1 = fit.lo_fundamental(small["vsw_v"])
+    rl = small["rl_ohm"]
+    cl = small["cl_pf"] * 1e-12
+    parameters = {
+        **network,
+        "en": fit.input_noise(lna["hg"]["nf_db"], network),
+        "a_hg": lna["hg"]["fit"].gain, "a3_hg": lna["hg"]["fit"].cubic,
+        "a_lg": lna["lg"]["fit"].gain, "a3_lg": lna["lg"]["fit"].cubic,
+        "g_mix": fit.mixer_transconductance(mixer.gain, c1, rl, cl), "b3": mixer.cubic,
+        "v_sw": small["vsw_v"], "i_dc": fit.dc_sink(small["if_dc_v"], vdd, rl),
+        "rl": rl, "cl": cl,
+    }
+    card = fit.model_card(parameters)
+    print(f"model: card {card.strip()}", flush=True)
+
+    # Run the model's single tones and two-tones
+    model_gain = {}
+    for name, level in RANGES.items():
+        work = runner.run("fe_tone.sp", f"fe_tone_{name}", {"gain_range": level}, card)
+        model_gain[name] = measure.gain_db(work / "fe_tone.txt", F1_HZ, IF_HZ)
+    for name, level in RANGES.items():
+        power = TWO_TONE_DBM[name]
+        work = runner.run("fe_twotone.sp", f"fe_twotone_{name}",
+                             {"gain_range": level, "pin_dbm": power}, card)
+        levels = measure.two_tone_levels(work / "fe_twotone.txt", F1_HZ, F2_HZ, LO_HZ)
+        worse, lower, upper = measure.iip3_from_levels(levels, power)
+        side, fundamental = ("2f1-f2", "f1") if lower <= upper else ("2f2-f1", "f2")
+        figures[f"{name}_iip3_dbm"] = worse
+        figures[f"{name}_twotone_pin_dbm"] = power
+        figures[f"{name}_fund_dbv"] = levels[fundamental]
+        figures[f"{name}_im3_dbv"] = levels[side]
+
+    # Collect the figures
+    figures["hg_gain_db"] = model_gain["hg"]
+    figures["lg_gain_db"] = model_gain["lg"]
+    figures["step_db"] = model_gain["hg"] - model_gain["lg"]
+    figures["chain_hg_gain_db"] = chain_gain_db
+    figures["gain_err_db"] = model_gain["hg"] - chain_gain_db
+    figures["iref_ua"] = chain["iref_ua"]
+    figures["id_m1_ma"] = chain["id_m1_ma"]
+    figures["lna_hg_nf_db"] = lna["hg"]["nf_db"]
+    for name in RANGES:
+        figures[f"lna_{name}_fit_residual"] = lna[name]["fit"].residual
+    figures["mixer_cg0"] = mixer.gain
+    figures["mixer_fit_residual"] = mixer.residual
+    figures["lo_c1"] = c1
+    for name, value in parameters.items():
+        figures[f"fit_{name}"] = value
+    return figures
+
+
+if __name__ == "__main__":
+    try:
+        results = main()
+    except (BenchError, fit.FitError, measure.MeasureError, OSError) as error:
+        print(f"model: error: {error}", file=sys.stderr)
+        sys.exit(1)
+    for figure, number in results.items():
+        print(f"{figure} = {number:.6g}")
