@@ -8,7 +8,7 @@ CONFIG := signoff/toubal.toml
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all venv gmid layout sim twotone test pytest signoff pending crossings clean
+.PHONY: all venv gmid layout sim twotone plots datasheet test pytest signoff pending crossings clean
 
 all: test
 
@@ -36,6 +36,14 @@ sim: venv
 # Two-tone record, not part of CI
 twotone: venv
 	$(PY) -m toubal.twotone
+
+# Datasheet plots at tt, not part of CI
+plots: venv
+	$(PY) -m toubal.plots
+
+# Datasheet rows over the four corners, not part of CI
+datasheet: venv
+	$(PY) -m toubal.datasheet
 
 pytest: venv
 	$(PY) -m pytest tests -v

@@ -359,6 +359,18 @@ end
 
 * list the sweep
 print ratio_v l2_v c2w_v c2_v fmode_v gain_v eff_v ok_v
+
+* write the sweep record
+* ratio_v and gain_v live in the const plot, whose scale is not the sweep, so they are copied into a
+* plot of their own with the ratio as its scale.
+if all_good
+  setplot new
+  let sweep_ratio = ratio_v
+  let sweep_gain_db = gain_v
+  setscale sweep_ratio
+  set wr_vecnames
+  wrdata ratio.txt sweep_gain_db
+end
 echo "ratio: done"
 .endc
 
