@@ -11,9 +11,9 @@ import matplotlib
 import numpy as np
 
 matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
+import matplotlib.pyplot as plt
 
-from toubal import measure, twotone  # noqa: E402
+from toubal import measure, twotone
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONFIG = pathlib.Path("signoff/toubal.toml")
@@ -123,7 +123,7 @@ def shade_band(axes):
     axes.axvspan(*BAND_GHZ, color="0.93", zorder=0, label="2.40 to 2.48 GHz")
 
 
-# Conversion gain against frequency
+# Plot conversion gain against frequency
 
 def draw_gain(run):
     folder = ROOT / BUILD / "gainsweep" / "spec" / "gainsweep"
@@ -155,7 +155,7 @@ def draw_gain(run):
     return save(plot, "conversion_gain")
 
 
-# Input match
+# Plot the input match
 
 def draw_s11(run):
     folder = ROOT / BUILD / "tt" / "spec" / "s11" / "tt"
@@ -200,7 +200,7 @@ def read_columns(path, count):
     return np.array(scale), [np.array([row[2 * index + 1] for row in rows]) for index in range(count)]
 
 
-# Noise figure
+# Plot the noise figure
 
 def draw_noise(run):
     folder = ROOT / BUILD / "tt" / "spec" / "noise" / "tt"
@@ -224,7 +224,7 @@ def draw_noise(run):
     return save(plot, "noise_figure")
 
 
-# Balun ratio sweep
+# Plot the balun ratio sweep
 
 def draw_ratio(run):
     folder = ROOT / BUILD / "tt" / "spec" / "ratio" / "tt"
@@ -255,7 +255,7 @@ def draw_ratio(run):
     return save(plot, "balun_ratio")
 
 
-# IM3 and fundamental against input power
+# Plot IM3 and fundamental against input power
 
 def model_figures(run, log):
     if not log.is_file():

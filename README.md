@@ -93,6 +93,8 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in signof
 | `make pytest` | the measurement tests |
 | `make twotone` | the transistor two-tone at tt in both ranges and at the other corners in high gain, recorded in doc/twotone.rst (not part of CI) |
 | `make crossings` | the benches at the crossings, recorded in doc/crossings.rst (not part of CI) |
+| `make plots` | runs the benches at tt and draws the datasheet's plots into doc/plots/ (not part of CI) |
+| `make datasheet` | runs every bench at the four corners and writes the datasheet's generated tables (not part of CI) |
 | `signoff sim signoff/toubal.toml BENCH --corner C` | one bench at one corner while you work |
 
 CI runs `.ci/run`, which installs what it needs and calls `make test`.
@@ -102,12 +104,12 @@ CI runs `.ci/run`, which installs what it needs and calls `make test`.
 | folder | contents |
 |---|---|
 | cells/ | one leaf block a file, and toubal_rx.spice, the top level that the benches include |
-| benches/ | ngspice testbenches: conv, s11, noise, stab, startup, ringdown, replica, offset, ratio, twotone and mixer_core (the core alone) |
+| benches/ | ngspice testbenches: conv, s11, noise, stab, startup, ringdown, replica, offset, ratio, twotone, gainsweep (for the plots) and mixer_core (the core alone) |
 | layout/ | mixer_core.py, the gdstk script that draws the mixer core |
-| toubal/ | the FFT gain and IIP3 measurement (measure.py), the gm/ID sweep (gmid.py) and the two-tone and crossing runs |
+| toubal/ | the FFT gain and IIP3 measurement (measure.py), the gm/ID sweep (gmid.py), the two-tone and crossing runs, and the datasheet's plots and tables |
 | tests/ | pytest, with its inputs in tests/cases/, and the planted faults in tests/faults/ that `signoff run` applies to a copy (crossed quad LO phases in the schematic and layout alike, inverted gain-range decode, one common-centroid quad gate on the wrong LO phase in the layout only) |
 | signoff/ | toubal.toml, mixer_core.toml, the locked limits copy and the pending list |
-| doc/ | design_review.rst (review findings and what answers them), notes.rst (design failures), twotone.rst and crossings.rst (generated records) and the layout picture |
+| doc/ | datasheet.rst (the user's datasheet, with generated tables and plots in plots/), design_review.rst (review findings and what answers them), notes.rst (design failures), twotone.rst and crossings.rst (generated records) and the layout picture |
 
 ## Sources
 
