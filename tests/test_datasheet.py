@@ -39,6 +39,10 @@ def test_rows_span_the_corners(outputs):
     assert row_line(text, "s11_hg")[6] == "tt, ff_cold"
     assert row_line(text, "iip3_hg")[5] == "model"
 
+    # Check a mismatch row, whose tt value is a spread
+    assert row_line(text, "if_offset")[:3] == ["-8.16", "-7.12 to 6.49", "7.74"]
+    assert row_line(text, "if_offset")[6] == "tt, ff_cold"
+
     # Check that no row is dropped
     rows, _, _ = datasheet.load_rows(datasheet.CONFIG)
     assert count == len(rows)
@@ -55,7 +59,7 @@ def test_garbled_values_fail(outputs, tmp_path):
     shutil.copytree(ROOT / CASE, folder)
     with (folder / "spec" / "values.csv").open("a") as stream:
         stream.write("gain_step,tt,nan?,dB,schematic\n")
-    with pytest.raises(datasheet.DatasheetError, match="line 9 has no number"):
+    with pytest.raises(datasheet.DatasheetError, match="line 13 has no number"):
         datasheet.write_rows(folder, "command", datasheet.CONFIG)
 
 

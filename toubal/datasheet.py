@@ -3,6 +3,7 @@
 import argparse
 import csv
 import pathlib
+import re
 import shlex
 import subprocess
 import sys
@@ -38,13 +39,13 @@ class DatasheetError(Exception):
 
 
 def load_rows(config):
-    """Rows of the locked limits file first, then the project's own, each with its origin."""
+    """Rows of the locked limits file first, then the project's own."""
     document = tomllib.loads((ROOT / config).read_text())
     rows = []
     if "include" in document:
         included = tomllib.loads((ROOT / document["include"]).read_text())
-        rows += [dict(spec, origin="specification") for spec in included.get("spec", [])]
-    rows += [dict(spec, origin="project") for spec in document.get("spec", [])]
+        rows += included.get("spec", [])
+    rows += document.get("spec", [])
     drawn = [cell["name"] for cell in document.get("cell", []) if cell.get("layout")]
     benches = [bench["name"] for bench in document.get("bench", [])]
     return rows, drawn, benches
@@ -89,7 +90,8 @@ def read_values(folder):
                 value = float(line["value"])
             except (TypeError, ValueError):
                 raise DatasheetError(f"{path}: line {number} has no number: {line}") from None
-            corner = (line["where"] or "").split()[0] if line["where"] else ""
+            # A mismatch row's place reads like "tt, 3sigma of 50 samples".
+            corner = re.split(r"[,\s]", (line["where"] or "").strip())[0]
             values.setdefault(line["row"], []).append((corner, value))
     return values
 
@@ -123,11 +125,8 @@ def spread(values):
     return number(low) if low == high else f"{number(low)} to {number(high)}"
 
 
-def list_table(header, rows, widths=None):
-    lines = [".. list-table::", "   :header-rows: 1"]
-    if widths:
-        lines.append(f"   :widths: {' '.join(str(width) for width in widths)}")
-    lines.append("")
+def list_table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
     for row in [header, *rows]:
         lines.append(f"   * - {row[0]}")
         lines += [f"     - {cell}" if cell != "" else "     -" for cell in row[1:]]
