@@ -59,15 +59,15 @@ Every parameter has a range in the model, and an instance with a value outside i
    * - a_hg, a3_hg
      - 1, 1/V^2
      - LNA gain and cubic term on x, high gain
-     - lna_*.txt records of lna_large.sp, gain_range 1
+     - lna_gain of lna_small.sp and the two-tone record of lna_twotone.sp, gain_range 1
    * - a_lg, a3_lg
      - 1, 1/V^2
      - the same, low gain
-     - lna_*.txt records, gain_range 0
+     - the same runs, gain_range 0
    * - g_mix, b3
      - S, 1/V^2
      - mixer transconductance and cubic term on v
-     - mixer_*.txt records of mixer_large.sp, with c1, rl and cl
+     - the two-tone record of mixer_twotone.sp, with c1, rl and cl
    * - v_sw
      - V
      - LO voltage that switches the quad
@@ -93,10 +93,11 @@ toubal/fit.py turns the block runs into a card. The functions are:
      - result
    * - ``read_scalars(log, names)``
      - the named ``name = value`` figures of a deck's log
-   * - ``fit_lna(paths)``
-     - A and a3 from lna_*.txt (rf_pin against sec_diff at 2.455 GHz)
-   * - ``fit_mixer(paths)``
-     - cg0 and b3 from mixer_*.txt (sec_diff at 2.455 GHz against if_diff at 10 MHz)
+   * - ``fit_two_tone(path, ...)``
+     - gain and complex cubic term of a block from its two-tone record (rf_pin against sec_diff
+       for the LNA, sec_diff against if_diff for the mixer)
+   * - ``cascade_cubic(lna_ratio, mixer_ratio, gain, mixer_cubic)``
+     - the real a3 that gives the model the blocks' cascade IM3
    * - ``lo_fundamental(v_sw)``
      - c1 for the bench's LO
    * - ``mixer_transconductance(cg0, c1, rl, cl)``
@@ -110,11 +111,21 @@ toubal/fit.py turns the block runs into a card. The functions are:
    * - ``model_card(parameters)``
      - the ``.model toubal_fe_fit toubal_fe`` line of model_card.spice
 
-Each block fit takes the gain of every record at its input amplitude X and fits A (1 + 0.75 a3 X^2 +
-c X^4) by least squares on the relative error. It needs at least three records, and it reports the
-worst relative misfit as the residual. The sign of a3 follows from whether the gain falls or rises.
-Every record must hold whole periods of both of its tones, so the mixer's records must be 200 ns
-long (or a multiple), because 100 ns holds 245.5 periods of 2.455 GHz.
+Each block is driven with two tones at 2.455 and 2.4575 GHz for 400 ns after 50 ns of settling:
+the LNA from rfin at -30 dBm a tone in high gain and -20 dBm in low gain, with the LO at rest, and
+the mixer by two currents into the balun primary that put about 40 mV a tone on the secondary, with
+the LO running. The fit sets each IM3 product against its own fundamental's complex gain, which gives
+the cubic term as a complex number, and takes the larger of the two products. The mixer's products
+are first taken back through the IF load's slope between their IF and their fundamental's. The
+mixer's b3 is the magnitude with the sign of the real part, and its small-signal gain cg0 is the
+fundamental's gain with the two-tone compression taken out. A is the LNA's .ac gain, and the
+two-tone gain must agree with it within 5 %.
+
+The LNA's IM3 lies near quadrature to its fundamental (-85 degrees in high gain and 76 degrees in
+low gain at tt), which a real cubic can't hold. Its cascade with the mixer is the complex sum
+a3 + b3 A^2, so a3 is set to the real value that gives the model's cascade the magnitude of that
+sum, taking the root nearest the LNA's own real part. Single-tone compression was tried first and
+missed the low-gain IM3 (doc/notes.rst, Model IIP3 from single-tone compression).
 
 c1 is the fundamental of tanh(v_LO / v_sw) for a trapezoid of 0.8 V differential peak, 60 ps edges
 and a 408.997955 ps period, computed over one period of 65536 points. It tends to 4/pi when v_sw is

@@ -461,8 +461,8 @@ The model bench's single-tone records were first written as 100 ns after 50 ns o
 ``toubal.measure.gain_db`` refused them ("100 ns holds 245.500000 periods of 2455 MHz, not a whole
 number", on fe_tone.sp and on chain.txt of benches/model/chain_tone.sp at tt). The records are now
 200 ns, which hold 491 periods of 2.455 GHz and two of 10 MHz. Every record that is measured at both
-2.455 GHz and 10 MHz must be a multiple of 200 ns long, so fe_tone.sp, chain_tone.sp and
-mixer_large.sp write 200 ns. The two-tone record of 400 ns is not affected.
+2.455 GHz and 10 MHz must be a multiple of 200 ns long, so fe_tone.sp and chain_tone.sp write
+200 ns. The two-tone records of 400 ns are not affected.
 
 Model gain low at 5 ps steps
 ----------------------------
@@ -473,3 +473,28 @@ With the transient's largest step at 5 ps, fe_tone.sp gave a conversion gain of 
 of the RF with the LO edges, which the coarser steps sample too sparsely. Both model decks now hold
 their steps to 2 ps, which costs about 0.6 s a run. The figures are from the model, in scratch runs
 of fe_tone.sp with the tt header.
+
+Model IIP3 from single-tone compression
+---------------------------------------
+
+The model's IIP3 must follow the transistor two-tone (``make twotone``: -8.11 dBm in high gain and
+0.92 dBm in low gain at tt). Three fits were run, each by ``signoff sim signoff/toubal.toml model``
+(model against the schematic with the mixer core extracted):
+
+1. a3 and b3 fitted as A (1 + 0.75 a3 X^2 + c X^4) to single-tone gains at four LNA drives and three
+   mixer drives. The model gave -7.73 dBm in high gain and 8.13 dBm in low gain at tt, and -8.55,
+   -8.68 and -7.82 dBm in high gain at ss_cold, ss_hot and ff_cold against -9.72, -9.63 and -9.74 on
+   transistors. The high-gain LNA's a3 came out between -32.9 and +30.8 over the corners, because it
+   compresses by under 0.03 dB where a cubic still holds. In low gain the LNA compresses by only
+   0.05 dB at 98 mV on rfin, which implies a cubic term under 1 where its two-tone IM3 gives 18.4.
+   That points to intermodulation through the 2.5 MHz beat, whose product a single tone puts at DC.
+   The mechanism was not traced further.
+2. a3 and b3 taken from two-tone block runs (LNA at -30 dBm a tone in high gain and -20 dBm in low
+   gain, mixer at 40 mV a tone on the secondary), each as the magnitude of IM3 against its fundamental
+   with the sign of its real part. At tt the model gave -8.31 dBm in high gain and 3.18 dBm in low
+   gain. The LNA's IM3 lies at -85 degrees (high gain) and 76 degrees (low gain) to its fundamental,
+   so the sign of the real part is a poor guide, and in low gain it set the LNA's term against the
+   mixer's.
+3. The same runs, with a3 set so that the model's real cascade a3 + b3 A^2 has the magnitude of the
+   blocks' complex sum. At tt the model gives -8.16 dBm in high gain and 1.91 dBm in low gain, 0.05
+   and 1.0 dB above transistors. This is the fit in use.

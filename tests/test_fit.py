@@ -13,17 +13,7 @@ CASE_FILE = pathlib.Path(__file__).resolve().parent / "cases" / "fit_cases.toml"
 
 with CASE_FILE.open("rb") as case_stream:
     CASES = tomllib.load(case_stream)
-BLOCKS = CASES["block"]
 SCALARS = CASES["scalars"]
-
-# Tones and span of each block's records
-PLANS = {
-    "lna": {"input": ("rf_pin", fit.F1_HZ), "output": ("sec_diff", fit.F1_HZ),
-            "span": 20 / fit.F1_HZ, "step": 1 / (40 * fit.F1_HZ)},
-    "mixer": {"input": ("sec_diff", fit.F1_HZ), "output": ("if_diff", fit.IF_HZ),
-              "span": 200e-9, "step": 20e-12},
-}
-
 
 def write_record(path, time, vectors):
     """Write named vectors in ngspice wrdata layout (t, v1, t, v2) under a wr_vecnames header."""
@@ -33,83 +23,6 @@ def write_record(path, time, vectors):
         header += ["time", name]
     np.savetxt(path, np.column_stack(columns), fmt="% .10e", header=" ".join(header), comments="")
     return path
-
-
-def block_records(case, folder):
-    """One record of the block's response at each of its amplitudes."""
-    plan = PLANS[case["kind"]]
-    (input_name, input_hz), (output_name, output_hz) = plan["input"], plan["output"]
-    count = round(plan["span"] / plan["step"])
-    time = 50e-9 + plan["span"] * np.arange(count + 1) / count
-    paths = []
-    for number, amplitude in enumerate(case["amplitudes"], 1):
-        level = case["gain"] * amplitude * (1 + 0.75 * case["cubic"] * amplitude**2)
-        source = amplitude * np.cos(2 * np.pi * input_hz * time)
-        output = level * np.cos(2 * np.pi * output_hz * time + 0.7)
-        for tone in case["unwanted"]:
-            output += tone["amplitude"] * np.cos(2 * np.pi * tone["frequency"] * time)
-        paths.append(write_record(folder / f"{case['kind']}_{number}.txt", time,
-                                  {input_name: source, output_name: output}))
-    return paths
-
-
-def fitter(case):
-    return fit.fit_lna if case["kind"] == "lna" else fit.fit_mixer
-
-
-# Block fits
-
-@pytest.mark.parametrize("name", BLOCKS)
-def test_block_fit_recovers_gain_and_cubic(tmp_path, name):
-    case = BLOCKS[name]
-    result = fitter(case)(block_records(case, tmp_path))
-    print(f"{name}: gain {result.gain:.6g}, cubic {result.cubic:.6g}, residual {result.residual:.2e}")
-    assert result.gain == pytest.approx(case["gain"], rel=case["gain_tolerance"])
-    assert result.cubic == pytest.approx(case["cubic"], rel=case["cubic_tolerance"])
-    assert result.points == len(case["amplitudes"])
-
-
-def test_block_fit_sees_sign_of_cubic(tmp_path):
-    case = dict(BLOCKS["lna_falling"], cubic=-BLOCKS["lna_falling"]["cubic"])
-    assert fit.fit_lna(block_records(case, tmp_path)).cubic > 0
-
-
-def test_block_fit_rejects_missing_record(tmp_path):
-    paths = block_records(BLOCKS["lna_falling"], tmp_path)
-    paths[2].unlink()
-    with pytest.raises(fit.FitError, match="can't read"):
-        fit.fit_lna(paths)
-
-
-def test_block_fit_rejects_garbled_record(tmp_path):
-    paths = block_records(BLOCKS["mixer_falling"], tmp_path)
-    lines = paths[1].read_text().splitlines()
-    lines[40] = lines[40].replace("e", "x", 1)
-    paths[1].write_text("\n".join(lines) + "\n")
-    with pytest.raises(fit.FitError, match="not numeric"):
-        fit.fit_mixer(paths)
-
-
-def test_block_fit_rejects_wrong_vector(tmp_path):
-    paths = block_records(BLOCKS["lna_falling"], tmp_path)
-    with pytest.raises(fit.FitError, match="no vector"):
-        fit.fit_mixer(paths)
-
-
-def test_block_fit_rejects_part_period(tmp_path):
-    case = BLOCKS["mixer_falling"]
-    paths = block_records(case, tmp_path)
-    time = np.linspace(50e-9, 150e-9, 5001)
-    write_record(paths[0], time, {"sec_diff": 0.02 * np.cos(2 * np.pi * fit.F1_HZ * time),
-                                  "if_diff": 0.06 * np.cos(2 * np.pi * fit.IF_HZ * time)})
-    with pytest.raises(fit.FitError, match="not a whole number"):
-        fit.fit_mixer(paths)
-
-
-def test_block_fit_needs_three_amplitudes(tmp_path):
-    case = dict(BLOCKS["lna_rising"], amplitudes=[0.01, 0.1])
-    with pytest.raises(fit.FitError, match="at least 3"):
-        fit.fit_lna(block_records(case, tmp_path))
 
 
 # Printed scalars
@@ -227,3 +140,106 @@ def test_cascade_iip3():
     assert fit.cascade_iip3_dbm(parameters, 1, pad=0.0) == pytest.approx(
         10 * math.log10(4 / 3 * 4 / 400 / 1e-3), abs=1e-6)
     assert fit.cascade_iip3_dbm(parameters, 1, pad=0.0) == pytest.approx(11.249, abs=1e-3)
+
+
+# Two-tone block fits
+
+F2_HZ = 2.4575e9
+LO_HZ = 2.445e9
+
+
+def two_tone_record(path, gain, cubic, amplitude, mixer=False, delay=37e-12):
+    """A block y = gain (x + cubic x^3) driven by two tones, after a delay, mixed down if asked."""
+    count = 200000
+    time = 50e-9 + 400e-9 * np.arange(count + 1) / count
+    def tones(moment):
+        return (amplitude * np.cos(2 * np.pi * fit.F1_HZ * moment + 0.3)
+                + 0.9 * amplitude * np.cos(2 * np.pi * F2_HZ * moment - 1.1))
+
+    source = tones(time)
+    late = tones(time - delay)
+    output = gain * (late + cubic * late**3)
+    names = ("rf_pin", "sec_diff")
+    if mixer:
+        output = output * 4 / np.pi * np.cos(2 * np.pi * LO_HZ * time + 0.5)
+        names = ("sec_diff", "if_diff")
+    return write_record(path, time, {names[0]: source, names[1]: output})
+
+
+@pytest.mark.parametrize("cubic", [-5.0, 5.0])
+def test_two_tone_fit_recovers_lna_cubic(tmp_path, cubic):
+    path = two_tone_record(tmp_path / "lna.txt", 10.0, cubic, 0.01)
+    result = fit.fit_two_tone(path, "rf_pin", "sec_diff", fit.F1_HZ, F2_HZ)
+    print(f"lna: gain {result.gain:.6g}, cubic {result.cubic:.6g}, phase {result.phase_deg:.2f} deg")
+    assert result.gain == pytest.approx(10.0, rel=1e-3)
+    assert result.cubic == pytest.approx(cubic, rel=0.02)
+    assert abs(result.phase_deg) < 5
+
+
+@pytest.mark.parametrize("cubic", [-1.4, 1.4])
+def test_two_tone_fit_recovers_mixer_cubic(tmp_path, cubic):
+    path = two_tone_record(tmp_path / "mixer.txt", 1.0, cubic, 0.04, mixer=True)
+    result = fit.fit_two_tone(path, "sec_diff", "if_diff", fit.F1_HZ, F2_HZ, shift_hz=LO_HZ)
+    print(f"mixer: gain {result.gain:.6g}, cubic {result.cubic:.6g}, side {result.side}")
+    assert result.gain == pytest.approx(2 / np.pi, rel=1e-3)
+    assert result.cubic == pytest.approx(cubic, rel=0.02)
+
+
+def test_two_tone_fit_takes_load_back_out(tmp_path):
+    path = two_tone_record(tmp_path / "mixer.txt", 1.0, -1.4, 0.04, mixer=True)
+    flat = fit.fit_two_tone(path, "sec_diff", "if_diff", fit.F1_HZ, F2_HZ, shift_hz=LO_HZ)
+    tilted = fit.fit_two_tone(path, "sec_diff", "if_diff", fit.F1_HZ, F2_HZ, shift_hz=LO_HZ,
+                              load=lambda frequency: 1 / (1 + 1j * frequency / 42e6))
+    assert abs(tilted.cubic) != pytest.approx(abs(flat.cubic), rel=1e-3)
+    assert tilted.cubic < 0
+
+
+def test_two_tone_fit_rejects_missing_tone(tmp_path):
+    count = 2000
+    time = 400e-9 * np.arange(count + 1) / count
+    source = 0.01 * np.cos(2 * np.pi * fit.F1_HZ * time)
+    path = write_record(tmp_path / "one.txt", time, {"rf_pin": source, "sec_diff": 10 * source})
+    with pytest.raises(fit.FitError):
+        fit.fit_two_tone(path, "rf_pin", "sec_diff", fit.F1_HZ, F2_HZ)
+
+
+def test_two_tone_fit_rejects_short_record(tmp_path):
+    path = two_tone_record(tmp_path / "lna.txt", 10.0, -5.0, 0.01)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[: len(lines) // 3]) + "\n")
+    with pytest.raises(fit.FitError, match="not a whole number"):
+        fit.fit_two_tone(path, "rf_pin", "sec_diff", fit.F1_HZ, F2_HZ)
+
+
+@pytest.mark.parametrize("lna, mixer", [(-5.0, -1.4), (5.0, -1.4), (-30.0, 0.2)])
+def test_cascade_cubic_keeps_real_terms(lna, mixer):
+    assert fit.cascade_cubic(complex(lna), complex(mixer), 10.0, mixer) == pytest.approx(lna)
+
+
+def test_cascade_cubic_matches_quadrature_sum():
+    lna = 18.0j
+    mixer = complex(-1.5)
+    cubic = fit.cascade_cubic(lna, mixer, 2.0, -1.5)
+    print(f"cascade: LNA term {cubic:.4g} against |cascade| {abs(lna + mixer * 4):.4g}")
+    assert abs(cubic - 1.5 * 4) == pytest.approx(abs(lna + mixer * 4))
+    assert cubic == pytest.approx(6 - abs(lna + mixer * 4))
+
+
+def test_two_tone_fit_rejects_missing_record(tmp_path):
+    with pytest.raises(fit.FitError, match="can't read"):
+        fit.fit_two_tone(tmp_path / "absent.txt", "rf_pin", "sec_diff", fit.F1_HZ, F2_HZ)
+
+
+def test_two_tone_fit_rejects_garbled_record(tmp_path):
+    path = two_tone_record(tmp_path / "lna.txt", 10.0, -5.0, 0.01)
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(fit.FitError, match="not numeric"):
+        fit.fit_two_tone(path, "rf_pin", "sec_diff", fit.F1_HZ, F2_HZ)
+
+
+def test_two_tone_fit_rejects_wrong_vector(tmp_path):
+    path = two_tone_record(tmp_path / "lna.txt", 10.0, -5.0, 0.01)
+    with pytest.raises(fit.FitError, match="no vector"):
+        fit.fit_two_tone(path, "sec_diff", "if_diff", fit.F1_HZ, F2_HZ, shift_hz=LO_HZ)

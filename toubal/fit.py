@@ -51,17 +51,6 @@ class FitError(Exception):
     """A log, record or figure that can't give a model parameter."""
 
 
-@dataclasses.dataclass
-class CubicFit:
-    """Gain against input amplitude as gain (1 + 0.75 cubic X^2 + fifth X^4)."""
-
-    gain: float
-    cubic: float
-    fifth: float
-    residual: float
-    points: int
-
-
 def read_scalars(path, names):
     """Return the named `name = value` figures that a deck printed into its log."""
     path = pathlib.Path(path)
@@ -94,64 +83,86 @@ def read_scalars(path, names):
     return found
 
 
-def fit_cubic(amplitudes, gains):
-    """Least-squares fit of gain against amplitude, weighted by relative error."""
-    amplitudes = np.asarray(amplitudes, dtype=float)
-    gains = np.asarray(gains, dtype=float)
-    if amplitudes.shape != gains.shape or amplitudes.ndim != 1:
-        raise FitError("amplitudes and gains differ in shape")
-    if len(amplitudes) < 3:
-        raise FitError(f"{len(amplitudes)} amplitudes, at least 3 needed")
-    if not (np.all(np.isfinite(amplitudes)) and np.all(np.isfinite(gains))):
-        raise FitError("amplitude or gain not finite")
-    if np.any(amplitudes <= 0) or np.any(gains <= 0):
-        raise FitError("amplitude or gain not positive")
+@dataclasses.dataclass
+class TwoToneFit:
+    """Cubic term that gives a block's worse IM3 product at its two-tone drive."""
 
-    # Solve for gain, gain*0.75*cubic and gain*fifth
-    squares = amplitudes**2
-    basis = np.column_stack([np.ones_like(squares), squares, squares**2]) / gains[:, None]
-    solution, _, rank, _ = np.linalg.lstsq(basis, np.ones_like(gains), rcond=None)
-    if rank < 3:
-        raise FitError("amplitudes too few or too close to separate the terms")
-    gain = solution[0]
-    if gain <= 0:
-        raise FitError(f"fitted small-signal gain {gain:g} is not positive")
-
-    # Report the worst relative misfit
-    model = np.column_stack([np.ones_like(squares), squares, squares**2]) @ solution
-    residual = float(np.max(np.abs(model / gains - 1)))
-    return CubicFit(float(gain), float(solution[1] / (0.75 * gain)), float(solution[2] / gain),
-                    residual, len(amplitudes))
+    gain: float
+    cubic: float
+    phase_deg: float
+    side: str
+    amplitude: float
+    ratio: complex
 
 
-def record_gains(paths, input_vector, input_hz, output_vector, output_hz):
-    """Input amplitude and gain of each record, from whole periods of both tones."""
-    if not paths:
-        raise FitError("no records")
-    amplitudes, gains = [], []
-    for path in paths:
-        try:
-            time, (source, output) = measure.read_record(path, [input_vector, output_vector])
-            measure.check_periods(time, sorted({input_hz, output_hz}), str(path))
-            source_amplitude, = measure.amplitudes(time, source, [input_hz])
-            output_amplitude, = measure.amplitudes(time, output, [output_hz])
-        except measure.MeasureError as error:
-            raise FitError(str(error)) from None
-        if source_amplitude <= 0 or output_amplitude <= 0:
-            raise FitError(f"{path}: zero tone")
-        amplitudes.append(source_amplitude)
-        gains.append(output_amplitude / source_amplitude)
-    return amplitudes, gains
+def fit_two_tone(path, input_vector, output_vector, f1_hz, f2_hz, shift_hz=0.0, load=None):
+    """Small-signal gain and cubic term of y = gain (x + cubic x^3) from one two-tone record.
+
+    The output tones sit shift_hz below the input tones (the LO frequency for the mixer, 0 for
+    the LNA). Each IM3 product is set against its own fundamental's complex gain, and the
+    larger product gives the cubic term. Its sign is that of the product's real part, and its
+    phase from 0 or 180 degrees is reported. load(frequency), when given, is the output load's
+    complex gain against the fundamental's, so a product at another IF is taken back to it.
+    """
+    if not (0 < f1_hz < f2_hz) or shift_hz < 0 or f1_hz - shift_hz <= 0:
+        raise FitError(f"two-tone plan {f1_hz:g}, {f2_hz:g} Hz less {shift_hz:g} Hz can't be fitted")
+    lower, upper = 2 * f1_hz - f2_hz, 2 * f2_hz - f1_hz
+    inputs = [f1_hz, f2_hz]
+    outputs = [f1_hz - shift_hz, f2_hz - shift_hz, lower - shift_hz, upper - shift_hz]
+    if lower - shift_hz <= 0:
+        raise FitError(f"IM3 product 2f1-f2 falls at or below DC after a {shift_hz:g} Hz shift")
+
+    # Read both tones and both products
+    try:
+        time, (source, output) = measure.read_record(path, [input_vector, output_vector])
+        measure.check_periods(time, sorted(set(inputs + outputs)), str(path))
+        x1, x2 = measure.phasors(time, source, inputs)
+        y1, y2, y_lower, y_upper = measure.phasors(time, output, outputs)
+    except measure.MeasureError as error:
+        raise FitError(str(error)) from None
+    if min(abs(x1), abs(x2), abs(y1), abs(y2)) <= 0:
+        raise FitError(f"{path}: a tone is missing")
+
+    # Refer each product to the input through its fundamental's gain
+    gain1, gain2 = y1 / x1, y2 / x2
+    if load is not None:
+        y_lower = y_lower * load(outputs[0]) / load(outputs[2])
+        y_upper = y_upper * load(outputs[1]) / load(outputs[3])
+    candidates = {
+        "2f1-f2": y_lower / (gain1 * 0.75 * x1**2 * x2.conjugate()),
+        "2f2-f1": y_upper / (gain2 * 0.75 * x2**2 * x1.conjugate()),
+    }
+    side = max(candidates, key=lambda name: abs(candidates[name]))
+    ratio = candidates[side]
+    if not np.isfinite(ratio):
+        raise FitError(f"{path}: IM3 ratio not finite")
+    sign = 1.0 if ratio.real >= 0 else -1.0
+    phase = math.degrees(math.atan2(ratio.imag, ratio.real * sign))
+
+    # Take the compression of the fundamental back out of the gain
+    # With two tones, the f1 output is gain x1 (1 + 0.75 cubic |x1|^2 + 1.5 cubic |x2|^2).
+    cubic = sign * abs(ratio)
+    fundamental = abs(gain1) / (1 + cubic * (0.75 * abs(x1)**2 + 1.5 * abs(x2)**2))
+    if not fundamental > 0:
+        raise FitError(f"{path}: fitted small-signal gain {fundamental:g} is not positive")
+    return TwoToneFit(float(fundamental), float(cubic), float(phase), side, float(abs(x1)),
+                      complex(ratio))
 
 
-def fit_lna(paths):
-    """Gain A and cubic term a3 on V(rfin) from lna_*.txt records."""
-    return fit_cubic(*record_gains(paths, "rf_pin", F1_HZ, "sec_diff", F1_HZ))
+def cascade_cubic(lna_ratio, mixer_ratio, gain, mixer_cubic):
+    """Real LNA cubic term that gives the model the blocks' cascade IM3.
 
-
-def fit_mixer(paths):
-    """Conversion gain cg0 and cubic term b3 on the secondary from mixer_*.txt records."""
-    return fit_cubic(*record_gains(paths, "sec_diff", F1_HZ, "if_diff", IF_HZ))
+    The blocks' cubic terms are complex (IM3 against its fundamental), and the cascade's is
+    lna_ratio + mixer_ratio gain^2. The model is real, with the mixer's term mixer_cubic, so
+    the LNA's term is the root of |a3 + mixer_cubic gain^2| = |cascade| nearest the LNA's own
+    real part. With real block terms it is the LNA's own term.
+    """
+    values = [lna_ratio, mixer_ratio, gain, mixer_cubic]
+    if not all(np.isfinite(value) for value in values) or gain <= 0:
+        raise FitError(f"cascade of {lna_ratio}, {mixer_ratio}, gain {gain:g} can't be formed")
+    total = abs(lna_ratio + mixer_ratio * gain**2)
+    roots = [-mixer_cubic * gain**2 + total, -mixer_cubic * gain**2 - total]
+    return float(min(roots, key=lambda root: abs(root - lna_ratio.real)))
 
 
 def lo_fundamental(v_sw, peak=LO_PEAK_V, edge=LO_EDGE_S, period=LO_PERIOD_S, samples=1 << 16):

@@ -139,6 +139,11 @@ def check_periods(time, frequencies, label="record"):
 
 def amplitudes(time, values, frequencies):
     """Peak amplitude of each tone over the whole record, no window."""
+    return [abs(phasor) for phasor in phasors(time, values, frequencies)]
+
+
+def phasors(time, values, frequencies):
+    """Complex peak amplitude of each tone, phase against the record's first point."""
     span = time[-1] - time[0]
 
     # Resample on a fine uniform grid over exactly one record span
@@ -148,7 +153,7 @@ def amplitudes(time, values, frequencies):
 
     # Take the Fourier sum at each tone
     phase = 2 * np.pi * (grid - time[0])
-    return [abs(2 / count * np.dot(samples, np.exp(-1j * frequency * phase)))
+    return [complex(2 / count * np.dot(samples, np.exp(-1j * frequency * phase)))
             for frequency in frequencies]
 
 

@@ -20,9 +20,12 @@ IF_HZ = F1_HZ - LO_HZ
 
 # Two-tone power per tone, where IM3 still rises 3 dB/dB
 TWO_TONE_DBM = {"hg": -40.0, "lg": -30.0}
+
+# The LNA's own IM3 needs 10 dB more drive to stand clear of the transient's floor
+LNA_TWO_TONE_DBM = {"hg": -30.0, "lg": -20.0}
 RANGES = {"hg": 1, "lg": 0}
 
-# The LNA's small-signal gain from its tones must match its .ac gain this closely
+# The LNA's small-signal gain from its two tones must match its .ac gain this closely
 AC_GAP = 0.05
 
 SPICEINIT = [
@@ -96,14 +99,6 @@ class Runner:
         return work
 
 
-def records(work, stem, count, label):
-    paths = [work / f"{stem}_{index}.txt" for index in range(1, int(count) + 1)]
-    missing = [path.name for path in paths if not path.is_file()]
-    if int(count) < 3 or missing:
-        raise BenchError(f"{label}: {int(count)} records, missing {', '.join(missing) or 'none'}")
-    return paths
-
-
 def main():
     folder, header, netlist = environment()
     if not (ROOT / OSDI).is_file():
@@ -120,23 +115,31 @@ def main():
     for name, level in RANGES.items():
         work = runner.run("lna_small.sp", f"lna_small_{name}", {"gain_range": level})
         small = fit.read_scalars(work / "run.log", ["lna_gain", "zin_re", "zin_im", "nf_db"] + bias)
-        work = runner.run("lna_large.sp", f"lna_large_{name}", {"gain_range": level})
-        count = fit.read_scalars(work / "run.log", ["lna_records"] + bias)["lna_records"]
-        lna[name] = {**small, "fit": fit.fit_lna(records(work, "lna", count, f"lna_large_{name}"))}
+        work = runner.run("lna_twotone.sp", f"lna_twotone_{name}",
+                          {"gain_range": level, "pin_dbm": LNA_TWO_TONE_DBM[name]})
+        fit.read_scalars(work / "run.log", bias)
+        tones = fit.fit_two_tone(work / "lna_twotone.txt", "rf_pin", "sec_diff", F1_HZ, F2_HZ)
+        lna[name] = {**small, "fit": tones}
 
-        # Hold the fit's small-signal gain to the .ac gain
-        gap = lna[name]["fit"].gain / small["lna_gain"] - 1
-        print(f"model: {name} LNA gain {lna[name]['fit'].gain:.4g} from the tones, "
-              f"{small['lna_gain']:.4g} from .ac", flush=True)
+        # Hold the two-tone gain to the .ac gain
+        gap = tones.gain / small["lna_gain"] - 1
+        print(f"model: {name} LNA gain {tones.gain:.4g} from the tones, {small['lna_gain']:.4g} "
+              f"from .ac, cubic {tones.cubic:.4g} on {tones.side} at {tones.phase_deg:.1f} degrees",
+              flush=True)
         if abs(gap) > AC_GAP:
             raise BenchError(f"{name} LNA: tone gain and .ac gain differ by {100 * gap:.1f} %")
 
     # Run the mixer blocks
     work = runner.run("mixer_small.sp", "mixer_small", {"gain_range": 1})
     small = fit.read_scalars(work / "run.log", ["rl_ohm", "cl_pf", "vsw_v", "if_dc_v"] + bias)
-    work = runner.run("mixer_large.sp", "mixer_large", {"gain_range": 1})
-    count = fit.read_scalars(work / "run.log", ["mixer_records"] + bias)["mixer_records"]
-    mixer = fit.fit_mixer(records(work, "mixer", count, "mixer_large"))
+    rl = small["rl_ohm"]
+    cl = small["cl_pf"] * 1e-12
+    work = runner.run("mixer_twotone.sp", "mixer_twotone", {"gain_range": 1})
+    fit.read_scalars(work / "run.log", bias)
+    mixer = fit.fit_two_tone(work / "mixer_twotone.txt", "sec_diff", "if_diff", F1_HZ, F2_HZ,
+                             shift_hz=LO_HZ, load=lambda hz: fit.side_impedance(rl, cl, hz))
+    print(f"model: mixer gain {mixer.gain:.4g}, cubic {mixer.cubic:.4g} on {mixer.side} at "
+          f"{mixer.phase_deg:.1f} degrees, {1e3 * mixer.amplitude:.1f} mV a tone", flush=True)
 
     # Run the whole chain on transistors
     work = runner.run("chain_tone.sp", "chain_tone", {"gain_range": 1})
@@ -145,16 +148,18 @@ def main():
 
     # Fit the model card
     # The model holds one input network, the high-gain range's, which is the one the noise
-    # figure and the first IIP3 row are read in.
+    # figure and the first IIP3 row are read in. The LNA's IM3 lies near quadrature to its
+    # fundamental, which a real cubic can't hold, so each range's a3 is set so that the model's
+    # cascade cubic has the magnitude of the blocks' complex sum.
+    cubic = {name: fit.cascade_cubic(lna[name]["fit"].ratio, mixer.ratio, lna[name]["lna_gain"],
+                                     mixer.cubic) for name in RANGES}
     network = fit.input_network(lna["hg"]["zin_re"], lna["hg"]["zin_im"])
     c1 = fit.lo_fundamental(small["vsw_v"])
-    rl = small["rl_ohm"]
-    cl = small["cl_pf"] * 1e-12
     parameters = {
         **network,
         "en": fit.input_noise(lna["hg"]["nf_db"], network),
-        "a_hg": lna["hg"]["fit"].gain, "a3_hg": lna["hg"]["fit"].cubic,
-        "a_lg": lna["lg"]["fit"].gain, "a3_lg": lna["lg"]["fit"].cubic,
+        "a_hg": lna["hg"]["lna_gain"], "a3_hg": cubic["hg"],
+        "a_lg": lna["lg"]["lna_gain"], "a3_lg": cubic["lg"],
         "g_mix": fit.mixer_transconductance(mixer.gain, c1, rl, cl), "b3": mixer.cubic,
         "v_sw": small["vsw_v"], "i_dc": fit.dc_sink(small["if_dc_v"], vdd, rl),
         "rl": rl, "cl": cl,
@@ -189,9 +194,10 @@ def main():
     figures["id_m1_ma"] = chain["id_m1_ma"]
     figures["lna_hg_nf_db"] = lna["hg"]["nf_db"]
     for name in RANGES:
-        figures[f"lna_{name}_fit_residual"] = lna[name]["fit"].residual
+        figures[f"lna_{name}_im3_phase_deg"] = lna[name]["fit"].phase_deg
+        figures[f"lna_{name}_cubic_own"] = lna[name]["fit"].cubic
     figures["mixer_cg0"] = mixer.gain
-    figures["mixer_fit_residual"] = mixer.residual
+    figures["mixer_im3_phase_deg"] = mixer.phase_deg
     figures["lo_c1"] = c1
     for name, value in parameters.items():
         figures[f"fit_{name}"] = value

@@ -1,0 +1,73 @@
+Toubal model bench, LNA two tones
+.include setup.spice
+
+* tone amplitude
+* Peak EMF behind 50 ohm for pin_dbm available in each tone
+.param tone_emf={sqrt(400*pwr(10, (pin_dbm - 30)/10))}
+
+* supply through the bond wire
+vsup vsrc 0 {vdd}
+lbond vsrc vbond 1n
+rbond vbond vdd_chip 0.2
+
+* controls
+vgr gr 0 {vdd*gain_range}
+ven en 0 {vdd}
+
+* RF tones at 2.455 and 2.4575 GHz
+vrf1 rfs rfm dc 0 sin(0 {tone_emf} 2.455g)
+vrf2 rfm 0 dc 0 sin(0 {tone_emf} 2.4575g)
+rrf rfs rfin 50
+cpad rfin 0 150f
+
+* LO at rest
+vlop los 0 dc 0
+vlon lons 0 dc 0
+rlop los lop 50
+rlon lons lon 50
+
+* baseband filter input
+rbb ifp ifn 10k
+cbbp ifp 0 0.5p
+cbbn ifn 0 0.5p
+
+xdut rfin lop lon ifp ifn gr en vdd_chip 0 toubal_rx
+
+.save v(rfin) v(xdut.s1) v(xdut.s2)
+.save @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id]
+
+.control
+set wr_vecnames
+
+* run the transient
+echo "lna_twotone: transient, 50 ns settling and a 400 ns record"
+tran 2p 450n 0 5p
+
+* check the bias
+let iref_a = 0
+let id_m1_a = 0
+meas tran iref_a avg @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] from=50n to=450n
+meas tran id_m1_a avg @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id] from=50n to=450n
+let iref_ua = iref_a*1e6
+let id_m1_ma = id_m1_a*1e3
+let bias_ok = (iref_ua gt 12) and (iref_ua lt 30) and (id_m1_ma gt 2) and (id_m1_ma lt 8)
+echo "lna_twotone: iref (uA)" $&iref_ua "M1 (mA)" $&id_m1_ma
+
+* write the record on the 2 ps grid, 50 to 450 ns
+* linearize starts at zero, so point 25000 is exactly 50 ns and the record holds whole periods
+* of both tones and both IM3 products.
+if bias_ok
+  print iref_ua id_m1_ma
+  linearize v(rfin) v(xdut.s1) v(xdut.s2)
+  let record_time = time[25000,225000]
+  let rf_pin = v(rfin)[25000,225000]
+  let sec_diff = v(xdut.s1)[25000,225000] - v(xdut.s2)[25000,225000]
+  setscale record_time
+  wrdata lna_twotone.txt rf_pin sec_diff
+else
+  echo "lna_twotone: error, bias state wrong, no record written"
+end
+echo "lna_twotone: done"
+.endc
+
+.end
