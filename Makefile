@@ -48,11 +48,11 @@ twotone: venv
 	$(PY) -m toubal.twotone
 
 # Datasheet plots at tt, not part of CI
-plots: venv
+plots: venv model
 	$(PY) -m toubal.plots
 
 # Datasheet rows over the four corners, not part of CI
-datasheet: venv
+datasheet: venv model
 	$(PY) -m toubal.datasheet
 
 pytest: venv

@@ -248,7 +248,7 @@ def main(argv=None):
                         help="read this signoff sim folder, which holds its command.txt, and run nothing")
     parser.add_argument("--model-log", type=pathlib.Path,
                         help="the model bench's command.log (default: the run's own at tt)")
-    parser.add_argument("-j", "--cores", type=int, default=2, choices=[1, 2])
+    parser.add_argument("-j", "--cores", type=int, default=2, choices=range(1, 9))
     arguments = parser.parse_args(argv)
 
     # Run every bench at the four corners
