@@ -75,7 +75,8 @@ Findings on the plan
        whole-chain runs.
      - serious
      - A 200 ns single-tone record after 50 ns of settling, 60 ns offset samples with the LO only, and
-       no two-tone record in CI.
+       no whole-chain two-tone record in CI. The model bench's two-tone records are block runs (the
+       LNA with the LO at rest in each range, and the mixer), three of 450 ns at each corner.
      - The wall time of `.ci/run` is given in the closing record of each landing.
    * - F8
      - mixer_io needs inp and inn, mixer_core must expose csp and csn, and bias must give vb3 and vbp.
@@ -110,7 +111,10 @@ Findings on the first cut
      - `make twotone` (doc/twotone.rst, mixer core extracted): high-gain IIP3 -8.11 dBm at tt and
        -9.72, -9.63 and -9.74 dBm at ss_cold, ss_hot and ff_cold (-40 dBm a tone), against the target
        of -12 dBm, and low-gain IIP3 0.92 dBm at tt. Conversion gain is 26.96 to 27.63 dB (row
-       conv_gain_hg). The model's IIP3 rows are not built yet.
+       conv_gain_hg). The model bench (``signoff sim signoff/toubal.toml model --corner
+       tt,ss_cold,ss_hot,ff_cold``, model fitted to that corner's block runs) gives a high-gain IIP3
+       of -8.16 dBm at tt and -9.13 to -9.42 dBm at the other corners (rows iip3_hg and
+       iip3_hg_stretch), and a low-gain IIP3 of -0.49 to 2.21 dBm (row iip3_lg).
    * - R2
      - Replicas at the wrong finger width and drain voltage: M1 +32 % at ff_cold, M5 and M6 +39 %, the
        quad 20 % off, the vblo mirror with 0.5 mV of headroom at ff, 85 C, 1.62 V.

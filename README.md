@@ -28,13 +28,36 @@ Toubal has no clocked logic. gr and en drive static CMOS gates inside the bias c
 simulates as transistors, so the specification's clauses on logic benches, Icarus reset tests, the
 OpenROAD flow and logic faults have nothing to apply to.
 
+## Views
+
+| view | source | built by |
+|---|---|---|
+| SPICE schematic | cells/, one block a file, with cells/toubal_rx.spice as the top level | hand-written |
+| mixer core layout | layout/mixer_core.py (gdstk), drawn into build/gds/mixer_core.gds and doc/mixer_core_layout.png | `make layout` |
+| extracted mixer core | the Magic extraction of that GDS (capacitance only), which every bench simulates in place of the core's schematic | `signoff run` |
+| Verilog-A model | model/toubal_fe.va, compiled into build/model/toubal_fe.osdi, with its parameters fitted at each corner by the model bench | `make model`, then the model bench |
+| datasheet | doc/datasheet.rst, with tables and plots generated from the benches | `make datasheet`, `make plots` |
+
+## Setting up
+
+On a fresh machine with the tools listed under "Using the checks", two commands prepare everything
+that the benches read:
+
+```
+make venv            # the Python environment in .venv, from requirements.txt
+make layout model    # the mixer core's GDS and the compiled Verilog-A model
+```
+
 ## Results
 
-Every figure in this table is from `signoff run signoff/toubal.toml` as `make test` runs it (the last
-`.ci/run` in a fresh clone), in ngspice 45, and `signoff sim signoff/toubal.toml BENCH --corner C`
-gives the same figures bench by bench. Every block is simulated as its hand-written SPICE schematic with junction areas and
-estimated wire loads, except the mixer core, which is drawn (doc/mixer_core_layout.png) and simulated
-as its Magic extraction. The model bench is not built yet, so no figure comes from the model.
+Every figure in this table is from one run of every bench at the four corners,
+`signoff sim signoff/toubal.toml conv s11 noise stab startup offset ratio replica model ringdown
+--corner tt,ss_cold,ss_hot,ff_cold -j 6 --out build/datasheet`, in ngspice 45, which `make datasheet`
+also turns into doc/datasheet_rows.rst. `signoff run signoff/toubal.toml` (as `make test` runs it)
+gives the same figures. Every block is simulated as its hand-written SPICE schematic with junction
+areas and estimated wire loads, except the mixer core, which is drawn (doc/mixer_core_layout.png)
+and simulated as its Magic extraction. The IIP3 rows and the model agreement come from the
+Verilog-A model, fitted at each corner to that corner's own block runs (doc/model.rst).
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|---|
@@ -42,6 +65,9 @@ as its Magic extraction. The model bench is not built yet, so no figure comes fr
 | gain step (dB) | 14 plus or minus 3 | 13.91 | 13.08 | 13.51 | 15.53 | conv |
 | supply power, high gain (mW) | at most 20 at tt | 13.59 | 8.43 | 11.06 | 17.82 | conv |
 | mixer headroom, high gain (mV) | at least 50 | 283.6 | 246.9 | 291.8 | 279.3 | conv |
+| high-gain IIP3, model (dBm) | at least -20 (stretch -15) | -8.16 | -9.13 | -9.16 | -9.42 | model |
+| low-gain IIP3, model (dBm) | at least -8 | 1.91 | -0.49 | 1.92 | 2.21 | model |
+| model less transistors, high-gain conversion gain (dB) | within 1 | 0.015 | 0.026 | 0.027 | 0.015 | model |
 | low-gain compression at -10 dBm (dB) | at most 1 | 0.22 | 0.32 | 0.35 | 0.05 | conv |
 | mixer headroom, low gain at -10 dBm (mV) | at least 50 | 183.8 | 124.7 | 155.6 | 210.7 | conv |
 | S11 high gain, worst in band (dB) | at most -8 | -10.40 | -9.99 | -10.19 | -11.65 | s11 |
@@ -62,16 +88,16 @@ as its Magic extraction. The model bench is not built yet, so no figure comes fr
 The cascade noise figure (noise bench) is an estimate with the LO switches held still, because ngspice
 has no periodic noise analysis: 5.8 dB at tt and 7.4 dB at ss_hot. It rose from the first cut's 3.3 dB
 because the LNA now gives 20 dB ahead of the mixer, where it gave 26. The untrimmed IF offset over 50
-fixed-seed mismatch samples at tt has a 3-sigma range of -7.1 to 6.5 mV against the stretch limit of
-20 mV (`signoff sim signoff/toubal.toml offset --corner tt`). Supply power is a row at tt only.
+fixed-seed mismatch samples has a 3-sigma range of -7.1 to 6.5 mV at tt, and -8.2 to 7.7 mV over the
+four corners, against the stretch limit of 20 mV. Supply power is a row at tt only.
 
 The transistor two-tone (`make twotone`, doc/twotone.rst, mixer core extracted) gives a high-gain IIP3
-of -8.1 dBm at tt and -9.6 to -9.7 dBm at the other three corners, and a low-gain IIP3 of 0.9 dBm at
-tt. The IIP3 rows of the specification are judged on the Verilog-A model, whose bench is not built yet, so
-they stand in signoff/pending. `make crossings` runs the benches once at crossings of supply,
-temperature and passives that the four corners leave out, and at two bond wires (doc/crossings.rst).
-signoff/pending lists every row, cell and planted fault that is not built or not met yet, with its
-reason.
+of -8.11 dBm at tt and -9.6 to -9.7 dBm at the other three corners, and a low-gain IIP3 of 0.92 dBm at
+tt. The model lies 0.05 dB below it in high gain and 0.99 dB above it in low gain at tt, and 0.3 to
+0.6 dB above it in high gain at the other corners. `make crossings` runs the benches once at crossings
+of supply, temperature and passives that the four corners leave out, and at two bond wires
+(doc/crossings.rst). signoff/pending lists every row, cell and planted fault that is not built or
+not met yet, with its reason.
 
 The mixer core alone (signoff/mixer_core.toml) passes DRC in KLayout's and Magic's decks and LVS in
 netgen, and its extraction gives a conversion gain of 6.87 to 7.12 dB from the secondary's EMF to the
@@ -110,7 +136,7 @@ CI runs `.ci/run`, which installs what it needs and calls `make test`.
 | model/ | toubal_fe.va, the Verilog-A model of the whole front-end |
 | layout/ | mixer_core.py, the gdstk script that draws the mixer core |
 | toubal/ | the FFT gain and IIP3 measurement (measure.py), the model fit (fit.py) and model bench (modelbench.py), the gm/ID sweep (gmid.py), the two-tone, crossing and model check runs, and the datasheet's plots and tables |
-| tests/ | pytest, with its inputs in tests/cases/, and the planted faults in tests/faults/ that `signoff run` applies to a copy (crossed quad LO phases in the schematic and layout alike, inverted gain-range decode, one common-centroid quad gate on the wrong LO phase in the layout only) |
+| tests/ | pytest, with its inputs in tests/cases/, and the planted faults in tests/faults/ that `signoff run` applies to a copy (crossed quad LO phases in the schematic and layout alike, inverted gain-range decode (caught on the gain step and on the model's low-gain IIP3), one common-centroid quad gate on the wrong LO phase in the layout only) |
 | signoff/ | toubal.toml, mixer_core.toml, the locked limits copy and the pending list |
 | doc/ | datasheet.rst (the user's datasheet, with generated tables and plots in plots/), design_review.rst (review findings and what answers them), notes.rst (design failures), model.rst (the Verilog-A model and its fit), twotone.rst and crossings.rst (generated records) and the layout picture |
 
