@@ -137,11 +137,47 @@ resistor) and 0.5 pF in parallel. en is set so that the model's own input networ
 the reactance and cin is zero. If it is negative, lin is zero and rin and cin form the parallel
 equivalent.
 
-Decks
------
+Model bench
+-----------
 
-Both decks are in benches/model/ and use the same source, pad, LO, baseband load and bond wire as the
-transistor benches. Each holds its time step to 2 ps and writes its record with ``linearize``.
+The ``model`` bench of signoff/toubal.toml runs ``python -m toubal.modelbench`` once at each corner.
+It runs every deck of benches/model/ in its own folder, with the corner's kit header and netlist
+(mixer core extracted) and the top level of cells/toubal_rx.spice, and stops with an error when a
+run, a record or a fit fails. The transistor decks are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - run
+     - gives
+   * - lna_small.sp
+     - .ac and .noise at 2.455 GHz, LO at rest, each range
+     - A, the input impedance and the LNA's noise figure to the secondary
+   * - lna_twotone.sp
+     - two tones at rfin, LO at rest, each range
+     - the LNA's cubic term
+   * - mixer_small.sp
+     - .op and .ac at 10 MHz, LO at rest
+     - rl, cl, v_sw and the IF DC level
+   * - mixer_twotone.sp
+     - two currents into the balun primary, LO running
+     - the mixer's conversion gain and cubic term
+   * - chain_tone.sp
+     - the whole front-end at -40 dBm, high gain
+     - the transistor conversion gain that the model is held to
+
+It then writes the card, runs the model's single tone in both ranges and its two-tone at -40 dBm a
+tone in high gain and -30 dBm in low gain, and prints hg_iip3_dbm, lg_iip3_dbm, gain_err_db (model
+less transistors, high-gain conversion gain) and every fitted parameter. The IIP3, the gains
+hg_gain_db and lg_gain_db and the step come from the model, while chain_hg_gain_db, iref_ua and
+id_m1_ma come from transistors and the other figures are the fit's inputs and results.
+
+Model decks
+-----------
+
+Both model decks are in benches/model/ and use the same source, pad, LO, baseband load and bond wire
+as the transistor benches. Each holds its time step to 2 ps and writes its record with ``linearize``.
 
 .. list-table::
    :header-rows: 1

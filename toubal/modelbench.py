@@ -36,6 +36,7 @@ SPICEINIT = [
     "set ngbehavior=hsa",
 ]
 
+
 class BenchError(Exception):
     """A run, record or fit that gives no figure."""
 
