@@ -79,28 +79,35 @@ xmoffb3 vb3 hgbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29
 xcvb3 vb3 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * vbmix replica, M5 density, 250 uA
-* One 5 um finger like M5's, under a cascode of three 5 um fingers with its gate at vblo, so its drain sits at csp
+* One 5 um finger like M5's, under a cascode of three 5 um fingers with its gate at the phase crossing
+* (vlx), so its drain sits at csp
 xmfmx vbmix pg vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 nf=20 ad=14.5 as=14.5 pd=105.8 ps=105.8
-xmcmx vbmix vblo xmx vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xmcmx vbmix vlx xmx vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
 xmrmx xmx vbmix vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmoffmx vbmix enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * vbmix is the balun centre tap, so it is bypassed hard to keep RF off the M5, M6 gates
 xcmx1 vbmix vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcmx2 vbmix vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* vblo mirror, 100 uA
+* vblo mirror, 120 uA
 * A wide, low-density PMOS pair fed from nref keeps the mirror saturated at fast, hot and 1.62 V,
 * where a copy of the reference PMOS had under 1 mV of VSD over VDSAT.
 xmsklo plo nref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9
 xmdlo plo plo vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=1 nf=40 ad=29 as=29 pd=211.6 ps=211.6
-xmflo vblo plo vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=1 nf=40 ad=29 as=29 pd=211.6 ps=211.6
+xmflo vlx plo vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=1 nf=48 ad=34.8 as=34.8 pd=253.9 ps=253.9
 xmoffplo plo en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* vblo replica, quad at 20 uA/um on a VDSAT plus 0.1 V source node
-* One 5 um finger like the quad's
-xmrlo vblo vblo slo vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* phase-crossing replica, switch at 20 uA/um on a VDSAT plus 0.1 V source node
+* One 5 um finger like the switches', carrying 100 uA of the mirror's 120 uA
+xmrlo vlx vlx slo vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xrlo slo vss vss sky130_fd_pr__res_high_po w=2 l=25
-xmofflo vblo enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmofflo vlx enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* vblo, a quarter of the LO swing below the crossing
+* A 25 % pulse of 0.8 V sits 0.2 V above its mean where two phases cross, and the gates rest at the
+* mean, so 20 uA through about 9.5 kohm drops vblo 0.19 V below the crossing replica.
+xrshlo vlx vblo vss sky130_fd_pr__res_high_po w=1 l=28.7
+xmshlo vblo nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcvlo vblo vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * vbp replica, bleed density, 50 uA

@@ -8,15 +8,16 @@
 .include mixer_io.spice
 .include bias.spice
 
-.subckt toubal_rx rfin lop lon ifp ifn gr en vdd vss
+.subckt toubal_rx rfin loip loqp loin loqn ifip ifin ifqp ifqn gr en vdd vss
 
 * blocks
 xlna rfin lga g s pri vdd vb vb3 hg hgb vdd vss lna
 xlg lga g coil_gate
 xls s vss coil_degen
 xbal pri vdd s1 s2 vbmix balun
-xcore s1 s2 lop_g lon_g ifp_c ifn_c csp csn vss mixer_core
-xio s1 s2 lop lon lop_g lon_g ifp ifn ifp_c ifn_c csp csn vblo vbp vdd vss mixer_io
+xcore s1 s2 loip_g loqp_g loin_g loqn_g ifip_c ifin_c ifqp_c ifqn_c csp csn vss mixer_core
+xio s1 s2 loip loqp loin loqn loip_g loqp_g loin_g loqn_g ifip ifin ifqp ifqn
++ ifip_c ifin_c ifqp_c ifqn_c csp csn vblo vbp vdd vss mixer_io
 xbias en gr vb vb3 vbmix vblo vbp hg hgb vdd vss bias
 
 * supply decoupling, 12 x 1.8 pF MIM (30 x 30 um at 2 fF/um2)
@@ -48,10 +49,14 @@ cw_pri pri vss 20f
 cw_s1 s1 vss 15f
 cw_s2 s2 vss 15f
 cw_vbmix vbmix vss 20f
-cw_lop lop vss 15f
-cw_lon lon vss 15f
-cw_ifp ifp vss 10f
-cw_ifn ifn vss 10f
+cw_loip loip vss 15f
+cw_loqp loqp vss 15f
+cw_loin loin vss 15f
+cw_loqn loqn vss 15f
+cw_ifip ifip vss 10f
+cw_ifin ifin vss 10f
+cw_ifqp ifqp vss 10f
+cw_ifqn ifqn vss 10f
 cw_vb vb vss 30f
 cw_vb3 vb3 vss 30f
 cw_vblo vblo vss 30f
