@@ -1,15 +1,20 @@
 # Toubal
 
 Toubal is a 2.4 GHz direct-conversion receive front-end for a wearable Bluetooth-class radio on SKY130.
-A single-ended cascode LNA with two gain ranges drives the primary of an on-chip balun, and the balun's
-differential secondary drives a pseudo-differential double-balanced Gilbert mixer with resistor-capacitor
-loads into the baseband filter. The balun's turns ratio is set for the largest voltage gain, with the
-loaded tank resistances R1 and R2 fixed by dampers across each winding.
+It takes the antenna signal at rfin and delivers the baseband as two differential pairs, I and Q. A
+single-ended cascode LNA with two gain ranges drives the primary of an on-chip balun, and the balun's
+differential secondary drives the pseudo-differential transconductors of a quadrature four-phase mixer.
+Each transconductor feeds four switches, one for each LO phase, so exactly one switch of each side conducts
+at a time and no current is shared between I and Q. Resistor-capacitor loads carry the IF into the baseband
+filter. The balun's turns ratio is set for the largest voltage gain, with the loaded tank resistances R1
+and R2 fixed by dampers across each winding.
 
 ```
- rfin -- Lg -- M1 --+-- M2  (high gain) --+-- balun primary   balun secondary -- M5, M6 -- quad M7..M10 -- RL || CL -- ifp, ifn
-             |  Ls  +-- M2d (low gain, dump) |  C1, Rd1           C2, Rd2, ct = vbmix      lop, lon
-             +-- Cc3 -- M3 -- Rdeg, M4 -----+
+                                                 balun                four-phase mixer core (drawn)              mixer_io
+ rfin -- Lg -- M1 --+-- M2  (high gain) --+-- pri )||( s1 -- M5 --csp--+-- loip: ifip   loin: ifin --+-- RL || CL x4
+             |  Ls  +-- M2d (low gain, dump) |   )||(                   +-- loqp: ifqp   loqn: ifqn   |
+             +-- Cc3 -- M3 -- Rdeg, M4 -----+   )||( s2 -- M6 --csn--+-- loip: ifin   loin: ifip   +-- ifip ifin
+                                           C1, Rd1  C2, Rd2, ct = vbmix  +-- loqp: ifqn   loqn: ifqp       ifqp ifqn
  gr, en --> bias: constant-gm reference, start-up, enable, range gates --> vb, vb3, vbmix, vblo, vbp, hg, hgb
 ```
 
@@ -18,11 +23,13 @@ loaded tank resistances R1 and R2 fixed by dampers across each winding.
 | pin | function |
 |---|---|
 | rfin | RF input, single-ended, DC-blocked inside |
-| lop, lon | LO input, differential, AC-coupled inside, 2.445 GHz, 0.4 V peak each side from 50 ohm |
-| ifp, ifn | IF output, differential, for a baseband input of 10 kohm differential and 0.5 pF each side |
+| loip, loqp, loin, loqn | four-phase LO at 2.44 GHz, AC-coupled inside; each phase is high for a quarter period, in the order loip, loqp, loin, loqn (0, 90, 180 and 270 degrees), 0 to 0.8 V EMF from 50 ohm with 60 ps edges |
+| ifip, ifin | I output, differential, for a baseband input of 10 kohm differential and 0.5 pF each side |
+| ifqp, ifqn | Q output, differential, loaded like I; Q leads I by 90 degrees for an RF above the LO |
 | gr | gain range: high for high gain; a weak pull-down gives low gain when the pin floats |
 | en | enable: high is on; a weak pull-down keeps the IP off when the pin floats |
-| vdd, vss | 1.62 to 1.98 V, through a bond wire of about 1 nH; the IP holds 21.6 pF of MIM decoupling, half of it damped by series poly resistors |
+| vdd | 1.62 to 1.98 V, through a bond wire of about 1 nH; the IP holds 21.6 pF of MIM decoupling, half of it damped by series poly resistors |
+| vss | ground, returned to the board through its own down-bonds (every bench puts 0.2 nH and 0.05 ohm in series) |
 
 Toubal has no clocked logic. gr and en drive static CMOS gates inside the bias cell, which every bench
 simulates as transistors, so the specification's clauses on logic benches, Icarus reset tests, the
