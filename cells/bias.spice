@@ -105,8 +105,10 @@ xmofflo vlx enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 
 * vblo, a quarter of the LO swing below the crossing
 * A 25 % pulse of 0.8 V sits 0.2 V above its mean where two phases cross, and the gates rest at the
-* mean, so 20 uA through about 9.5 kohm drops vblo 0.19 V below the crossing replica.
-xrshlo vlx vblo vss sky130_fd_pr__res_high_po w=1 l=28.7
+* mean. The coupling MIMs pass about 92 % of it past the switch gates and wires, so 20 uA through
+* about 9.3 kohm drops vblo 0.184 V below the crossing replica. At tt the replica bench's held
+* crossing then puts the gates within 1 mV of vlx (core extracted).
+xrshlo vlx vblo vss sky130_fd_pr__res_high_po w=1 l=26.8
 xmshlo vblo nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcvlo vblo vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 

@@ -4,9 +4,11 @@
 + ifip_c ifin_c ifqp_c ifqn_c csp csn vblo vbp vdd vss params: c2w=16.6
 
 * secondary tuning and damper
-* C2 about 0.52 pF differential, tuned with C1 for one balun mode at 2.50 GHz
+* C2 about 0.52 pF differential. With C1 it puts the balun mode at 2.70 GHz referred to M1's gate,
+* so that with the input match the LNA gain peaks at 2.45 GHz at tt (ratio and s11 benches).
 xc2 inp inn sky130_fd_pr__cap_mim_m3_1 w={c2w} l={c2w}
-* Rd2 is 443 ohm and sets the loaded R2 near 330 ohm. It also gives real loss up to 10 GHz for mu.
+* Rd2 is 231 ohm at tt. With the core's input it loads the secondary with about 235 ohm, and with
+* the coil's 1.00 kohm it sets the loaded R2 near 190 ohm. It also gives real loss up to 10 GHz for mu.
 xrd2 inp inn vss sky130_fd_pr__res_high_po w=8 l=4.5
 
 * LO coupling, one a phase

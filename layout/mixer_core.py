@@ -46,35 +46,61 @@ BAR_BOTTOM = -0.75
 GATE_CONTACT_Y = -0.575
 
 # bus levels above (sources and drains) and below (gates)
-TOP_BUSES = {"vss": 0, "csp": 1, "ifp": 2, "ifn": 3, "csn": 4}
-GATE_BUSES = {"inp": 0, "lop_g": 0, "inn": 1, "lon_g": 1}
-PAIRS = [("csp", "csn"), ("ifp", "ifn"), ("inp", "inn"), ("lop_g", "lon_g")]
+# Both stacks are mirror-symmetric about their middle, with vss outermost, so that each net of a
+# differential pair has a mirror image for a neighbour on either side.
+TOP_BUSES = {"csp": 1, "ifip_c": 2, "ifqp_c": 3, "ifqn_c": 4, "ifin_c": 5, "csn": 6}
+TOP_SHIELDS = (0, 7)
+GATE_BUSES = {"inp": 1, "loip_g": 1, "loqp_g": 2, "loqn_g": 3, "loin_g": 4, "inn": 4}
+GATE_SHIELDS = (0, 5)
+PAIRS = [("csp", "csn"), ("ifip_c", "ifin_c"), ("ifqp_c", "ifqn_c"), ("inp", "inn"),
+         ("loip_g", "loin_g"), ("loqp_g", "loqn_g")]
+QUAD_GATES = ("loip_g", "loqp_g", "loqn_g", "loin_g")
 
-# every column runs to the highest bus and every gate stub to the lowest,
-# so that each net of a differential pair carries the same wire
-COLUMN_TOP_LEVEL = 4
-STUB_BOTTOM_LEVEL = 1
+# every column runs past the highest signal bus and every gate stub past the lowest,
+# so that each net of a differential pair carries the same wire and crossings
+COLUMN_TOP_LEVEL = 6
+STUB_BOTTOM_LEVEL = 4
+OVERHANG = 0.1
+
+# switches in row order, the second half mirroring the first
+# The units stand in groups of four between dummies. Over the row every LO phase has each of the
+# other three phases and a dummy twice for a neighbour, as does every output, and each group sits
+# on csp or csn alone.
+SWITCHES = {
+    "xm7": ("loip_g", "csp", "ifip_c"),
+    "xm8": ("loqp_g", "csp", "ifqp_c"),
+    "xm9": ("loin_g", "csp", "ifin_c"),
+    "xm10": ("loqn_g", "csp", "ifqn_c"),
+    "xm11": ("loip_g", "csn", "ifin_c"),
+    "xm12": ("loqp_g", "csn", "ifqn_c"),
+    "xm13": ("loin_g", "csn", "ifip_c"),
+    "xm14": ("loqn_g", "csn", "ifqp_c"),
+}
+SWITCH_GROUPS = [["xm7a", "xm8a", "xm10a", "xm9a"], ["xm12a", "xm13a", "xm11a", "xm14a"],
+                 ["xm14b", "xm11b", "xm13b", "xm12b"], ["xm9b", "xm10b", "xm8b", "xm7b"]]
+DUMMY = ("vss", ["vss", "vss", "vss"])
+
+
+def switch_unit(name):
+    gate, source, drain = SWITCHES[name[:-1]]
+    return name, gate, [source, drain, source]
+
 
 # units in row order: name, gate, source and drain columns
-# M5 and M6 are ABBA, the quad pairs are mirrored about the row's centre
+# M5 and M6 are ABBA with a dummy in the middle, so that each of them has a dummy on one side and
+# the other on the other, and csp faces csn across both gaps between them.
 ROW = [
-    ("dummy_left", "vss", ["vss", "vss", "vss"]),
+    ("dummy_left", *DUMMY),
     ("xm5a", "inp", ["vss", "csp", "vss", "csp"]),
-    ("xm6a", "inn", ["vss", "csn", "vss", "csn"]),
-    ("xm6b", "inn", ["csn", "vss", "csn", "vss"]),
+    ("xm6a", "inn", ["csn", "vss", "csn", "vss"]),
+    ("dummy_middle", *DUMMY),
+    ("xm6b", "inn", ["vss", "csn", "vss", "csn"]),
     ("xm5b", "inp", ["csp", "vss", "csp", "vss"]),
-    ("xm7a", "lop_g", ["csp", "ifp_c", "csp"]),
-    ("xm8a", "lon_g", ["csp", "ifn_c", "csp"]),
-    ("xm9a", "lon_g", ["csn", "ifp_c", "csn"]),
-    ("xm10a", "lop_g", ["csn", "ifn_c", "csn"]),
-    ("xm10b", "lop_g", ["csn", "ifn_c", "csn"]),
-    ("xm9b", "lon_g", ["csn", "ifp_c", "csn"]),
-    ("xm8b", "lon_g", ["csp", "ifn_c", "csp"]),
-    ("xm7b", "lop_g", ["csp", "ifp_c", "csp"]),
-    ("dummy_right", "vss", ["vss", "vss", "vss"]),
 ]
-
-BUS_NAME = {"ifp_c": "ifp", "ifn_c": "ifn"}
+for group_index, group in enumerate(SWITCH_GROUPS):
+    ROW.append((f"dummy_{group_index}", *DUMMY))
+    ROW.extend(switch_unit(name) for name in group)
+ROW.append(("dummy_right", *DUMMY))
 
 
 def snap(value):
@@ -123,7 +149,7 @@ class Drawing:
             self.labels[net] = (x, y)
 
     # one source or drain column, contacted up to met1
-    def column(self, x, net, top_level):
+    def column(self, x, net, top):
         centre = x + COLUMN / 2
         licon_rows = cut_row(0.06, FINGER_W - 0.06, LICON_PITCH)
         for y in licon_rows:
@@ -134,22 +160,21 @@ class Drawing:
         mcons = cut_row(li_bottom, li_top, MCON_PITCH)
         for y in mcons:
             self.square(MCON, centre, y, CUT)
-        bus = BUS_NAME.get(net, net)
-        via_y = top_bus_y(TOP_BUSES[bus])
-        top = max(top_bus_y(top_level), via_y) + VIA_PAD_HEIGHT / 2
+        via_y = top_bus_y(TOP_SHIELDS[0] if net == "vss" else TOP_BUSES[net])
+        top = max(top, via_y + VIA_PAD_HEIGHT / 2)
         self.rect(MET1, centre - 0.115, mcons[0] - CUT / 2 - 0.06, centre + 0.115, top)
         self.via_pad(centre, via_y)
-        self.top_vias.setdefault(bus, []).append(centre)
+        self.top_vias.setdefault(net, []).append(centre)
         self.label(net, centre, via_y)
 
     # one unit: its own diffusion island, fingers joined by a poly bar below
     def unit(self, x, gate, columns):
-        top_level = 0 if gate == "vss" else COLUMN_TOP_LEVEL
+        top = top_bus_y(COLUMN_TOP_LEVEL) + BUS_HEIGHT / 2 + OVERHANG
         fingers = len(columns) - 1
         island_right = x + fingers * PITCH + COLUMN
         self.rect(DIFF, x, 0, island_right, FINGER_W)
         for index, net in enumerate(columns):
-            self.column(x + index * PITCH, net, top_level)
+            self.column(x + index * PITCH, net, top)
         for index in range(fingers):
             gate_x = x + COLUMN + index * PITCH
             self.rect(POLY, gate_x, BAR_TOP, gate_x + GATE_L, FINGER_W + 0.13)
@@ -168,18 +193,20 @@ class Drawing:
         strip_left = mcons[0] - CUT / 2 - 0.06
         strip_right = mcons[-1] + CUT / 2 + 0.06
         self.rect(MET1, strip_left, GATE_CONTACT_Y - 0.115, strip_right, GATE_CONTACT_Y + 0.115)
-        if gate == "vss":
-            return strip_left, strip_right
 
-        # drop a stub to the gate bus
+        # drop a stub to the gate bus, or a dummy's to the inner shield
         centre = (x + island_right) / 2
-        via_y = gate_bus_y(GATE_BUSES[gate])
-        bottom = min(gate_bus_y(STUB_BOTTOM_LEVEL), via_y) - VIA_PAD_HEIGHT / 2
-        self.rect(MET1, centre - 0.115, bottom, centre + 0.115, GATE_CONTACT_Y)
+        if gate == "vss":
+            via_y = gate_bus_y(GATE_SHIELDS[0])
+            bottom = via_y - VIA_PAD_HEIGHT / 2
+        else:
+            via_y = gate_bus_y(GATE_BUSES[gate])
+            bottom = gate_bus_y(STUB_BOTTOM_LEVEL) - BUS_HEIGHT / 2 - OVERHANG
+        self.rect(MET1, centre - 0.115, min(bottom, via_y - VIA_PAD_HEIGHT / 2), centre + 0.115, GATE_CONTACT_Y)
         self.via_pad(centre, via_y)
-        self.gate_vias.setdefault(gate, []).append(centre)
-        self.label(gate, centre, via_y)
-        return strip_left, strip_right
+        if gate != "vss":
+            self.gate_vias.setdefault(gate, []).append(centre)
+            self.label(gate, centre, via_y)
 
 
 def draw(gds_path):
@@ -190,9 +217,8 @@ def draw(gds_path):
     # place the row
     print(f"{SCRIPT}: placing {len(ROW)} units")
     x = 0.0
-    strips = []
     for name, gate, columns in ROW:
-        strips.append(drawing.unit(x, gate, columns))
+        drawing.unit(x, gate, columns)
         x += (len(columns) - 1) * PITCH + COLUMN + ISLAND_GAP
     row_right = x - ISLAND_GAP
     drawing.rect(NSDM, -0.125, -0.125, row_right + 0.125, FINGER_W + 0.125)
@@ -201,8 +227,8 @@ def draw(gds_path):
     # draw the guard ring
     ring_left = -RING_GAP - RING_W
     ring_right = row_right + RING_GAP + RING_W
-    ring_top = top_bus_y(COLUMN_TOP_LEVEL) + VIA_PAD_HEIGHT / 2 + RING_GAP + RING_W
-    ring_bottom = gate_bus_y(STUB_BOTTOM_LEVEL) - VIA_PAD_HEIGHT / 2 - RING_GAP - RING_W
+    ring_top = top_bus_y(TOP_SHIELDS[1]) + BUS_HEIGHT / 2 + RING_GAP + RING_W
+    ring_bottom = gate_bus_y(GATE_SHIELDS[1]) - BUS_HEIGHT / 2 - RING_GAP - RING_W
     sides = [
         (ring_left, ring_bottom, ring_left + RING_W, ring_top, "vertical"),
         (ring_right - RING_W, ring_bottom, ring_right, ring_top, "vertical"),
@@ -228,23 +254,29 @@ def draw(gds_path):
                 drawing.square(MCON, cx, centre, CUT)
     drawing.label("vss", ring_left + RING_W / 2, (ring_bottom + ring_top) / 2)
 
-    # tie the dummy gates to the ring
-    drawing.rect(MET1, ring_left, GATE_CONTACT_Y - 0.115, strips[0][1], GATE_CONTACT_Y + 0.115)
-    drawing.rect(MET1, strips[-1][0], GATE_CONTACT_Y - 0.115, ring_right, GATE_CONTACT_Y + 0.115)
+    # run the shields from ring side to ring side
+    sides_x = (ring_left + RING_W / 2, ring_right - RING_W / 2)
+    shield_ys = [top_bus_y(level) for level in TOP_SHIELDS] + [gate_bus_y(level) for level in GATE_SHIELDS]
+    for y in shield_ys:
+        for side in sides_x:
+            drawing.via_pad(side, y)
+        drawing.rect(MET2, sides_x[0] - 0.3, y - BUS_HEIGHT / 2, sides_x[1] + 0.3, y + BUS_HEIGHT / 2)
 
-    # run the buses on met2
-    vss_y = top_bus_y(TOP_BUSES["vss"])
-    for side in (ring_left + RING_W / 2, ring_right - RING_W / 2):
-        drawing.via_pad(side, vss_y)
-        drawing.top_vias["vss"].append(side)
     # give both nets of a pair the same bus length
+    # The four LO buses share one length, so that I and Q see the same wire too.
     extent = {}
     for first, second in PAIRS:
         xs = drawing.top_vias.get(first, []) + drawing.gate_vias.get(first, [])
         xs += drawing.top_vias.get(second, []) + drawing.gate_vias.get(second, [])
         extent[first] = extent[second] = (min(xs) - 0.3, max(xs) + 0.3)
-    vss_xs = drawing.top_vias["vss"]
-    extent["vss"] = (min(vss_xs) - 0.3, max(vss_xs) + 0.3)
+    quad_xs = [x for gate in QUAD_GATES for x in drawing.gate_vias[gate]]
+    for gate in QUAD_GATES:
+        extent[gate] = (min(quad_xs) - 0.3, max(quad_xs) + 0.3)
+    output_xs = [x for net in ("ifip_c", "ifqp_c", "ifqn_c", "ifin_c") for x in drawing.top_vias[net]]
+    for net in ("ifip_c", "ifqp_c", "ifqn_c", "ifin_c"):
+        extent[net] = (min(output_xs) - 0.3, max(output_xs) + 0.3)
+
+    # run the buses on met2
     for bus, level in TOP_BUSES.items():
         y = top_bus_y(level)
         drawing.rect(MET2, extent[bus][0], y - BUS_HEIGHT / 2, extent[bus][1], y + BUS_HEIGHT / 2)
@@ -253,7 +285,8 @@ def draw(gds_path):
         drawing.rect(MET2, extent[gate][0], y - BUS_HEIGHT / 2, extent[gate][1], y + BUS_HEIGHT / 2)
 
     # label every port on met1
-    for net in ("inp", "inn", "lop_g", "lon_g", "ifp_c", "ifn_c", "csp", "csn", "vss"):
+    for net in ("inp", "inn", "loip_g", "loqp_g", "loin_g", "loqn_g", "ifip_c", "ifin_c", "ifqp_c", "ifqn_c",
+                "csp", "csn", "vss"):
         lx, ly = drawing.labels[net]
         drawing.cell.add(gdstk.Label(net, (snap(lx), snap(ly)), layer=MET1_LABEL[0], texttype=MET1_LABEL[1]))
 
