@@ -1,51 +1,130 @@
-Toubal IF offset, LO only
-.include ../cells/toubal_rx.spice
+Toubal IF offset, mixer alone, LO only
+.include ../cells/balun.spice
+.include ../cells/mixer_core.spice
+.include ../cells/mixer_io.spice
+.include ../cells/bias.spice
 .param vdd=1.8
+.param lvss=0.2n rvss=0.05
+.param tlo={1/2.44g}
 
 * supply through the bond wire
 vsup vsrc 0 {vdd}
 lbond vsrc vbond 1n
-rbond vbond vdd_chip 0.2
+rbond vbond vdd 0.2
+
+* ground return through its own bond
+lgnd vss vgnd {lvss}
+rgnd vgnd 0 {rvss}
 
 * controls, high gain
 vgr gr 0 {vdd}
 ven en 0 {vdd}
 
-* RF source held at zero
-vrf rfs 0 dc 0
-rrf rfs rfin 50
-cpad rfin 0 150f
+* secondary, no RF
+* The LNA adds no DC at the IF through the balun, so the mixer runs alone. The balun is loaded on
+* its primary as in the LNA (C1, Rd1, its wire and 2.1 kohm for M2's drain), so the LO that leaks
+* onto the secondary sees its own impedance and self-mixes as in the whole front-end.
+xbal pri vdd s1 s2 vbmix balun
+xc1 pri vdd sky130_fd_pr__cap_mim_m3_1 w=14.35 l=14.35
+xrd1 pri vdd vss sky130_fd_pr__res_high_po w=10 l=2.7
+cw_pri pri vss 20f
+rdrain pri vdd 2.1k
 
-* LO, 2.445 GHz trapezoid, 0.4 V peak each side
-vlop los 0 pulse(-0.4 0.4 0 60p 60p 144.499p 408.998p)
-vlon lons 0 pulse(0.4 -0.4 0 60p 60p 144.499p 408.998p)
-rlop los lop 50
-rlon lons lon 50
+* four-phase LO at 2.44 GHz, one 50 ohm source a phase
+vloip lis 0 pulse(0 0.8 0 60p 60p {tlo/4-60p} {tlo})
+vloqp lqs 0 pulse(0 0.8 {tlo/4} 60p 60p {tlo/4-60p} {tlo})
+vloin lins 0 pulse(0 0.8 {tlo/2} 60p 60p {tlo/4-60p} {tlo})
+vloqn lqns 0 pulse(0 0.8 {3*tlo/4} 60p 60p {tlo/4-60p} {tlo})
+rloip lis loip 50
+rloqp lqs loqp 50
+rloin lins loin 50
+rloqn lqns loqn 50
 
-* baseband filter input
-rbb ifp ifn 10k
-cbbp ifp 0 0.5p
-cbbn ifn 0 0.5p
+* baseband filter inputs, on the die
+rbbi ifip ifin 10k
+cbbip ifip vss 0.5p
+cbbin ifin vss 0.5p
+rbbq ifqp ifqn 10k
+cbbqp ifqp vss 0.5p
+cbbqn ifqn vss 0.5p
 
-xdut rfin lop lon ifp ifn gr en vdd_chip 0 toubal_rx
+* mixer, bias and their wires as in the top level
+xcore s1 s2 loip_g loqp_g loin_g loqn_g ifip_c ifin_c ifqp_c ifqn_c csp csn vss mixer_core
+xio s1 s2 loip loqp loin loqn loip_g loqp_g loin_g loqn_g ifip ifin ifqp ifqn
++ ifip_c ifin_c ifqp_c ifqn_c csp csn vblo vbp vdd vss mixer_io
+xbias en gr vb vb3 vbmix vblo vbp hg hgb vdd vss bias
+cw_s1 s1 vss 15f
+cw_s2 s2 vss 15f
+cw_vbmix vbmix vss 20f
+cw_loip loip vss 15f
+cw_loqp loqp vss 15f
+cw_loin loin vss 15f
+cw_loqn loqn vss 15f
+cw_ifip ifip vss 10f
+cw_ifin ifin vss 10f
+cw_ifqp ifqp vss 10f
+cw_ifqn ifqn vss 10f
+cw_vblo vblo vss 30f
+cw_vbp vbp vss 30f
 
-.save v(ifp) v(ifn)
-.save @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id]
+* supply decoupling of the top level
+xcd1 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcd2 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcd3 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcd4 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcd5 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcd6 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcd7 vdd dmp7 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcd8 vdd dmp8 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcd9 vdd dmp9 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcd10 vdd dmp10 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcd11 vdd dmp11 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcd12 vdd dmp12 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrdmp7 dmp7 vss vss sky130_fd_pr__res_high_po w=8 l=1
+xrdmp8 dmp8 vss vss sky130_fd_pr__res_high_po w=8 l=1
+xrdmp9 dmp9 vss vss sky130_fd_pr__res_high_po w=8 l=1
+xrdmp10 dmp10 vss vss sky130_fd_pr__res_high_po w=8 l=1
+xrdmp11 dmp11 vss vss sky130_fd_pr__res_high_po w=8 l=1
+xrdmp12 dmp12 vss vss sky130_fd_pr__res_high_po w=8 l=1
+
+.save v(ifip) v(ifin) v(ifqp) v(ifqn) v(csp) v(csn) v(vsrc) i(vsup)
+.save @m.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
 
 .control
 echo "offset: LO-only transient"
 tran 5p 60n 0 10p
 
 * average over the last 73 LO periods
-* The window starts at 30.14 ns, about seven IF time constants and three quad-gate coupling time constants in.
-let vif = v(ifp)-v(ifn)
-meas tran vos_v avg vif from=30.143n to=60n
-meas tran iref_a avg @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] from=30.143n to=60n
-meas tran id_m1_a avg @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id] from=30.143n to=60n
-let vos_mv = vos_v*1e3
+* The window starts near 30 ns, about seven IF time constants and three LO coupling time constants in.
+let window_start = 60e-9 - 73/2.44e9
+let vif_i = v(ifip) - v(ifin)
+let vif_q = v(ifqp) - v(ifqn)
+meas tran vos_i_v avg vif_i from=$&window_start to=60n
+meas tran vos_q_v avg vif_q from=$&window_start to=60n
+meas tran iref_a avg @m.xbias.xmref.msky130_fd_pr__nfet_01v8[id] from=$&window_start to=60n
+meas tran csp_v avg v(csp) from=$&window_start to=60n
+meas tran csn_v avg v(csn) from=$&window_start to=60n
+meas tran isup_a avg i(vsup) from=$&window_start to=60n
+
+* take the worse channel, keeping its sign
+let vos_i_mv = vos_i_v*1e3
+let vos_q_mv = vos_q_v*1e3
+let vos_mv = vos_i_mv
+if abs(vos_q_mv) > abs(vos_i_mv)
+  let vos_mv = vos_q_mv
+end
 let iref_ua = iref_a*1e6
-let id_m1_ma = id_m1_a*1e3
-print vos_mv iref_ua id_m1_ma
+let i_mixer_ma = -isup_a*1e3
+let cs_mv = 500*(csp_v + csn_v)
+print iref_ua i_mixer_ma cs_mv
+
+* print the offset only from a working bias
+if (iref_ua gt 12) and (iref_ua lt 30) and (cs_mv gt 300) and (cs_mv lt 1000)
+  print vos_mv vos_i_mv vos_q_mv
+else
+  echo "offset: error, bias state wrong, no offset printed"
+end
+echo "offset: done"
 .endc
 
 .end

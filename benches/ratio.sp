@@ -1,11 +1,16 @@
 Toubal balun ratio sweep, high gain
 .include ../cells/toubal_rx.spice
 .param vdd=1.8
+.param lvss=0.2n rvss=0.05
 
 * supply through the bond wire
 vsup vsrc 0 {vdd}
 lbond vsrc vbond 1n
 rbond vbond vdd_chip 0.2
+
+* ground return through its own bond
+lgnd vss_chip vgnd {lvss}
+rgnd vgnd 0 {rvss}
 
 * controls
 vgr gr 0 {vdd}
@@ -14,20 +19,29 @@ ven en 0 {vdd}
 * RF source
 vrf rfs 0 dc 0 ac 1
 rrf rfs rfin 50
-cpad rfin 0 150f
+cpad rfin vss_chip 150f
 
-* LO held at DC
-vlop los 0 dc 0 ac 0
-vlon lons 0 dc 0 ac 0 180
-rlop los lop 50
-rlon lons lon 50
+* LO held at rest, one 50 ohm source a phase
+rloip loip 0 50
+rloqp loqp 0 50
+rloin loin 0 50
+rloqn loqn 0 50
 
-* baseband filter input
-rbb ifp ifn 10k
-cbbp ifp 0 0.5p
-cbbn ifn 0 0.5p
+* second drive, across the secondary
+* The four-phase core is symmetric between its csp and csn halves, so no LO drive reaches the
+* primary. A current into the secondary, off in the RF run, drives the primary through the balun
+* with little voltage on M1's gate.
+isec xdut.s1 xdut.s2 dc 0 ac 0
 
-xdut rfin lop lon ifp ifn gr en vdd_chip 0 toubal_rx
+* baseband filter inputs, on the die
+rbbi ifip ifin 10k
+cbbip ifip vss_chip 0.5p
+cbbin ifin vss_chip 0.5p
+rbbq ifqp ifqn 10k
+cbbqp ifqp vss_chip 0.5p
+cbbqn ifqn vss_chip 0.5p
+
+xdut rfin loip loqp loin loqn ifip ifin ifqp ifqn gr en vdd_chip vss_chip toubal_rx
 
 * working state of the reference loop
 .nodeset v(xdut.xbias.nref)=0.75 v(xdut.xbias.pg)={vdd-1.0}
@@ -169,20 +183,17 @@ if (ipk gt 0) & (ipk lt length(ggate) - 1)
   let fmode0 = real(frequency[ipk]) + 0.5*(ga - gc)/(ga - 2*gb + gc)*real(frequency[1] - frequency[0])
 end
 
-* run the design point with LO drive
-* The LO sources reach the primary through the mixer and balun with little voltage on M1's gate,
-* so the two runs together separate the cascode's output admittance from its transconductance.
+* run the design point with the secondary drive
+* The two runs together separate the cascode's output admittance from its transconductance.
 alter vrf acmag=0
-alter vlop acmag=1
-alter vlon acmag=1
+alter isec acmag=1e-3
 ac lin 201 1.44g 3.44g
 let vg_b = v(xdut.g)[ifc]
 let vp_b = v(xdut.pri)[ifc]
 let vc_b = v(vdd_chip)[ifc]
 let ip_b = l.xdut.xbal.lpri#branch[ifc]
 alter vrf acmag=1
-alter vlop acmag=0
-alter vlon acmag=0
+alter isec acmag=0
 
 * find the loaded R1 and R2
 * R1 is Rd1, the primary coil's parallel loss and the real part of the cascode output admittance

@@ -1,11 +1,16 @@
 Toubal ring-down after kicks at rfin, the primary, vdd and the vb replica loop
 .include ../cells/toubal_rx.spice
 .param vdd=1.8
+.param lvss=0.2n rvss=0.05
 
 * supply through the bond wire
 vsup vsrc 0 {vdd}
 lbond vsrc vbond 1n
 rbond vbond vdd_chip 0.2
+
+* ground return through its own bond
+lgnd vss_chip vgnd {lvss}
+rgnd vgnd 0 {rvss}
 
 * controls, high gain
 vgr gr 0 {vdd}
@@ -14,20 +19,23 @@ ven en 0 {vdd}
 * RF source at rest
 vrf rfs 0 dc 0
 rrf rfs rfin 50
-cpad rfin 0 150f
+cpad rfin vss_chip 150f
 
-* LO at rest
-vlop los 0 dc 0
-vlon lons 0 dc 0
-rlop los lop 50
-rlon lons lon 50
+* LO at rest, one 50 ohm source a phase
+rloip loip 0 50
+rloqp loqp 0 50
+rloin loin 0 50
+rloqn loqn 0 50
 
-* baseband filter input
-rbb ifp ifn 10k
-cbbp ifp 0 0.5p
-cbbn ifn 0 0.5p
+* baseband filter inputs, on the die
+rbbi ifip ifin 10k
+cbbip ifip vss_chip 0.5p
+cbbin ifin vss_chip 0.5p
+rbbq ifqp ifqn 10k
+cbbqp ifqp vss_chip 0.5p
+cbbqn ifqn vss_chip 0.5p
 
-xdut rfin lop lon ifp ifn gr en vdd_chip 0 toubal_rx
+xdut rfin loip loqp loin loqn ifip ifin ifqp ifqn gr en vdd_chip vss_chip toubal_rx
 
 * kicks, 5 mA for 100 ps each
 * Each is 0.5 pC, which moves the pin by about 0.2 V and the supply by about 20 mV.

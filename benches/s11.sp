@@ -1,11 +1,16 @@
 Toubal input match, both ranges
 .include ../cells/toubal_rx.spice
 .param vdd=1.8
+.param lvss=0.2n rvss=0.05
 
 * supply through the bond wire
 vsup vsrc 0 {vdd}
 lbond vsrc vbond 1n
 rbond vbond vdd_chip 0.2
+
+* ground return through its own bond
+lgnd vss_chip vgnd {lvss}
+rgnd vgnd 0 {rvss}
 
 * controls
 vgr gr 0 {vdd}
@@ -14,20 +19,23 @@ ven en 0 {vdd}
 * RF port, 1 V AC behind 50 ohm
 vrf rfs 0 dc 0 ac 1
 rrf rfs rfin 50
-cpad rfin 0 150f
+cpad rfin vss_chip 150f
 
-* LO held at rest
-vlop los 0 dc 0
-vlon lons 0 dc 0
-rlop los lop 50
-rlon lons lon 50
+* LO held at rest, one 50 ohm source a phase
+rloip loip 0 50
+rloqp loqp 0 50
+rloin loin 0 50
+rloqn loqn 0 50
 
-* baseband filter input
-rbb ifp ifn 10k
-cbbp ifp 0 0.5p
-cbbn ifn 0 0.5p
+* baseband filter inputs, on the die
+rbbi ifip ifin 10k
+cbbip ifip vss_chip 0.5p
+cbbin ifin vss_chip 0.5p
+rbbq ifqp ifqn 10k
+cbbqp ifqp vss_chip 0.5p
+cbbqn ifqn vss_chip 0.5p
 
-xdut rfin lop lon ifp ifn gr en vdd_chip 0 toubal_rx
+xdut rfin loip loqp loin loqn ifip ifin ifqp ifqn gr en vdd_chip vss_chip toubal_rx
 
 * working state of the reference loop
 .nodeset v(xdut.xbias.nref)=0.75 v(xdut.xbias.pg)={vdd-1.0}

@@ -1,11 +1,16 @@
 Toubal LNA stability, both ranges
 .include ../cells/toubal_rx.spice
 .param vdd=1.8
+.param lvss=0.2n rvss=0.05
 
 * supply through the bond wire
 vsup vsrc 0 {vdd}
 lbond vsrc vbond 1n
 rbond vbond vdd_chip 0.2
+
+* ground return through its own bond
+lgnd vss_chip vgnd {lvss}
+rgnd vgnd 0 {rvss}
 
 * controls
 vgr gr 0 {vdd}
@@ -13,7 +18,7 @@ ven en 0 {vdd}
 
 * port 1 at the RF pin, 50 ohm, pad included
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
-cpad rfin 0 150f
+cpad rfin vss_chip 150f
 
 * port 2 across the balun secondary, 100 ohm differential
 * Bench elements reach the inner nets by their hierarchical names. The 1 uF block keeps the
@@ -21,18 +26,21 @@ cpad rfin 0 150f
 cblk xdut.s1 p2 1u
 vp2 p2 xdut.s2 dc 0 ac 0 portnum 2 z0 100
 
-* LO held at rest through its 50 ohm sources
-vlop los 0 dc 0
-vlon lons 0 dc 0
-rlop los lop 50
-rlon lons lon 50
+* LO held at rest, one 50 ohm source a phase
+rloip loip 0 50
+rloqp loqp 0 50
+rloin loin 0 50
+rloqn loqn 0 50
 
-* baseband filter input
-rbb ifp ifn 10k
-cbbp ifp 0 0.5p
-cbbn ifn 0 0.5p
+* baseband filter inputs, on the die
+rbbi ifip ifin 10k
+cbbip ifip vss_chip 0.5p
+cbbin ifin vss_chip 0.5p
+rbbq ifqp ifqn 10k
+cbbqp ifqp vss_chip 0.5p
+cbbqn ifqn vss_chip 0.5p
 
-xdut rfin lop lon ifp ifn gr en vdd_chip 0 toubal_rx
+xdut rfin loip loqp loin loqn ifip ifin ifqp ifqn gr en vdd_chip vss_chip toubal_rx
 
 * working state of the reference loop
 .nodeset v(xdut.xbias.nref)=0.75 v(xdut.xbias.pg)={vdd-1.0}

@@ -1,6 +1,7 @@
 Toubal bias start-up after supply ramp and enable edge
 .include ../cells/toubal_rx.spice
 .param vdd=1.8
+.param lvss=0.2n rvss=0.05
 
 * supply ramp through the bond wire
 * The dc value is used by the design-value operating point, the pwl by the transient.
@@ -8,22 +9,31 @@ vsup vsrc 0 dc {vdd} pwl(0 0 1u {vdd})
 lbond vsrc vbond 1n
 rbond vbond vdd_chip 0.2
 
+* ground return through its own bond
+lgnd vss_chip vgnd {lvss}
+rgnd vgnd 0 {rvss}
+
 * controls, en low from 3 us to 4 us
 vgr gr 0 {vdd}
 ven en 0 dc {vdd} pwl(0 {vdd} 3u {vdd} 3.01u 0 4u 0 4.01u {vdd})
 
 * RF source and LO at rest
 rrf rfin 0 50
-cpad rfin 0 150f
-rlop lop 0 50
-rlon lon 0 50
+cpad rfin vss_chip 150f
+rloip loip 0 50
+rloqp loqp 0 50
+rloin loin 0 50
+rloqn loqn 0 50
 
-* baseband filter input
-rbb ifp ifn 10k
-cbbp ifp 0 0.5p
-cbbn ifn 0 0.5p
+* baseband filter inputs, on the die
+rbbi ifip ifin 10k
+cbbip ifip vss_chip 0.5p
+cbbin ifin vss_chip 0.5p
+rbbq ifqp ifqn 10k
+cbbqp ifqp vss_chip 0.5p
+cbbqn ifqn vss_chip 0.5p
 
-xdut rfin lop lon ifp ifn gr en vdd_chip 0 toubal_rx
+xdut rfin loip loqp loin loqn ifip ifin ifqp ifqn gr en vdd_chip vss_chip toubal_rx
 
 * working state of the reference loop
 .nodeset v(xdut.xbias.nref)=0.75 v(xdut.xbias.pg)={vdd-1.0}

@@ -11,7 +11,12 @@ xrb vb g vss sky130_fd_pr__res_high_po w=1 l=60
 
 * input device
 * 3.7 mA at tt, 9 uA/um, L 0.15 (gm/ID about 14), Cgg about 0.29 pF (replica bench)
-xm1 d1 g s vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80 ad=116 as=116 pd=846.4 ps=846.4
+xm1 d1 g1 s vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80 ad=116 as=116 pd=846.4 ps=846.4
+
+* M1 gate poly
+* The kit's card has no gate resistance. Each 5 um finger is 1.6 kohm of poly at 48 ohm/sq, and
+* with the gate contacted at both ends it acts as a twelfth of that, so the 80 fingers give 1.7 ohm.
+rpoly_m1 g g1 1.7
 
 * high-gain cascode
 * 4.0 mA at 20 uA/um, L 0.15 (gm/ID 11.6)

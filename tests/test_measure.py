@@ -17,12 +17,15 @@ with CASE_FILE.open("rb") as case_stream:
     CASES = tomllib.load(case_stream)
 GAIN = CASES["gain"]
 IIP3 = CASES["iip3"]
+IQ = CASES["iq"]
+IMAGE = CASES["image_rejection"]
 EDIT = CASES["edit"]
 CLI = CASES["cli"]
 
 # Vector columns of each measurement's record, in their default order
-VECTORS = {"gain": ("rf", "if"), "iip3": ("if",)}
-NAMES = {"rf": measure.RF_VECTOR, "if": measure.IF_VECTOR}
+VECTORS = {"gain": ("rf", "if"), "iip3": ("if",), "iq": ("rf", "i", "q")}
+NAMES = {"rf": measure.RF_VECTOR, "if": measure.IF_VECTOR, "i": measure.I_VECTOR,
+         "q": measure.Q_VECTOR}
 
 
 def measured(cases):
@@ -47,7 +50,10 @@ def record_time(case):
 
 
 def waveform(time, vector):
-    return vector["offset"] + sum(
+    drift = vector.get("drift")
+    settling = 0.0 if drift is None else drift["amplitude"] * np.exp(
+        -(time - time[0]) / drift["time_constant"])
+    return vector["offset"] + settling + sum(
         tone["amplitude"] * np.cos(2 * np.pi * tone["frequency"] * time + tone["phase"])
         for tone in vector["tones"])
 
@@ -113,6 +119,40 @@ def test_iip3_rejects(tmp_path, name):
     record = render(case, "iip3", tmp_path / "tt.txt")
     with pytest.raises(error_class(case)):
         measure.iip3_dbm(record, case["f1"], case["f2"], case["lo"], case["pin_dbm"])
+
+
+def test_iip3_drift_is_fitted_out(tmp_path):
+    case = IIP3["drifting"]
+    record = render(case, "iip3", tmp_path / "tt.txt")
+    fitted = measure.iip3_dbm(record, case["f1"], case["f2"], case["lo"], case["pin_dbm"])
+    plain = measure.iip3_dbm(record, case["f1"], case["f2"], case["lo"], case["pin_dbm"],
+                             detrend=False)
+    assert list(fitted) == pytest.approx(iip3_figures(case), abs=case["tolerance_db"])
+    assert abs(plain[0] - case["iip3_dbm"]) > 1.0
+
+
+def test_iip3_channels_worst_first(tmp_path):
+    good = IIP3["equal"]
+    worse = IIP3["worse_lower"]
+    time = record_time(good)
+    for order in [("if_i", "if_q"), ("if_q", "if_i")]:
+        columns = {order[0]: waveform(time, good["if"]), order[1]: waveform(time, worse["if"])}
+        path = tmp_path / f"{order[0]}.txt"
+        np.savetxt(path, np.column_stack([time, columns["if_i"], time, columns["if_q"]]),
+                   fmt="% .8e", header="time if_i time if_q", comments="")
+        figures = dict(measure.iip3_channels(path, good["f1"], good["f2"], good["lo"],
+                                             good["pin_dbm"], "iip3_dbm", ["if_i", "if_q"]))
+        assert figures["iip3_dbm"] == pytest.approx(worse["iip3_dbm"], abs=0.05)
+        assert figures[f"iip3_dbm_{order[0]}"] == pytest.approx(good["iip3_dbm"], abs=0.05)
+        assert figures[f"iip3_dbm_{order[1]}"] == pytest.approx(worse["iip3_dbm"], abs=0.05)
+
+
+def test_iip3_missing_channel_fails(tmp_path):
+    case = IIP3["equal"]
+    record = render(case, "iip3", tmp_path / "tt.txt")
+    with pytest.raises(measure.RecordError):
+        measure.iip3_channels(record, case["f1"], case["f2"], case["lo"], case["pin_dbm"],
+                              "iip3_dbm", ["if_i", "if_q"])
 
 
 # Bad records
@@ -192,6 +232,59 @@ def test_iip3_column_order(tmp_path):
     assert list(forward) == pytest.approx(list(backward), abs=1e-9)
 
 
+# I/Q gain, phase and LO leakage
+
+def iq_measure(case, record):
+    return measure.iq_figures(record, case["rf_hz"], case["if_hz"], case.get("lo_hz"))
+
+
+@pytest.mark.parametrize("name", measured(IQ))
+def test_iq_measures(tmp_path, name):
+    case = IQ[name]
+    figures = iq_measure(case, render(case, "iq", tmp_path / "hg.txt"))
+    assert figures["gain_i_db"] == pytest.approx(case["gain_i_db"], abs=case["tolerance_db"])
+    assert figures["gain_q_db"] == pytest.approx(case["gain_q_db"], abs=case["tolerance_db"])
+    assert figures["phase_deg"] == pytest.approx(case["phase_deg"], abs=case["tolerance_deg"])
+    if "lo_dbm" in case:
+        assert figures["lo_dbm"] == pytest.approx(case["lo_dbm"], abs=case["tolerance_db"])
+
+
+@pytest.mark.parametrize("name", rejected(IQ))
+def test_iq_rejects(tmp_path, name):
+    case = IQ[name]
+    record = render(case, "iq", tmp_path / "hg.txt")
+    with pytest.raises(error_class(case)):
+        iq_measure(case, record)
+
+
+def test_iq_swapped_channels_flip_signs(tmp_path):
+    leading = IQ["q_leading"]
+    swapped = IQ["channels_swapped"]
+    forward = measure.quadrature_error(iq_measure(leading, render(leading, "iq", tmp_path / "a.txt")))
+    backward = measure.quadrature_error(iq_measure(swapped, render(swapped, "iq", tmp_path / "b.txt")))
+    assert forward[0] == pytest.approx(-backward[0], abs=0.01)
+    assert forward[0] > 0.5
+    assert forward[1] == pytest.approx(2.0, abs=0.05)
+    assert backward[1] == pytest.approx(-182.0, abs=0.05)
+
+
+@pytest.mark.parametrize("case", IMAGE["cases"])
+def test_image_rejection(case):
+    value = measure.image_rejection_db(case["gain_db"], case["phase_deg"])
+    assert value == pytest.approx(case["rejection_db"], abs=IMAGE["tolerance_db"])
+
+
+def test_image_rejection_has_a_ceiling():
+    assert measure.image_rejection_db(0.0, 0.0) == pytest.approx(
+        measure.IMAGE_REJECTION_CEILING_DB)
+
+
+@pytest.mark.parametrize("first, second, worse", [(0.8, 0.2, 0.8), (0.2, 0.8, 0.8),
+                                                  (-0.9, 0.3, -0.9), (0.3, -0.9, -0.9)])
+def test_worse_signed(first, second, worse):
+    assert measure.worse_signed(first, second) == worse
+
+
 # Command line
 
 def parse_figures(stdout):
@@ -199,18 +292,42 @@ def parse_figures(stdout):
             (line.split(" = ") for line in stdout.splitlines())}
 
 
-def test_cli_conv(tmp_path):
-    conv = CLI["conv"]
-    render(GAIN[conv["high"]], "gain", tmp_path / "hg.txt")
-    render(GAIN[conv["low"]], "gain", tmp_path / "lg.txt")
-    render(GAIN[conv["large"]], "gain", tmp_path / "lg10.txt")
+CONV_FIGURES = ["hg_gain_db", "lg_gain_db", "hg_gain_i_db", "hg_gain_q_db", "lg_gain_i_db",
+                "lg_gain_q_db", "step_db", "iq_gain_db", "iq_phase_deg", "lo_leak_dbm",
+                "lg10_gain_db", "lg_compression_db"]
+
+
+@pytest.mark.parametrize("key", ["conv", "conv_reversed"])
+def test_cli_conv(tmp_path, key):
+    conv = CLI[key]
+    render(IQ[conv["high"]], "iq", tmp_path / "hg.txt")
+    render(IQ[conv["low"]], "iq", tmp_path / "lg.txt")
+    render(IQ[conv["large"]], "iq", tmp_path / "lg10.txt")
     result = run_cli("conv", "--dir", tmp_path)
     assert result.returncode == 0, result.stderr
     figures = parse_figures(result.stdout)
-    assert set(figures) == {"hg_gain_db", "lg_gain_db", "step_db", "lg10_gain_db",
-                            "lg_compression_db"}
+    assert set(figures) == set(CONV_FIGURES)
     for name, value in figures.items():
-        assert value == pytest.approx(conv[name], abs=conv["tolerance_db"]), name
+        assert value == pytest.approx(conv[name], abs=conv["tolerance"]), name
+
+
+def test_cli_mismatch(tmp_path):
+    setup = CLI["mismatch"]
+    record = render(IQ[setup["record"]], "iq", tmp_path / "iq.txt")
+    result = run_cli("mismatch", record)
+    assert result.returncode == 0, result.stderr
+    figures = parse_figures(result.stdout)
+    names = ["gain_i_db", "gain_q_db", "gain_imbalance_db", "phase_error_deg",
+             "image_rejection_db"]
+    assert set(figures) == set(names)
+    for name in names:
+        assert figures[name] == pytest.approx(setup[name], abs=setup["tolerance"]), name
+
+
+def test_cli_mismatch_missing_record(tmp_path):
+    result = run_cli("mismatch", tmp_path / "absent.txt")
+    assert result.returncode != 0
+    assert result.stdout == ""
 
 
 def test_cli_gain_name(tmp_path):
@@ -256,7 +373,7 @@ def test_cli_conv_failure_prints_no_figure(tmp_path, kind):
     for side, file_name in [("high", "hg.txt"), ("low", "lg.txt"), ("large", "lg10.txt")]:
         if side not in setup:
             continue
-        record = render(GAIN[setup[side]], "gain", tmp_path / file_name)
+        record = render(IQ[setup[side]], "iq", tmp_path / file_name)
         damage = setup.get(f"corrupt_{side}")
         if damage:
             corrupt(record, damage, record)

@@ -24,6 +24,10 @@ CROSSINGS = [
 # Bond-wire cases on the conv bench at tt
 BOND_WIRES = ["0.5e-9", "2e-9"]
 
+# Ground-return cases at tt, the benches that the input match and the LNA's gain rest on
+RETURN_WIRES = ["0.5e-9"]
+RETURN_BENCHES = ["s11", "noise", "conv"]
+
 
 def write_config(folder):
     """Copy the project's configuration and add the crossings as private corners."""
@@ -101,6 +105,11 @@ def main():
                           arguments.cores)
         label = f"vdd bond wire {float(wire) * 1e9:g} nH"
         cases.append((label, {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27, "lwire": wire}, result))
+    for wire in RETURN_WIRES:
+        result = simulate(config, RETURN_BENCHES, "tt", arguments.out / f"return_{wire}",
+                          ["--at", f"lvss={wire}"], arguments.cores)
+        label = f"vss return bond {float(wire) * 1e9:g} nH"
+        cases.append((label, {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27, "lvss": wire}, result))
 
     # Write the record
     lines = [
@@ -114,7 +123,7 @@ def main():
         "copy of signoff/toubal.toml (build/crossings/toubal.toml). Every figure is from the schematic,",
         "except the mixer core, which is its extraction wherever signoff/toubal.toml gives it a layout.",
         "The status column is the one that `signoff sim` wrote for the row at that case. The offset",
-        "bench is left out, because without mismatch samples it measures nothing.",
+        "and iq_mismatch benches are left out, because without mismatch samples they measure nothing.",
         "",
     ]
     names = row_names(CONFIG)

@@ -9,16 +9,28 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 
 RF_HZ = 2.45e9
-IF_HZ = 5e6
+LO_HZ = 2.44e9
+IF_HZ = 10e6
 
 # Vector names in the benches' records
 RF_VECTOR = "rf_pin"
 IF_VECTOR = "if_diff"
+I_VECTOR = "if_i"
+Q_VECTOR = "if_q"
+
+# The RF source's own resistance, which takes the LO leakage at rfin
+SOURCE_OHMS = 50.0
+
+# Ceiling of the image rejection, reached only by a record with no imbalance at all
+IMAGE_REJECTION_CEILING_DB = 200.0
 
 # A tone may miss a whole number of periods by this fraction of its own period.
 # Records interpolated on the tstep grid (.options interp) miss by rounding only,
 # and a 1e-3 misfit leaks under -60 dBc into the next bin and costs under 1e-5 dB.
 PERIOD_TOLERANCE = 1e-3
+
+# Degree of the polynomial drift fitted out of a two-tone record together with its tones
+DRIFT_DEGREE = 3
 
 # The largest time step must be at most this fraction of the highest tone's period.
 # At ten points a period the cubic spline is within 0.02 dB on the fundamental.
@@ -157,6 +169,34 @@ def phasors(time, values, frequencies):
             for frequency in frequencies]
 
 
+def detrended_phasors(time, values, frequencies, degree=DRIFT_DEGREE):
+    """Complex peak amplitude of each tone, fitted jointly with a polynomial drift.
+
+    A record that is still settling carries a slow drift whose spectrum reaches low bins. Each tone
+    and a polynomial of the given degree are fitted together by least squares, so the drift is
+    taken out without biasing the tones."""
+    span = time[-1] - time[0]
+
+    # Resample on a fine uniform grid over exactly one record span
+    count = max(4 * len(time), 64 * math.ceil(max(frequencies) * span))
+    grid = time[0] + span * np.arange(count) / count
+    samples = CubicSpline(time, values)(grid)
+
+    # Fit the drift and every tone together
+    phase = 2 * np.pi * (grid - time[0])
+    position = 2 * (grid - time[0]) / span - 1
+    columns = [np.polynomial.legendre.legval(position, [0] * order + [1])
+               for order in range(degree + 1)]
+    for frequency in frequencies:
+        columns += [np.cos(frequency * phase), np.sin(frequency * phase)]
+    design = np.column_stack(columns)
+    if np.linalg.matrix_rank(design) < design.shape[1]:
+        raise PlanError("two fitted tones or a tone and the drift can't be told apart")
+    coefficients, *_ = np.linalg.lstsq(design, samples, rcond=None)
+    tones = coefficients[degree + 1:]
+    return [complex(tones[2 * index], -tones[2 * index + 1]) for index in range(len(frequencies))]
+
+
 def decibels(amplitude, label):
     if amplitude <= 0:
         raise MeasureError(f"{label}: zero amplitude")
@@ -170,6 +210,94 @@ def gain_db(path, rf_hz=RF_HZ, if_hz=IF_HZ):
     rf_amplitude, = amplitudes(time, rf, [rf_hz])
     if_amplitude, = amplitudes(time, intermediate, [if_hz])
     return decibels(if_amplitude, f"{path}: IF") - decibels(rf_amplitude, f"{path}: RF")
+
+
+def wrap_degrees(angle):
+    """Wrap an angle in degrees to (-180, 180]."""
+    return 180.0 - math.fmod(math.fmod(180.0 - angle, 360.0) + 360.0, 360.0)
+
+
+def image_rejection_db(gain_imbalance_db, phase_error_deg):
+    """Image rejection of a quadrature pair with this gain imbalance and phase error."""
+    ratio = 10 ** (gain_imbalance_db / 20)
+    cross = 2 * ratio * math.cos(math.radians(phase_error_deg))
+    wanted = 1 + cross + ratio ** 2
+    image = max(1 - cross + ratio ** 2, wanted * 10 ** (-IMAGE_REJECTION_CEILING_DB / 10))
+    return 10 * math.log10(wanted / image)
+
+
+def iq_figures(path, rf_hz=RF_HZ, if_hz=IF_HZ, lo_hz=None, rf_vector=RF_VECTOR):
+    """Gain of each channel, the phase of Q against I and, given lo_hz, the LO power at rfin.
+
+    The record holds rf_pin, if_i and if_q. The phase is Q's phasor against I's, wrapped to
+    (-180, 180] degrees, so Q leading I reads positive. The LO power is that delivered into the
+    50 ohm source at rfin, in dBm."""
+    names = [rf_vector, I_VECTOR, Q_VECTOR]
+    time, (rf, in_phase, quadrature) = read_record(path, names)
+    tones = [rf_hz, if_hz] + ([lo_hz] if lo_hz is not None else [])
+    check_periods(time, tones, str(path))
+
+    # Take the phasors
+    rf_phasors = phasors(time, rf, [rf_hz] + ([lo_hz] if lo_hz is not None else []))
+    i_phasor, = phasors(time, in_phase, [if_hz])
+    q_phasor, = phasors(time, quadrature, [if_hz])
+    rf_db = decibels(abs(rf_phasors[0]), f"{path}: RF")
+    figures = {
+        "gain_i_db": decibels(abs(i_phasor), f"{path}: I") - rf_db,
+        "gain_q_db": decibels(abs(q_phasor), f"{path}: Q") - rf_db,
+        "phase_deg": wrap_degrees(math.degrees(math.atan2(
+            (q_phasor / i_phasor).imag, (q_phasor / i_phasor).real))),
+    }
+
+    # Take the LO power into the source
+    if lo_hz is not None:
+        # dBm is 20 log10 of the peak volts over sqrt(2 R 1 mW)
+        volts_dbm = decibels(abs(rf_phasors[1]), f"{path}: LO at rfin")
+        figures["lo_dbm"] = volts_dbm - 10 * math.log10(2 * SOURCE_OHMS * 1e-3)
+    return figures
+
+
+def quadrature_error(figures, rf_above_lo=True):
+    """Signed gain imbalance (I less Q, dB) and phase error (degrees) of an I/Q pair."""
+    expected = 90.0 if rf_above_lo else -90.0
+    return figures["gain_i_db"] - figures["gain_q_db"], figures["phase_deg"] - expected
+
+
+def worse_signed(first, second):
+    """The one of two values larger in magnitude, keeping its sign."""
+    return first if abs(first) >= abs(second) else second
+
+
+def conv_figures(folder, rf_hz=RF_HZ, if_hz=IF_HZ, lo_hz=LO_HZ):
+    """Figures of the conv bench from its hg.txt, lg.txt and lg10.txt records."""
+    folder = pathlib.Path(folder)
+    high = iq_figures(folder / "hg.txt", rf_hz, if_hz, lo_hz)
+    low = iq_figures(folder / "lg.txt", rf_hz, if_hz)
+    large = iq_figures(folder / "lg10.txt", rf_hz, if_hz)
+    gain_error, phase_error = quadrature_error(high, rf_hz > lo_hz)
+    hg_gain = min(high["gain_i_db"], high["gain_q_db"])
+    lg_gain = min(low["gain_i_db"], low["gain_q_db"])
+    compression = worse_signed(low["gain_i_db"] - large["gain_i_db"],
+                               low["gain_q_db"] - large["gain_q_db"])
+    return [
+        ("hg_gain_db", hg_gain), ("lg_gain_db", lg_gain),
+        ("hg_gain_i_db", high["gain_i_db"]), ("hg_gain_q_db", high["gain_q_db"]),
+        ("lg_gain_i_db", low["gain_i_db"]), ("lg_gain_q_db", low["gain_q_db"]),
+        ("step_db", hg_gain - lg_gain),
+        ("iq_gain_db", abs(gain_error)), ("iq_phase_deg", phase_error),
+        ("lo_leak_dbm", high["lo_dbm"]),
+        ("lg10_gain_db", min(large["gain_i_db"], large["gain_q_db"])),
+        ("lg_compression_db", compression),
+    ]
+
+
+def mismatch_figures(path, rf_hz=RF_HZ, if_hz=IF_HZ, lo_hz=LO_HZ, rf_vector=RF_VECTOR):
+    """Signed I/Q imbalance of one mismatch sample and the image rejection that it gives."""
+    figures = iq_figures(path, rf_hz, if_hz, rf_vector=rf_vector)
+    gain_error, phase_error = quadrature_error(figures, rf_hz > lo_hz)
+    return [("gain_i_db", figures["gain_i_db"]), ("gain_q_db", figures["gain_q_db"]),
+            ("gain_imbalance_db", gain_error), ("phase_error_deg", phase_error),
+            ("image_rejection_db", image_rejection_db(gain_error, phase_error))]
 
 
 def tone_plan(f1_hz, f2_hz, lo_hz):
@@ -201,15 +329,18 @@ def check_plan(plan, resolution_hz):
                     f"{other_frequency / 1e6:g} MHz")
 
 
-def two_tone_levels(path, f1_hz, f2_hz, lo_hz):
-    """Output levels in dBV of the IF fundamentals and IM3 products of a two-tone record."""
+def two_tone_levels(path, f1_hz, f2_hz, lo_hz, vector=IF_VECTOR, detrend=True):
+    """Output levels in dBV of the IF fundamentals and IM3 products of a two-tone record.
+
+    With detrend, the tones, the second-order products and a polynomial drift are fitted together,
+    so a record that is still settling reads as a settled one."""
     if f1_hz == f2_hz:
         raise PlanError("the two tones are at one frequency")
 
     # Check the plan on the record's bins
     # Every tone holds whole periods once check_periods passes, so two products share a bin only
     # when they are under half a bin apart.
-    time, (output,) = read_record(path, [IF_VECTOR])
+    time, (output,) = read_record(path, [vector])
     plan = tone_plan(f1_hz, f2_hz, lo_hz)
     tones = {"f1": plan["fundamentals"]["f1"], "f2": plan["fundamentals"]["f2"],
              "2f1-f2": plan["im3"]["2f1-f2"], "2f2-f1": plan["im3"]["2f2-f1"]}
@@ -217,7 +348,11 @@ def two_tone_levels(path, f1_hz, f2_hz, lo_hz):
     check_plan(plan, 0.5 / (time[-1] - time[0]))
 
     # Measure the IF tones and IM3 products
-    found = amplitudes(time, output, list(tones.values()))
+    if detrend:
+        fitted = list(tones.values()) + list(plan["second_order"].values())
+        found = [abs(phasor) for phasor in detrended_phasors(time, output, fitted)][:len(tones)]
+    else:
+        found = amplitudes(time, output, list(tones.values()))
     return {name: decibels(amplitude, f"{path}: {tones[name] / 1e6:g} MHz")
             for name, amplitude in zip(tones, found)}
 
@@ -233,9 +368,26 @@ def iip3_from_levels(levels, pin_dbm):
     return min(from_2f1_f2, from_2f2_f1), from_2f1_f2, from_2f2_f1
 
 
-def iip3_dbm(path, f1_hz, f2_hz, lo_hz, pin_dbm):
+def iip3_dbm(path, f1_hz, f2_hz, lo_hz, pin_dbm, vector=IF_VECTOR, detrend=True):
     """Return (worse, from 2f1-f2, from 2f2-f1) input IP3 in dBm."""
-    return iip3_from_levels(two_tone_levels(path, f1_hz, f2_hz, lo_hz), pin_dbm)
+    return iip3_from_levels(two_tone_levels(path, f1_hz, f2_hz, lo_hz, vector, detrend), pin_dbm)
+
+
+def iip3_channels(path, f1_hz, f2_hz, lo_hz, pin_dbm, name, vectors):
+    """IIP3 figures of one or more IF channels of a two-tone record, the worst channel first."""
+    results = []
+    for vector in vectors:
+        levels = two_tone_levels(path, f1_hz, f2_hz, lo_hz, vector)
+        results.append((vector, levels, iip3_from_levels(levels, pin_dbm)))
+
+    # Report the worst channel under the plain names
+    vector, levels, (worse, lower, upper) = min(results, key=lambda result: result[2][0])
+    figures = [(name, worse), (f"{name}_2f1_f2", lower), (f"{name}_2f2_f1", upper),
+               ("fund_f1_dbv", levels["f1"]), ("fund_f2_dbv", levels["f2"]),
+               ("im3_2f1_f2_dbv", levels["2f1-f2"]), ("im3_2f2_f1_dbv", levels["2f2-f1"])]
+    if len(vectors) > 1:
+        figures += [(f"{name}_{vector}", result[0]) for vector, _, result in results]
+    return figures
 
 
 def main(argv=None):
@@ -247,6 +399,15 @@ def main(argv=None):
     conv.add_argument("--dir", required=True, type=pathlib.Path)
     conv.add_argument("--rf", type=float, default=RF_HZ)
     conv.add_argument("--if", dest="if_hz", type=float, default=IF_HZ)
+    conv.add_argument("--lo", type=float, default=LO_HZ)
+
+    mismatch = commands.add_parser("mismatch", help="I/Q imbalance of one I/Q record")
+    mismatch.add_argument("record", type=pathlib.Path)
+    mismatch.add_argument("--rf", type=float, default=RF_HZ)
+    mismatch.add_argument("--if", dest="if_hz", type=float, default=IF_HZ)
+    mismatch.add_argument("--lo", type=float, default=LO_HZ)
+    mismatch.add_argument("--rf-vector", default=RF_VECTOR,
+                          help="the input vector that the gains are taken against")
 
     gain = commands.add_parser("gain", help="conversion gain of one record")
     gain.add_argument("record", type=pathlib.Path)
@@ -261,26 +422,25 @@ def main(argv=None):
     iip3.add_argument("--lo", type=float, required=True)
     iip3.add_argument("--pin-dbm", type=float, required=True)
     iip3.add_argument("--name", default="iip3_dbm")
+    iip3.add_argument("--vector", action="append", dest="vectors",
+                      help="IF vector, once for each channel (default if_diff); with more than one, "
+                           "the figure is the worst channel's and each channel's is printed too")
 
     arguments = parser.parse_args(argv)
 
     # Compute every figure before printing any
     try:
         if arguments.command == "conv":
-            high = gain_db(arguments.dir / "hg.txt", arguments.rf, arguments.if_hz)
-            low = gain_db(arguments.dir / "lg.txt", arguments.rf, arguments.if_hz)
-            large = gain_db(arguments.dir / "lg10.txt", arguments.rf, arguments.if_hz)
-            figures = [("hg_gain_db", high), ("lg_gain_db", low), ("step_db", high - low),
-                       ("lg10_gain_db", large), ("lg_compression_db", low - large)]
+            figures = conv_figures(arguments.dir, arguments.rf, arguments.if_hz, arguments.lo)
+        elif arguments.command == "mismatch":
+            figures = mismatch_figures(arguments.record, arguments.rf, arguments.if_hz, arguments.lo,
+                                       arguments.rf_vector)
         elif arguments.command == "gain":
             figures = [(arguments.name, gain_db(arguments.record, arguments.rf, arguments.if_hz))]
         else:
-            levels = two_tone_levels(arguments.record, arguments.f1, arguments.f2, arguments.lo)
-            worse, lower, upper = iip3_from_levels(levels, arguments.pin_dbm)
-            figures = [(arguments.name, worse), (f"{arguments.name}_2f1_f2", lower),
-                       (f"{arguments.name}_2f2_f1", upper),
-                       ("fund_f1_dbv", levels["f1"]), ("fund_f2_dbv", levels["f2"]),
-                       ("im3_2f1_f2_dbv", levels["2f1-f2"]), ("im3_2f2_f1_dbv", levels["2f2-f1"])]
+            figures = iip3_channels(arguments.record, arguments.f1, arguments.f2, arguments.lo,
+                                    arguments.pin_dbm, arguments.name,
+                                    arguments.vectors or [IF_VECTOR])
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

@@ -16,8 +16,11 @@ F1_HZ = 2.455e9
 F2_HZ = 2.4575e9
 LO_HZ = 2.445e9
 
+CHANNELS = ["if_i", "if_q"]
+
 POST = (".venv/bin/python -m toubal.measure iip3 $SIGNOFF_DIR/twotone.txt "
-        f"--f1 {F1_HZ:.6g} --f2 {F2_HZ:.6g} --lo {LO_HZ:.6g} --pin-dbm $SIGNOFF_PIN_DBM")
+        f"--f1 {F1_HZ:.6g} --f2 {F2_HZ:.6g} --lo {LO_HZ:.6g} --pin-dbm $SIGNOFF_PIN_DBM "
+        + " ".join(f"--vector {channel}" for channel in CHANNELS))
 
 BENCH = f'''
 [[bench]]
@@ -36,6 +39,7 @@ SETS = [
 
 RANGES = {1: "high", 0: "low"}
 LEVELS = ["fund_f1_dbv", "fund_f2_dbv", "im3_2f1_f2_dbv", "im3_2f2_f1_dbv"]
+CHANNEL_FIGURES = [f"iip3_dbm_{channel}" for channel in CHANNELS]
 
 
 def write_config():
@@ -92,7 +96,8 @@ def collect(run_set, command):
                       "command": shlex.join(command), "figures": figures, "failure": None}
             if not folder.is_dir():
                 result["failure"] = "no run folder"
-            elif "iip3_dbm" not in figures or any(level not in figures for level in LEVELS):
+            elif "iip3_dbm" not in figures or any(
+                    name not in figures for name in LEVELS + CHANNEL_FIGURES):
                 reason = last_line(folder / "post.log")
                 result["failure"] = f"no IIP3 ({reason})"
             results.append(result)
@@ -150,9 +155,11 @@ def write_doc(results):
         index = commands.index(result["command"]) + 1
         figures = result["figures"]
         if result["failure"]:
-            values = ["failed", "failed", "failed", result["failure"]]
+            values = ["failed"] * (3 + len(CHANNEL_FIGURES)) + [result["failure"]]
         else:
-            values = [f"{figures['iip3_dbm']:.2f}", f"{figures['iip3_dbm_2f1_f2']:.2f}",
+            values = [f"{figures['iip3_dbm']:.2f}",
+                      *(f"{figures[name]:.2f}" for name in CHANNEL_FIGURES),
+                      f"{figures['iip3_dbm_2f1_f2']:.2f}",
                       f"{figures['iip3_dbm_2f2_f1']:.2f}",
                       f"{max(figures['im3_2f1_f2_dbv'], figures['im3_2f2_f1_dbv']) - max(figures['fund_f1_dbv'], figures['fund_f2_dbv']):.1f} dBc"]
         rows.append([result["corner"], result["range"], str(result["power"]), *values,
@@ -167,16 +174,20 @@ def write_doc(results):
         f"The whole front-end is simulated as transistors ({origin}, with estimated wire loads) with two",
         f"tones of equal available power at {F1_HZ / 1e9:g} and {F2_HZ / 1e9:g} GHz and the LO at exactly "
         f"{LO_HZ / 1e9:g} GHz",
-        "(408.997955 ps). The IF tones fall at 10 and 12.5 MHz and the IM3 products at 7.5 and 15 MHz,",
-        "apart from every second-order product (2.5, 20, 22.5 and 25 MHz). The record is 400 ns after",
-        "50 ns of settling. IIP3 is the power per tone plus half the distance from the fundamental to",
-        "its neighbouring IM3 product, and the worse side is reported.",
+        "(408.997955 ps), driven in four phases. The IF tones fall at 10 and 12.5 MHz and the IM3",
+        "products at 7.5 and 15 MHz, apart from every second-order product (2.5, 20, 22.5 and 25 MHz).",
+        "The record is 400 ns after 250 ns of settling, because after 50 ns the gain itself is still",
+        "settling and puts sidebands on the fundamentals that reach the IM3 bins. A cubic drift is",
+        "also fitted out together with the tones and the second-order products before the levels are",
+        "read. IIP3 is the power per tone plus half the",
+        "distance from the fundamental to its neighbouring IM3 product. It is taken on the I and the",
+        "Q channel, and the worse side of the worse channel is reported with that channel's levels.",
         "",
         "Results",
         "-------",
         "",
-        table(["corner", "range", "dBm per tone", "IIP3 (dBm)", "2f1-f2 side", "2f2-f1 side",
-               "worst IM3", "source", "command"], rows),
+        table(["corner", "range", "dBm per tone", "IIP3 (dBm)", "I", "Q", "2f1-f2 side",
+               "2f2-f1 side", "worst IM3", "source", "command"], rows),
         "",
         "IM3 slope",
         "---------",

@@ -3,14 +3,15 @@
 # Every record starts at start and ends at start + span. Its time steps are drawn
 # uniformly between (1 - jitter) and (1 + jitter) times step by a generator seeded
 # with seed, so the grid is uneven like an ngspice record. Each vector is its offset
-# plus the sum of amplitude * cos(2 pi frequency t + phase), in volts, hertz and radians.
+# plus the sum of amplitude * cos(2 pi frequency t + phase), in volts, hertz and radians,
+# and, where drift is given, amplitude * exp(-(t - start) / time_constant).
 # A case gives either its expected figures with a tolerance or the error it must raise.
 
 # Single-tone gain (columns t, rf, t, if unless columns says otherwise)
 
 [gain.known]
 start = 50e-9
-span = 200e-9
+span = 100e-9
 step = 8e-12
 jitter = 0.5
 seed = 1
@@ -25,14 +26,14 @@ tones = [{ frequency = 2.45e9, amplitude = 0.1, phase = 0.3 }]
 [gain.known.if]
 offset = 0.0
 tones = [
-    { frequency = 5e6, amplitude = 0.5, phase = -1.1 },
-    { frequency = 2.445e9, amplitude = 0.02, phase = 0.0 },
-    { frequency = 15e6, amplitude = 0.01, phase = 0.4 },
+    { frequency = 10e6, amplitude = 0.5, phase = -1.1 },
+    { frequency = 2.44e9, amplitude = 0.02, phase = 0.0 },
+    { frequency = 30e6, amplitude = 0.01, phase = 0.4 },
 ]
 
 [gain.if_halved]
 start = 50e-9
-span = 200e-9
+span = 100e-9
 step = 8e-12
 jitter = 0.5
 seed = 1
@@ -47,14 +48,14 @@ tones = [{ frequency = 2.45e9, amplitude = 0.1, phase = 0.3 }]
 [gain.if_halved.if]
 offset = 0.0
 tones = [
-    { frequency = 5e6, amplitude = 0.25, phase = -1.1 },
-    { frequency = 2.445e9, amplitude = 0.02, phase = 0.0 },
-    { frequency = 15e6, amplitude = 0.01, phase = 0.4 },
+    { frequency = 10e6, amplitude = 0.25, phase = -1.1 },
+    { frequency = 2.44e9, amplitude = 0.02, phase = 0.0 },
+    { frequency = 30e6, amplitude = 0.01, phase = 0.4 },
 ]
 
 [gain.unity]
 start = 50e-9
-span = 200e-9
+span = 100e-9
 step = 8e-12
 jitter = 0.5
 seed = 5
@@ -69,16 +70,16 @@ tones = [{ frequency = 2.45e9, amplitude = 0.1, phase = 0.3 }]
 [gain.unity.if]
 offset = 0.0
 tones = [
-    { frequency = 5e6, amplitude = 0.1, phase = -1.1 },
-    { frequency = 2.445e9, amplitude = 0.02, phase = 0.0 },
-    { frequency = 15e6, amplitude = 0.01, phase = 0.4 },
+    { frequency = 10e6, amplitude = 0.1, phase = -1.1 },
+    { frequency = 2.44e9, amplitude = 0.02, phase = 0.0 },
+    { frequency = 30e6, amplitude = 0.01, phase = 0.4 },
 ]
 
 # The first point is 24 fs late, so the span is 24 fs short. That is
 # 2.45e9 * 24e-15 = 5.9e-5 of an RF period, inside the 1e-3 period tolerance.
 [gain.late_first_point]
 start = 50e-9
-span = 200e-9
+span = 100e-9
 step = 8e-12
 jitter = 0.5
 seed = 3
@@ -93,12 +94,12 @@ tones = [{ frequency = 2.45e9, amplitude = 0.1, phase = 0.0 }]
 
 [gain.late_first_point.if]
 offset = 0.0
-tones = [{ frequency = 5e6, amplitude = 0.5, phase = 0.0 }]
+tones = [{ frequency = 10e6, amplitude = 0.5, phase = 0.0 }]
 
-# 190 ns holds 2.45e9 * 190e-9 = 465.5 RF periods and 0.95 of an IF period
+# 95 ns holds 2.45e9 * 95e-9 = 232.75 RF periods and 0.95 of an IF period
 [gain.truncated]
 start = 50e-9
-span = 190e-9
+span = 95e-9
 step = 8e-12
 jitter = 0.5
 seed = 1
@@ -111,15 +112,15 @@ tones = [{ frequency = 2.45e9, amplitude = 0.1, phase = 0.3 }]
 [gain.truncated.if]
 offset = 0.0
 tones = [
-    { frequency = 5e6, amplitude = 0.5, phase = -1.1 },
-    { frequency = 2.445e9, amplitude = 0.02, phase = 0.0 },
-    { frequency = 15e6, amplitude = 0.01, phase = 0.4 },
+    { frequency = 10e6, amplitude = 0.5, phase = -1.1 },
+    { frequency = 2.44e9, amplitude = 0.02, phase = 0.0 },
+    { frequency = 30e6, amplitude = 0.01, phase = 0.4 },
 ]
 
 # Steps reach 1.5 * 60 ps = 90 ps, over the 1 / (10 * 2.45 GHz) = 40.8 ps limit
 [gain.coarse_steps]
 start = 50e-9
-span = 200e-9
+span = 100e-9
 step = 60e-12
 jitter = 0.5
 seed = 4
@@ -131,7 +132,7 @@ tones = [{ frequency = 2.45e9, amplitude = 0.1, phase = 0.0 }]
 
 [gain.coarse_steps.if]
 offset = 0.0
-tones = [{ frequency = 5e6, amplitude = 0.5, phase = 0.0 }]
+tones = [{ frequency = 10e6, amplitude = 0.5, phase = 0.0 }]
 
 # Two-tone IIP3 (columns t, if)
 
@@ -397,6 +398,34 @@ tones = [
     { frequency = 15e6, amplitude = 1.5e-3, phase = -0.7 },
 ]
 
+# worse_lower on a record that is still settling: an exponential drift of
+# 50 mV with a 150 ns time constant reaches the IM3 bins far above 2e-3 V
+# unless it is fitted out. The figures are those of worse_lower.
+[iip3.drifting]
+start = 50e-9
+span = 400e-9
+step = 0.5e-9
+jitter = 0.5
+seed = 14
+f1 = 2.455e9
+f2 = 2.4575e9
+lo = 2.445e9
+pin_dbm = -30.0
+iip3_dbm = -13.0103
+iip3_dbm_2f1_f2 = -13.0103
+iip3_dbm_2f2_f1 = -8.7506
+tolerance_db = 0.05
+
+[iip3.drifting.if]
+offset = 0.05
+drift = { amplitude = 0.05, time_constant = 150e-9 }
+tones = [
+    { frequency = 10e6, amplitude = 0.1, phase = 0.2 },
+    { frequency = 12.5e6, amplitude = 0.2, phase = 1.0 },
+    { frequency = 7.5e6, amplitude = 2e-3, phase = 2.1 },
+    { frequency = 15e6, amplitude = 1.5e-3, phase = -0.7 },
+]
+
 # 390 ns holds 7.5e6 * 390e-9 = 2.925 periods of the 7.5 MHz product
 [iip3.truncated]
 start = 50e-9
@@ -486,6 +515,328 @@ tones = [
     { frequency = 25e6, amplitude = 1e-3, phase = -0.7 },
 ]
 
+# I/Q records (columns t, rf, t, if_i, t, if_q unless columns says otherwise)
+
+# RF 2.45 GHz against an LO of 2.44 GHz puts the IF at 10 MHz, and 100 ns
+# holds 245, 244 and 1 periods of them. Q leads I by 90 degrees when RF is
+# above the LO, so the phase error is the phase of Q against I less 90. The
+# LO leakage is the 2.44 GHz tone on rf_pin, in dBm into the 50 ohm source:
+# 20 log10(2e-4) - 10 log10(2 * 50 * 1e-3) = -73.9794 + 10 = -63.9794 dBm.
+
+[iq.q_leading]
+start = 50e-9
+span = 100e-9
+step = 8e-12
+jitter = 0.5
+seed = 7
+rf_hz = 2.45e9
+if_hz = 10e6
+lo_hz = 2.44e9
+# 20 log10(2 / 0.1) = 26.0206 dB, 20 log10(1.8 / 0.1) = 25.1055 dB, Q 92 degrees ahead
+gain_i_db = 26.0206
+gain_q_db = 25.1055
+phase_deg = 92.0
+lo_dbm = -63.9794
+tolerance_db = 0.01
+tolerance_deg = 0.05
+
+[iq.q_leading.rf]
+offset = 0.9
+tones = [
+    { frequency = 2.45e9, amplitude = 0.1, phase = 0.3 },
+    { frequency = 2.44e9, amplitude = 2e-4, phase = 1.0 },
+]
+
+[iq.q_leading.i]
+offset = 0.02
+tones = [
+    { frequency = 10e6, amplitude = 2.0, phase = -1.1 },
+    { frequency = 2.44e9, amplitude = 0.02, phase = 0.0 },
+    { frequency = 30e6, amplitude = 0.01, phase = 0.4 },
+]
+
+# -1.1 + pi / 2 + 2 degrees
+[iq.q_leading.q]
+offset = -0.03
+tones = [
+    { frequency = 10e6, amplitude = 1.8, phase = 0.5057029118 },
+    { frequency = 2.44e9, amplitude = 0.02, phase = 1.2 },
+]
+
+# Q 92 degrees behind I, as with the Q phases crossed
+[iq.q_lagging]
+start = 50e-9
+span = 100e-9
+step = 8e-12
+jitter = 0.5
+seed = 8
+rf_hz = 2.45e9
+if_hz = 10e6
+lo_hz = 2.44e9
+gain_i_db = 26.0206
+gain_q_db = 25.1055
+phase_deg = -92.0
+lo_dbm = -63.9794
+tolerance_db = 0.01
+tolerance_deg = 0.05
+
+[iq.q_lagging.rf]
+offset = 0.9
+tones = [
+    { frequency = 2.45e9, amplitude = 0.1, phase = 0.3 },
+    { frequency = 2.44e9, amplitude = 2e-4, phase = 1.0 },
+]
+
+[iq.q_lagging.i]
+offset = 0.0
+tones = [{ frequency = 10e6, amplitude = 2.0, phase = -1.1 }]
+
+# -1.1 - pi / 2 - 2 degrees
+[iq.q_lagging.q]
+offset = 0.0
+tones = [{ frequency = 10e6, amplitude = 1.8, phase = -2.7057029118 }]
+
+# q_leading written with Q before I gives the same figures, because each
+# channel is found by its name
+[iq.columns_swapped]
+start = 50e-9
+span = 100e-9
+step = 8e-12
+jitter = 0.5
+seed = 7
+columns = ["rf", "q", "i"]
+rf_hz = 2.45e9
+if_hz = 10e6
+lo_hz = 2.44e9
+gain_i_db = 26.0206
+gain_q_db = 25.1055
+phase_deg = 92.0
+lo_dbm = -63.9794
+tolerance_db = 0.01
+tolerance_deg = 0.05
+
+[iq.columns_swapped.rf]
+offset = 0.9
+tones = [
+    { frequency = 2.45e9, amplitude = 0.1, phase = 0.3 },
+    { frequency = 2.44e9, amplitude = 2e-4, phase = 1.0 },
+]
+
+[iq.columns_swapped.i]
+offset = 0.02
+tones = [{ frequency = 10e6, amplitude = 2.0, phase = -1.1 }]
+
+[iq.columns_swapped.q]
+offset = -0.03
+tones = [{ frequency = 10e6, amplitude = 1.8, phase = 0.5057029118 }]
+
+# q_leading with the channels' signals exchanged: the gains trade places and
+# I now leads Q by 92 degrees
+[iq.channels_swapped]
+start = 50e-9
+span = 100e-9
+step = 8e-12
+jitter = 0.5
+seed = 9
+rf_hz = 2.45e9
+if_hz = 10e6
+lo_hz = 2.44e9
+gain_i_db = 25.1055
+gain_q_db = 26.0206
+phase_deg = -92.0
+lo_dbm = -63.9794
+tolerance_db = 0.01
+tolerance_deg = 0.05
+
+[iq.channels_swapped.rf]
+offset = 0.9
+tones = [
+    { frequency = 2.45e9, amplitude = 0.1, phase = 0.3 },
+    { frequency = 2.44e9, amplitude = 2e-4, phase = 1.0 },
+]
+
+[iq.channels_swapped.i]
+offset = -0.03
+tones = [{ frequency = 10e6, amplitude = 1.8, phase = 0.5057029118 }]
+
+[iq.channels_swapped.q]
+offset = 0.02
+tones = [{ frequency = 10e6, amplitude = 2.0, phase = -1.1 }]
+
+# Q 181 degrees behind I reads as 179 degrees ahead, inside (-180, 180]
+[iq.wrapped]
+start = 50e-9
+span = 100e-9
+step = 8e-12
+jitter = 0.5
+seed = 10
+rf_hz = 2.45e9
+if_hz = 10e6
+lo_hz = 2.44e9
+gain_i_db = 26.0206
+gain_q_db = 26.0206
+phase_deg = 179.0
+lo_dbm = -63.9794
+tolerance_db = 0.01
+tolerance_deg = 0.05
+
+[iq.wrapped.rf]
+offset = 0.9
+tones = [
+    { frequency = 2.45e9, amplitude = 0.1, phase = 0.3 },
+    { frequency = 2.44e9, amplitude = 2e-4, phase = 1.0 },
+]
+
+[iq.wrapped.i]
+offset = 0.0
+tones = [{ frequency = 10e6, amplitude = 2.0, phase = -1.1 }]
+
+# -1.1 - 181 degrees
+[iq.wrapped.q]
+offset = 0.0
+tones = [{ frequency = 10e6, amplitude = 2.0, phase = -4.2590459461 }]
+
+# Low-gain records for the command line: I at 0 dB, Q at -0.5 dB
+[iq.low]
+start = 50e-9
+span = 100e-9
+step = 8e-12
+jitter = 0.5
+seed = 11
+rf_hz = 2.45e9
+if_hz = 10e6
+gain_i_db = 0.0
+gain_q_db = -0.5
+phase_deg = 90.0
+tolerance_db = 0.01
+tolerance_deg = 0.05
+
+[iq.low.rf]
+offset = 0.9
+tones = [{ frequency = 2.45e9, amplitude = 0.1, phase = 0.3 }]
+
+[iq.low.i]
+offset = 0.0
+tones = [{ frequency = 10e6, amplitude = 0.1, phase = 0.2 }]
+
+[iq.low.q]
+offset = 0.0
+tones = [{ frequency = 10e6, amplitude = 0.0944060876, phase = 1.7707963268 }]
+
+# At -10 dBm, I at -0.2 dB and Q at -1.3 dB, so Q is the more compressed (0.8 dB
+# against 0.2 dB)
+[iq.large_q_worse]
+start = 50e-9
+span = 100e-9
+step = 8e-12
+jitter = 0.5
+seed = 12
+rf_hz = 2.45e9
+if_hz = 10e6
+gain_i_db = -0.2
+gain_q_db = -1.3
+phase_deg = 90.0
+tolerance_db = 0.01
+tolerance_deg = 0.05
+
+[iq.large_q_worse.rf]
+offset = 0.9
+tones = [{ frequency = 2.45e9, amplitude = 0.1, phase = 0.3 }]
+
+[iq.large_q_worse.i]
+offset = 0.0
+tones = [{ frequency = 10e6, amplitude = 0.0977237221, phase = 0.2 }]
+
+[iq.large_q_worse.q]
+offset = 0.0
+tones = [{ frequency = 10e6, amplitude = 0.0860993752, phase = 1.7707963268 }]
+
+# At -10 dBm, I expands to +0.9 dB (-0.9 dB of compression) and Q falls to
+# -0.8 dB (0.3 dB), so I is the worse and its sign stays
+[iq.large_i_worse]
+start = 50e-9
+span = 100e-9
+step = 8e-12
+jitter = 0.5
+seed = 13
+rf_hz = 2.45e9
+if_hz = 10e6
+gain_i_db = 0.9
+gain_q_db = -0.8
+phase_deg = 90.0
+tolerance_db = 0.01
+tolerance_deg = 0.05
+
+[iq.large_i_worse.rf]
+offset = 0.9
+tones = [{ frequency = 2.45e9, amplitude = 0.1, phase = 0.3 }]
+
+[iq.large_i_worse.i]
+offset = 0.0
+tones = [{ frequency = 10e6, amplitude = 0.1109174815, phase = 0.2 }]
+
+[iq.large_i_worse.q]
+offset = 0.0
+tones = [{ frequency = 10e6, amplitude = 0.0912010839, phase = 1.7707963268 }]
+
+# No Q channel
+[iq.missing_q]
+start = 50e-9
+span = 100e-9
+step = 8e-12
+jitter = 0.5
+seed = 7
+columns = ["rf", "i"]
+rf_hz = 2.45e9
+if_hz = 10e6
+lo_hz = 2.44e9
+error = "RecordError"
+
+[iq.missing_q.rf]
+offset = 0.9
+tones = [{ frequency = 2.45e9, amplitude = 0.1, phase = 0.3 }]
+
+[iq.missing_q.i]
+offset = 0.0
+tones = [{ frequency = 10e6, amplitude = 2.0, phase = -1.1 }]
+
+# 95 ns holds 0.95 of an IF period
+[iq.truncated]
+start = 50e-9
+span = 95e-9
+step = 8e-12
+jitter = 0.5
+seed = 7
+rf_hz = 2.45e9
+if_hz = 10e6
+lo_hz = 2.44e9
+error = "PeriodError"
+
+[iq.truncated.rf]
+offset = 0.9
+tones = [{ frequency = 2.45e9, amplitude = 0.1, phase = 0.3 }]
+
+[iq.truncated.i]
+offset = 0.0
+tones = [{ frequency = 10e6, amplitude = 2.0, phase = -1.1 }]
+
+[iq.truncated.q]
+offset = 0.0
+tones = [{ frequency = 10e6, amplitude = 1.8, phase = 0.5057029118 }]
+
+# Image rejection of a gain imbalance (dB) and phase error (degrees)
+# 10 log10((1 + 2 g cos p + g^2) / (1 - 2 g cos p + g^2)) with g = 10^(dB / 20).
+# With no gain error it is cot^2(p / 2), 35.1616 dB at 2 degrees. The mismatch
+# rows' limits, 0.3 dB and 3 degrees, give 30.0706 dB with either sign.
+[image_rejection]
+cases = [
+    { gain_db = 0.0, phase_deg = 2.0, rejection_db = 35.1616 },
+    { gain_db = 0.3, phase_deg = 3.0, rejection_db = 30.0706 },
+    { gain_db = -0.3, phase_deg = -3.0, rejection_db = 30.0706 },
+    { gain_db = 0.9151, phase_deg = 2.0, rejection_db = 25.1219 },
+]
+tolerance_db = 0.001
+
 # Edited records
 
 # The bad-record and name tests damage a copy of this gain case, at this row
@@ -499,17 +850,55 @@ foreign_header = "time v(rfin) time v(ifp)-v(ifn)"
 # Command line
 
 [cli.conv]
-high = "known"
-low = "unity"
-large = "if_halved"
-# 13.9794 dB, 0 dB and 13.9794 - 0 = 13.9794 dB, then 7.9588 dB at -10 dBm
-# and 0 - 7.9588 = -7.9588 dB of compression
-hg_gain_db = 13.9794
-lg_gain_db = 0.0
-step_db = 13.9794
-lg10_gain_db = 7.9588
-lg_compression_db = -7.9588
-tolerance_db = 0.01
+high = "q_leading"
+low = "low"
+large = "large_q_worse"
+# Gains are the lesser channel: 25.1055 dB and -0.5 dB, a step of 25.6055 dB.
+# The imbalance is 26.0206 - 25.1055 = 0.9151 dB and 92 - 90 = 2 degrees.
+# Compression is 0.2 dB on I and 0.8 dB on Q, so 0.8 dB.
+hg_gain_db = 25.1055
+lg_gain_db = -0.5
+hg_gain_i_db = 26.0206
+hg_gain_q_db = 25.1055
+lg_gain_i_db = 0.0
+lg_gain_q_db = -0.5
+step_db = 25.6055
+iq_gain_db = 0.9151
+iq_phase_deg = 2.0
+lo_leak_dbm = -63.9794
+lg10_gain_db = -1.3
+lg_compression_db = 0.8
+tolerance = 0.01
+
+# Q behind I and I the more compressed: -92 - 90 = -182 degrees, and the
+# compression keeps I's sign, -0.9 dB
+[cli.conv_reversed]
+high = "q_lagging"
+low = "low"
+large = "large_i_worse"
+hg_gain_db = 25.1055
+lg_gain_db = -0.5
+hg_gain_i_db = 26.0206
+hg_gain_q_db = 25.1055
+lg_gain_i_db = 0.0
+lg_gain_q_db = -0.5
+step_db = 25.6055
+iq_gain_db = 0.9151
+iq_phase_deg = -182.0
+lo_leak_dbm = -63.9794
+lg10_gain_db = -0.8
+lg_compression_db = -0.9
+tolerance = 0.01
+
+# One mismatch sample: I over Q by 0.9151 dB, 2 degrees of phase error
+[cli.mismatch]
+record = "q_leading"
+gain_i_db = 26.0206
+gain_q_db = 25.1055
+gain_imbalance_db = 0.9151
+phase_error_deg = 2.0
+image_rejection_db = 25.1219
+tolerance = 0.01
 
 # Expected figures are those of the named case
 [cli.gain]
@@ -523,18 +912,23 @@ first_plan = "first_plan"
 
 # Each of these must exit nonzero with one line on stderr and nothing on stdout
 [cli.conv_failure.missing_lg]
-high = "known"
+high = "q_leading"
 
 [cli.conv_failure.truncated_lg]
-high = "known"
+high = "q_leading"
 low = "truncated"
 
 [cli.conv_failure.nan_hg]
-high = "known"
-low = "known"
-large = "known"
+high = "q_leading"
+low = "low"
+large = "large_q_worse"
 corrupt_high = "nan"
 
 [cli.conv_failure.missing_lg10]
-high = "known"
-low = "known"
+high = "q_leading"
+low = "low"
+
+[cli.conv_failure.no_q_in_lg]
+high = "q_leading"
+low = "missing_q"
+large = "large_q_worse"
