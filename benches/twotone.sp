@@ -33,10 +33,16 @@ cpad rfin vss_chip 150f
 * The period is given to the attosecond, because 408.998 ps moves every IF tone by about 270 Hz
 * and leaks the fundamentals into the IM3 bins of a 400 ns record.
 .param tlo=408.997955p
-vloip lis 0 pulse(0 0.8 0 60p 60p {tlo/4-60p} {tlo})
-vloqp lqs 0 pulse(0 0.8 {tlo/4} 60p 60p {tlo/4-60p} {tlo})
-vloin lins 0 pulse(0 0.8 {tlo/2} 60p 60p {tlo/4-60p} {tlo})
-vloqn lqns 0 pulse(0 0.8 {3*tlo/4} 60p 60p {tlo/4-60p} {tlo})
+* Each phase starts at its 0.2 V mean and steps to the pulse at 1 ps, so the coupling MIMs
+* begin charged as after a long run of the LO and vblo needs no 70 ns to settle.
+vloip lis lism pulse(0 0.8 0 60p 60p {tlo/4-60p} {tlo})
+vmeanip lism 0 pwl(0 0.2 1p 0)
+vloqp lqs lqsm pulse(0 0.8 {tlo/4} 60p 60p {tlo/4-60p} {tlo})
+vmeanqp lqsm 0 pwl(0 0.2 1p 0)
+vloin lins linsm pulse(0 0.8 {tlo/2} 60p 60p {tlo/4-60p} {tlo})
+vmeanin linsm 0 pwl(0 0.2 1p 0)
+vloqn lqns lqnsm pulse(0 0.8 {3*tlo/4} 60p 60p {tlo/4-60p} {tlo})
+vmeanqn lqnsm 0 pwl(0 0.2 1p 0)
 rloip lis loip 50
 rloqp lqs loqp 50
 rloin lins loin 50

@@ -498,3 +498,42 @@ The model's IIP3 must follow the transistor two-tone (``make twotone``: -8.11 dB
 3. The same runs, with a3 set so that the model's real cascade a3 + b3 A^2 has the magnitude of the
    blocks' complex sum. At tt the model gives -8.16 dBm in high gain and 1.91 dBm in low gain, 0.05
    and 1.0 dB above transistors. This is the fit in use.
+
+One-sided capacitance on csp in the four-phase core
+---------------------------------------------------
+
+The first drawing of the four-phase core gave csp 1.35 fF more than csn in the extraction. csp faced
+M6's vss columns while csn faced its own, and the dummy columns stopped at the lowest vss bus. A dummy
+was placed between M6a and M6b, M6's column order was flipped and every column now runs to the same top
+bus. The difference fell to 0.16 fF (capdiff bench on the extracted core).
+
+Switches read against their replica at rest
+-------------------------------------------
+
+With the four LO phases at rest, every switch read 14.5 % below the vblo replica at tt. At rest the
+gates sit 0.19 V below the phase crossing, so csp drops, M5 loses 6.7 % of its current through its short
+channel, and the switch current (M5's less the bleed) magnifies that loss. The replica bench now holds
+two crossings with 0.2 V steps on the LO sources and reads each switch there, where the replica applies.
+
+vblo shift a little large
+-------------------------
+
+The 9.9 kohm shift resistor put the switch gates' crossing 12 mV below the replica's gate at tt. It was
+cut to 9.3 kohm, which brings the crossing within 0.1 mV of the replica (replica bench, cross_gap_mv, core
+extracted). The shift current follows iref, which is 30 % low at ss_cold, so there the crossing sits
+43 mV above the replica and the ON switch loses that much headroom. Every row still holds there.
+
+Replica monitors on the schematic core
+--------------------------------------
+
+The replica bench's check of its monitor fingers against the IF loads failed by about 1.2 % at ss_hot and
+ff_cold with `--schematic`, because the schematic's 15 um M5 unit falls in another model bin than the
+5 um monitor finger. The extraction has one device a finger, so the bench is run on the extracted core.
+
+LO start-up drifts the switch bias
+----------------------------------
+
+When the LO starts from rest, the four coupling MIMs charge to the pulses' 0.2 V mean through vblo's
+9.3 kohm, and vblo settles with a time constant of about 70 ns. A record from 50 to 150 ns then saw the
+switch bias drift by tens of millivolts. Each LO source in the decks starts at its mean with a series
+step from 0.2 V to 0 at 1 ps, so the couplings begin charged as after a long run of the LO.

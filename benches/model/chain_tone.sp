@@ -1,63 +1,78 @@
 Toubal model bench, whole front-end single tone
 .include setup.spice
+.param lwire=1n
+.param lvss=0.2n rvss=0.05
+.param tlo={1/2.44g}
 
 * supply through the bond wire
 vsup vsrc 0 {vdd}
-lbond vsrc vbond 1n
+lbond vsrc vbond {lwire}
 rbond vbond vdd_chip 0.2
+
+* ground return through its own bond
+lgnd vss_chip vgnd {lvss}
+rgnd vgnd 0 {rvss}
 
 * controls, high gain
 vgr gr 0 {vdd}
 ven en 0 {vdd}
 
-* RF tone at 2.455 GHz, -40 dBm available from 50 ohm
-vrf rfs 0 dc 0 sin(0 {sqrt(400*pwr(10, -7))} 2.455g)
+* RF tone at 2.45 GHz, -40 dBm available from 50 ohm
+vrf rfs 0 dc 0 sin(0 6.325m 2.45g)
 rrf rfs rfin 50
-cpad rfin 0 150f
+cpad rfin vss_chip 150f
 
-* LO at exactly 2.445 GHz
-vlop los 0 pulse(-0.4 0.4 0 60p 60p 144.4989775p 408.997955p)
-vlon lons 0 pulse(0.4 -0.4 0 60p 60p 144.4989775p 408.997955p)
-rlop los lop 50
-rlon lons lon 50
+* four-phase LO at 2.44 GHz, one 50 ohm source a phase
+vloip lis 0 pulse(0 0.8 0 60p 60p {tlo/4-60p} {tlo})
+vloqp lqs 0 pulse(0 0.8 {tlo/4} 60p 60p {tlo/4-60p} {tlo})
+vloin lins 0 pulse(0 0.8 {tlo/2} 60p 60p {tlo/4-60p} {tlo})
+vloqn lqns 0 pulse(0 0.8 {3*tlo/4} 60p 60p {tlo/4-60p} {tlo})
+rloip lis loip 50
+rloqp lqs loqp 50
+rloin lins loin 50
+rloqn lqns loqn 50
 
-* baseband filter input
-rbb ifp ifn 10k
-cbbp ifp 0 0.5p
-cbbn ifn 0 0.5p
+* baseband filter inputs, on the die
+rbbi ifip ifin 10k
+cbbip ifip vss_chip 0.5p
+cbbin ifin vss_chip 0.5p
+rbbq ifqp ifqn 10k
+cbbqp ifqp vss_chip 0.5p
+cbbqn ifqn vss_chip 0.5p
 
-xdut rfin lop lon ifp ifn gr en vdd_chip 0 toubal_rx
+xdut rfin loip loqp loin loqn ifip ifin ifqp ifqn gr en vdd_chip vss_chip toubal_rx
 
-.save v(rfin) v(ifp) v(ifn)
+.save v(rfin) v(ifip) v(ifin) v(ifqp) v(ifqn)
 .save @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id]
 
 .control
 set wr_vecnames
 
 * run the transient
-echo "chain_tone: transient, 50 ns settling and a 200 ns record"
-tran 2p 250n 0 5p
+echo "chain_tone: transient, 50 ns settling and a 100 ns record"
+tran 2p 150n 0 5p
 
 * check the bias
 * A failed measure leaves its vector at zero, so the bias check fails.
 let iref_a = 0
 let id_m1_a = 0
-meas tran iref_a avg @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] from=50n to=250n
-meas tran id_m1_a avg @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id] from=50n to=250n
+meas tran iref_a avg @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] from=50n to=150n
+meas tran id_m1_a avg @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id] from=50n to=150n
 let iref_ua = iref_a*1e6
 let id_m1_ma = id_m1_a*1e3
 let bias_ok = (iref_ua gt 12) and (iref_ua lt 30) and (id_m1_ma gt 2) and (id_m1_ma lt 8)
 
-* write the record on the 2 ps grid, 50 to 250 ns
-* A 100 ns record holds 245.5 periods of 2.455 GHz, so the record is 200 ns long.
+* write the record on the 2 ps grid, 50 to 150 ns
+* It holds whole periods of the RF (245), the LO (244) and the IF (1).
 if bias_ok
   print iref_ua id_m1_ma
-  linearize v(rfin) v(ifp) v(ifn)
-  let record_time = time[25000,125000]
-  let rf_pin = v(rfin)[25000,125000]
-  let if_diff = v(ifp)[25000,125000] - v(ifn)[25000,125000]
+  linearize v(rfin) v(ifip) v(ifin) v(ifqp) v(ifqn)
+  let record_time = time[25000,75000]
+  let rf_pin = v(rfin)[25000,75000]
+  let if_i = v(ifip)[25000,75000] - v(ifin)[25000,75000]
+  let if_q = v(ifqp)[25000,75000] - v(ifqn)[25000,75000]
   setscale record_time
-  wrdata chain.txt rf_pin if_diff
+  wrdata chain.txt rf_pin if_i if_q
 else
   echo "chain_tone: error, bias state wrong, no record written"
   echo "chain_tone: iref (uA)" $&iref_ua "M1 (mA)" $&id_m1_ma

@@ -1,10 +1,16 @@
 Toubal model bench, LNA small signal
 .include setup.spice
+.param lwire=1n
+.param lvss=0.2n rvss=0.05
 
 * supply through the bond wire
 vsup vsrc 0 {vdd}
-lbond vsrc vbond 1n
+lbond vsrc vbond {lwire}
 rbond vbond vdd_chip 0.2
+
+* ground return through its own bond
+lgnd vss_chip vgnd {lvss}
+rgnd vgnd 0 {rvss}
 
 * controls
 vgr gr 0 {vdd*gain_range}
@@ -14,21 +20,28 @@ ven en 0 {vdd}
 * vin is a zero-volt sense source past the pad, so i(vin) is the chip's own input current.
 vrf rfs 0 dc 0 ac 1
 rrf rfs rfin 50 noisy=0
-cpad rfin 0 150f
+cpad rfin vss_chip 150f
 vin rfin rfchip dc 0
 
-* LO at rest
-vlop los 0 dc 0
-vlon lons 0 dc 0
-rlop los lop 50
-rlon lons lon 50
+* four LO sources at rest
+vloip lis 0 dc 0
+vloqp lqs 0 dc 0
+vloin lins 0 dc 0
+vloqn lqns 0 dc 0
+rloip lis loip 50
+rloqp lqs loqp 50
+rloin lins loin 50
+rloqn lqns loqn 50
 
-* baseband filter input
-rbb ifp ifn 10k
-cbbp ifp 0 0.5p
-cbbn ifn 0 0.5p
+* baseband filter inputs, on the die
+rbbi ifip ifin 10k
+cbbip ifip vss_chip 0.5p
+cbbin ifin vss_chip 0.5p
+rbbq ifqp ifqn 10k
+cbbqp ifqp vss_chip 0.5p
+cbbqn ifqn vss_chip 0.5p
 
-xdut rfchip lop lon ifp ifn gr en vdd_chip 0 toubal_rx
+xdut rfchip loip loqp loin loqn ifip ifin ifqp ifqn gr en vdd_chip vss_chip toubal_rx
 
 * working state of the reference loop
 .nodeset v(xdut.xbias.nref)=0.75 v(xdut.xbias.pg)={vdd-1.0}

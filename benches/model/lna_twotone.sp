@@ -1,5 +1,7 @@
 Toubal model bench, LNA two tones
 .include setup.spice
+.param lwire=1n
+.param lvss=0.2n rvss=0.05
 
 * tone amplitude
 * Peak EMF behind 50 ohm for pin_dbm available in each tone
@@ -7,8 +9,12 @@ Toubal model bench, LNA two tones
 
 * supply through the bond wire
 vsup vsrc 0 {vdd}
-lbond vsrc vbond 1n
+lbond vsrc vbond {lwire}
 rbond vbond vdd_chip 0.2
+
+* ground return through its own bond
+lgnd vss_chip vgnd {lvss}
+rgnd vgnd 0 {rvss}
 
 * controls
 vgr gr 0 {vdd*gain_range}
@@ -18,20 +24,27 @@ ven en 0 {vdd}
 vrf1 rfs rfm dc 0 sin(0 {tone_emf} 2.455g)
 vrf2 rfm 0 dc 0 sin(0 {tone_emf} 2.4575g)
 rrf rfs rfin 50
-cpad rfin 0 150f
+cpad rfin vss_chip 150f
 
-* LO at rest
-vlop los 0 dc 0
-vlon lons 0 dc 0
-rlop los lop 50
-rlon lons lon 50
+* four LO sources at rest
+vloip lis 0 dc 0
+vloqp lqs 0 dc 0
+vloin lins 0 dc 0
+vloqn lqns 0 dc 0
+rloip lis loip 50
+rloqp lqs loqp 50
+rloin lins loin 50
+rloqn lqns loqn 50
 
-* baseband filter input
-rbb ifp ifn 10k
-cbbp ifp 0 0.5p
-cbbn ifn 0 0.5p
+* baseband filter inputs, on the die
+rbbi ifip ifin 10k
+cbbip ifip vss_chip 0.5p
+cbbin ifin vss_chip 0.5p
+rbbq ifqp ifqn 10k
+cbbqp ifqp vss_chip 0.5p
+cbbqn ifqn vss_chip 0.5p
 
-xdut rfin lop lon ifp ifn gr en vdd_chip 0 toubal_rx
+xdut rfin loip loqp loin loqn ifip ifin ifqp ifqn gr en vdd_chip vss_chip toubal_rx
 
 .save v(rfin) v(xdut.s1) v(xdut.s2)
 .save @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id]
@@ -40,8 +53,10 @@ xdut rfin lop lon ifp ifn gr en vdd_chip 0 toubal_rx
 set wr_vecnames
 
 * run the transient
+* Steps of up to 10 ps halve the run against 5 ps and move the LNA's gain by 0.6 % and its cubic
+* term by 0.8 % at tt, with the LO at rest.
 echo "lna_twotone: transient, 50 ns settling and a 400 ns record"
-tran 2p 450n 0 5p
+tran 2p 450n 0 10p
 
 * check the bias
 let iref_a = 0
