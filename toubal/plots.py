@@ -24,9 +24,9 @@ LAYOUT_PICTURE = pathlib.Path("doc/mixer_core_layout.png")
 GENERATOR = "make plots (toubal/plots.py)"
 
 # Sweep points of the gain plot
-# Every point is a multiple of 5 MHz, so the 200 ns record holds whole RF periods.
+# Every point is a multiple of 10 MHz, so the 100 ns record holds whole RF periods.
 SWEEP_HZ = [2.30e9, 2.35e9, 2.40e9, 2.45e9, 2.48e9, 2.50e9, 2.55e9, 2.60e9]
-SWEEP_IF_HZ = 5e6
+SWEEP_IF_HZ = 10e6
 
 BAND_GHZ = (2.40, 2.48)
 PICTURE_INCHES = (6.4, 4.0)
@@ -127,7 +127,7 @@ def shade_band(axes):
 
 def draw_gain(run):
     folder = ROOT / BUILD / "gainsweep" / "spec" / "gainsweep"
-    points = {"high": [], "low": []}
+    points = {(range_name, channel): [] for range_name in ("high", "low") for channel in ("I", "Q")}
     for rf_hz in SWEEP_HZ:
         point = folder / f"tt_rf_hz_{float(rf_hz)}"
         for range_name, record in (("high", "hg.txt"), ("low", "lg.txt")):
@@ -135,21 +135,26 @@ def draw_gain(run):
             if not path.is_file():
                 raise run_failure(run, f"gain sweep at {rf_hz / 1e9:g} GHz has no {record}")
             try:
-                gain = measure.gain_db(path, rf_hz, SWEEP_IF_HZ)
+                figures = measure.iq_figures(path, rf_hz, SWEEP_IF_HZ)
             except measure.MeasureError as error:
                 raise PlotError(f"gain sweep at {rf_hz / 1e9:g} GHz: {error}; "
                                 f"run: {run['command']}") from None
-            points[range_name].append(gain)
-            print(f"plots: {rf_hz / 1e9:g} GHz {range_name} gain {gain:.2f} dB", flush=True)
+            points[(range_name, "I")].append(figures["gain_i_db"])
+            points[(range_name, "Q")].append(figures["gain_q_db"])
+            print(f"plots: {rf_hz / 1e9:g} GHz {range_name} gain I {figures['gain_i_db']:.2f} dB, "
+                  f"Q {figures['gain_q_db']:.2f} dB", flush=True)
 
     plot, axes = figure(run["command"])
     frequencies = [rf_hz / 1e9 for rf_hz in SWEEP_HZ]
     shade_band(axes)
-    axes.plot(frequencies, points["high"], "o-", color="C0", label="high gain")
-    axes.plot(frequencies, points["low"], "s-", color="C1", label="low gain")
-    axes.set_xlabel("RF frequency (GHz), LO 5 MHz below")
+    styles = {("high", "I"): ("o-", "C0"), ("high", "Q"): ("^--", "C2"),
+              ("low", "I"): ("s-", "C1"), ("low", "Q"): ("v--", "C3")}
+    for (range_name, channel), values in points.items():
+        marker, color = styles[(range_name, channel)]
+        axes.plot(frequencies, values, marker, color=color, label=f"{range_name} gain, {channel}")
+    axes.set_xlabel("RF frequency (GHz), LO 10 MHz below")
     axes.set_ylabel("conversion gain (dB)")
-    axes.set_title("Conversion gain, rfin to IF, tt (transistors, mixer core extracted)",
+    axes.set_title("Conversion gain of I and Q, rfin to IF, tt (transistors, mixer core extracted)",
                    fontsize=9)
     axes.legend(fontsize=8, loc="center right")
     return save(plot, "conversion_gain")
@@ -380,8 +385,8 @@ def main(argv=None):
     jobs = [
         ("conversion gain", "conversion_gain", lambda: draw_gain(runs["gainsweep"]),
          runs["gainsweep"]["command"],
-         "Conversion gain from rfin to the differential IF against RF frequency in both ranges, "
-         "LO 5 MHz below the tone, -40 dBm available, at tt on transistors with the mixer core "
+         "Conversion gain from rfin to each differential IF pair (I and Q) against RF frequency in "
+         "both ranges, LO 10 MHz below the tone, -40 dBm available, at tt on transistors with the mixer core "
          "extracted."),
         ("S11", "s11", lambda: draw_s11(runs["tt"]), runs["tt"]["command"],
          "S11 at rfin in both ranges, 50 ohm reference, LO at rest, at tt (schematic, mixer core "
