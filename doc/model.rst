@@ -2,23 +2,30 @@ Front-end model
 ===============
 
 The Verilog-A model (model/toubal_fe.va, module ``toubal_fe``) stands in for the whole front-end in
-records too long for transistors. It is memoryless apart from its input network and IF loads, and it
-is continuous-time only. You build it with ``make model``, which writes build/model/toubal_fe.osdi
-and stops with an error when openvaf is not on the path.
+records too long for transistors. It gives the I and Q channels of the four-phase mixer, it is
+memoryless apart from its input network and IF loads, and it is continuous-time only. You build it
+with ``make model``, which writes build/model/toubal_fe.osdi and stops with an error when openvaf is
+not on the path.
 
 Equations
 ---------
 
 The input x is V(rfin) plus a white noise voltage en. The input network loads rfin without noise, so
 the model's noise figure can be below 3 dB, as inductive degeneration allows. The LNA gives the
-secondary voltage v = A (x + a3 x^3), and the mixer gives i = g_mix (v + b3 v^3) tanh(V(lop, lon) /
-v_sw). Half of i is sunk from ifp and half is driven into ifn, on top of a DC sink i_dc at each
-output, and each output has rl in parallel with cl to vdd. The IF difference is therefore g_mix c1 / 2
-times the secondary amplitude times one side's load impedance, where c1 is the fundamental of the
-switching function.
+secondary voltage v = A (x + a3 x^3), and the mixer current is i = g_mix (v + b3 v^3).
 
-The gr pin selects the range against half of V(vdd, vss). A and a3 are blended between the two
-ranges by a tanh of 20 mV, so a slow gr ramp stays smooth.
+Each LO phase k switches as s_k = 0.5 (1 + tanh((V(lo_k) - v_th) / v_sw)), with v_th at the level
+where two adjacent phases of the bench's LO cross. The I channel is driven by i (s_ip - s_in) and the
+Q channel by i (s_qp - s_qn). Half of each channel's current is sunk from its positive output and half
+is driven into its negative output, on top of a DC sink i_dc at every output, and each output has rl
+in parallel with cl to vdd. The IF difference of a channel is therefore g_mix c1 / 2 times the
+secondary amplitude times one output's load impedance, where c1 is the fundamental of that channel's
+switching. For ideal switching c1 is 2 sqrt(2) / pi (0.900).
+
+The gr pin selects the range against half of V(vdd, vss). A, a3 and en are blended between the two
+ranges by a tanh of 20 mV, so a slow gr ramp stays smooth. Each IF output also carries a white noise
+current in_if to vdd, uncorrelated between the outputs, which stands for the mixer's and the loads'
+noise (doc/noise.rst).
 
 .. list-table::
    :header-rows: 1
@@ -27,12 +34,12 @@ ranges by a tanh of 20 mV, so a slow gr ramp stays smooth.
      - function
    * - rfin
      - RF input
-   * - lop, lon
-     - LO input, high impedance
+   * - loip, loqp, loin, loqn
+     - the four LO phases, high impedance, each high for a quarter period in that order
    * - gr
      - gain range, high for high gain
-   * - ifp, ifn
-     - IF outputs
+   * - ifip, ifin, ifqp, ifqn
+     - I and Q IF outputs
    * - vdd, vss
      - supply, which the IF loads return to
 
@@ -51,11 +58,12 @@ Every parameter has a range in the model, and an instance with a value outside i
    * - rin, lin, cin
      - ohm, H, F
      - lin in series ahead of rin parallel with cin
-     - zin_re and zin_im of lna_small.sp at 2.455 GHz
-   * - en
+     - zin_re and zin_im of lna_small.sp at 2.455 GHz, high gain
+   * - en_hg, en_lg
      - V/sqrt(Hz)
-     - input noise voltage on x
-     - nf_db of lna_small.sp
+     - input noise voltage on x, one a range
+     - the LNA part of the noise bench's cascade estimate (high gain) and nf_db of lna_small.sp
+       (low gain)
    * - a_hg, a3_hg
      - 1, 1/V^2
      - LNA gain and cubic term on x, high gain
@@ -67,19 +75,27 @@ Every parameter has a range in the model, and an instance with a value outside i
    * - g_mix, b3
      - S, 1/V^2
      - mixer transconductance and cubic term on v
-     - the two-tone record of mixer_twotone.sp, with c1, rl and cl
+     - the two-tone record of mixer_twotone.sp, lesser channel, with c1, rl and cl
+   * - v_th
+     - V
+     - LO level at which a phase switches
+     - half of the bench's 0.8 V phase, where two phases cross
    * - v_sw
      - V
-     - LO voltage that switches the quad
-     - vsw_v of mixer_small.sp
+     - switching voltage of each phase
+     - vsw_v of mixer_small.sp, 1/(gm/ID) of the phase-crossing replica
    * - i_dc
      - A
      - DC sink at each output
      - if_dc_v of mixer_small.sp
    * - rl, cl
      - ohm, F
-     - IF load a side, to vdd
+     - IF load at each output, to vdd
      - rl_ohm and cl_pf of mixer_small.sp
+   * - in_if
+     - A/sqrt(Hz)
+     - noise current at each IF output
+     - mix_out_nv and load_out_nv of the noise bench
 
 Fit
 ---
@@ -93,57 +109,83 @@ toubal/fit.py turns the block runs into a card. The functions are:
      - result
    * - ``read_scalars(log, names)``
      - the named ``name = value`` figures of a deck's log
+   * - ``drift_free_phasors(time, values, frequencies)``
+     - each tone's complex amplitude, with a drift's leakage taken out
    * - ``fit_two_tone(path, ...)``
      - gain and complex cubic term of a block from its two-tone record (rf_pin against sec_diff
-       for the LNA, sec_diff against if_diff for the mixer)
+       for the LNA, sec_diff against if_i or if_q for the mixer)
+   * - ``two_tone_levels(path, f1, f2, lo, vector)``
+     - IF fundamentals and IM3 products of one channel in dBV, drift taken out
+   * - ``channel_gain_db(path, vector, rf, if)``
+     - one channel's conversion gain from the RF pin, drift taken out
    * - ``cascade_cubic(lna_ratio, mixer_ratio, gain, mixer_cubic)``
      - the real a3 that gives the model the blocks' cascade IM3
-   * - ``lo_fundamental(v_sw)``
-     - c1 for the bench's LO
+   * - ``lo_fundamental(v_sw, v_th)``
+     - c1 for the bench's four-phase LO
    * - ``mixer_transconductance(cg0, c1, rl, cl)``
      - g_mix
    * - ``input_network(zin_re, zin_im)``
      - rin, lin and cin
    * - ``input_noise(nf_db, network)``
-     - en
+     - en_hg or en_lg
+   * - ``output_noise_current(mixer_nv, load_nv, rl, cl)``
+     - in_if
+   * - ``noise_figure_db(en, network, in_if, rl, cl, gain, kelvin)``
+     - the model's DSB noise figure of one channel
    * - ``dc_sink(if_dc_v, vdd, rl)``
      - i_dc
    * - ``model_card(parameters)``
      - the ``.model toubal_fe_fit toubal_fe`` line of model_card.spice
 
-Each block is driven with two tones at 2.455 and 2.4575 GHz for 400 ns after 50 ns of settling:
-the LNA from rfin at -30 dBm a tone in high gain and -20 dBm in low gain, with the LO at rest, and
-the mixer by two currents into the balun primary that put about 40 mV a tone on the secondary, with
-the LO running. The fit sets each IM3 product against its own fundamental's complex gain, which gives
-the cubic term as a complex number, and takes the larger of the two products. The mixer's products
-are first taken back through the IF load's slope between their IF and their fundamental's. The
-mixer's b3 is the magnitude with the sign of the real part, and its small-signal gain cg0 is the
-fundamental's gain with the two-tone compression taken out. A is the LNA's .ac gain, and the
-two-tone gain must agree with it within 5 %.
+Each block is driven with two tones at 2.455 and 2.4575 GHz with the LO at exactly 2.445 GHz, and
+records 400 ns. The LNA is driven from rfin at -30 dBm a tone in high gain and -20 dBm in low gain,
+with the LO at rest, after 50 ns of settling. The mixer is driven by two currents into the balun
+primary that put about 40 mV a tone on the secondary, with the four LO phases running, after 250 ns
+of settling. The mixer's IF was still settling after 50 ns, and its IM3 read 9 to 14 dB above the
+settled level at tt, with its phase 60 degrees off.
 
-The LNA's IM3 lies near quadrature to its fundamental (-85 degrees in high gain and 76 degrees in
-low gain at tt), which a real cubic can't hold. Its cascade with the mixer is the complex sum
-a3 + b3 A^2, so a3 is set to the real value that gives the model's cascade the magnitude of that
-sum, taking the root nearest the LNA's own real part. Single-tone compression was tried first and
-missed the low-gain IM3 (doc/notes.rst, Model IIP3 from single-tone compression).
+A record that has not settled ends at another level than it starts, and that step leaks into every
+bin as a ramp does, falling as 1/k. ``drift_free_phasors`` fits the ramp's share on the quiet bins
+17 to 64 of the record, where it holds no tone, and takes it out of each tone's bin. A linear drift
+is removed exactly, and an exponential one of 150 ns leaves about 1 dB on a product 46 dB under the
+tones, where the plain FFT reads it 13 dB high (tests/test_fit.py). On the settled mixer record the
+removal moves IM3 by at most 0.3 dB.
 
-c1 is the fundamental of tanh(v_LO / v_sw) for a trapezoid of 0.8 V differential peak, 60 ps edges
-and a 408.997955 ps period, computed over one period of 65536 points. It tends to 4/pi when v_sw is
-small.
+The fit sets each IM3 product against its own fundamental's complex gain, which gives the cubic term
+as a complex number, and takes the larger of the two products. The mixer's products are first taken
+back through the IF load's slope between their IF and their fundamental's. The mixer's b3 is the
+magnitude with the sign of the real part, and its small-signal gain cg0 is the fundamental's gain
+with the two-tone compression taken out. The mixer is fitted on both channels, and the channel with
+the lesser gain gives g_mix and b3. A is the LNA's .ac gain, and the two-tone gain must agree with
+it within 5 %.
 
-g_mix uses one side's load at 10 MHz, which is rl, cl, 5 kohm (half of the differential baseband
-resistor) and 0.5 pF in parallel. en is set so that the model's own input network, with the bench's
-150 fF pad and the 50 ohm source at 290 K, gives nf_db. If zin_im is zero or positive, lin carries
-the reactance and cin is zero. If it is negative, lin is zero and rin and cin form the parallel
-equivalent.
+The LNA's IM3 lies near quadrature to its fundamental, which a real cubic can't hold. Its cascade
+with the mixer is the complex sum a3 + b3 A^2, so a3 is set to the real value that gives the model's
+cascade the magnitude of that sum, taking the root nearest the LNA's own real part. Single-tone
+compression was tried first and missed the low-gain IM3 (doc/notes.rst, Model IIP3 from single-tone
+compression).
+
+c1 is the fundamental of 0.5 (tanh((V_ip - v_th) / v_sw) - tanh((V_in - v_th) / v_sw)), where
+each phase is a pulse from 0 to 0.8 V, a quarter period wide at its 50 % level, with 60 ps edges and
+a 408.997955 ps period, computed over one period of 65536 points. It tends to 2 sqrt(2) / pi when
+v_sw is small.
+
+g_mix uses one output's load at 10 MHz, which is rl, cl, 5 kohm (half of the differential baseband
+resistor) and 0.5 pF in parallel. en_hg and en_lg are set so that the model's own input network, with
+the bench's 150 fF pad and the 50 ohm source at 290 K, gives the fitted noise figure. in_if is set so
+that two uncorrelated currents, one at each output of a pair, give the noise bench's mixer and load
+densities across the pair. If zin_im is zero or positive, lin carries the reactance and cin is zero.
+If it is negative, lin is zero and rin and cin form the parallel equivalent.
 
 Model bench
 -----------
 
 The ``model`` bench of signoff/toubal.toml runs ``python -m toubal.modelbench`` once at each corner.
-It runs every deck of benches/model/ in its own folder, with the corner's kit header and netlist
-(mixer core extracted) and the top level of cells/toubal_rx.spice, and stops with an error when a
-run, a record or a fit fails. The transistor decks are:
+It runs every deck of benches/model/ and benches/noise.sp in its own folder, with the corner's kit
+header and netlist and the top level of cells/toubal_rx.spice, and stops with an error when a run, a
+record or a fit fails. Every transistor deck drives the four LO phases from one 50 ohm source each,
+loads each IF pair with the baseband filter input, and returns vss to the bench ground through its
+own bond (lvss 0.2 nH and rvss 0.05 ohm, deck parameters). The transistor decks are:
 
 .. list-table::
    :header-rows: 1
@@ -162,22 +204,112 @@ run, a record or a fit fails. The transistor decks are:
      - rl, cl, v_sw and the IF DC level
    * - mixer_twotone.sp
      - two currents into the balun primary, LO running
-     - the mixer's conversion gain and cubic term
+     - the mixer's conversion gain and cubic term in I and Q
    * - chain_tone.sp
-     - the whole front-end at -40 dBm, high gain
-     - the transistor conversion gain that the model is held to
+     - the whole front-end at -40 dBm, RF 2.45 GHz, LO 2.44 GHz, high gain, 100 ns after 50 ns
+     - the transistor conversion gain in I and Q that the model is held to
+   * - benches/noise.sp
+     - the noise bench, with the switches held
+     - the cascade estimate and the densities that give en_hg and in_if
 
 It then writes the card, runs the model's single tone in both ranges and its two-tone at -40 dBm a
-tone in high gain and -30 dBm in low gain, and prints hg_iip3_dbm, lg_iip3_dbm, gain_err_db (model
-less transistors, high-gain conversion gain) and every fitted parameter. The IIP3, the gains
-hg_gain_db and lg_gain_db and the step come from the model, while chain_hg_gain_db, iref_ua and
-id_m1_ma come from transistors and the other figures are the fit's inputs and results.
+tone in high gain and -30 dBm in low gain, and prints the figures below. Gains and IIP3 are each the
+lesser of the I and Q channels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - source
+     - meaning
+   * - hg_iip3_dbm, lg_iip3_dbm
+     - model
+     - IIP3 at the RF pin in each range, lesser channel
+   * - gain_err_db
+     - model and transistors
+     - model less transistors, high-gain conversion gain, lesser channel against lesser channel
+   * - nf_db
+     - model
+     - DSB noise figure of one channel in high gain, from en_hg and in_if through the model's own
+       conversion gain from the source's EMF (doc/noise.rst)
+   * - nf_cascade_db
+     - schematic or extraction
+     - the noise bench's cascade estimate in the same run, for comparison
+   * - nf_err_db
+     - both
+     - nf_db less nf_cascade_db
+   * - hg_gain_db, lg_gain_db, step_db
+     - model
+     - conversion gains and step from the model's single tones
+   * - chain_hg_gain_db, iref_ua, id_m1_ma
+     - transistors
+     - the whole chain's conversion gain and bias
+   * - fit_*
+     - fit
+     - every parameter of the card
+
+Results at tt
+-------------
+
+These figures are from ``signoff sim`` of the model bench at tt, with the blocks as their
+schematics (the mixer core too, until its four-phase layout is drawn). The run took 263 CPU-seconds,
+of which the mixer's settled two-tone is about 176 and the LNA's two-tones about 48.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - hg_iip3_dbm (model, lesser channel)
+     - -7.67
+   * - lg_iip3_dbm (model, lesser channel)
+     - 2.65
+   * - hg_gain_db, model (dB)
+     - 27.71
+   * - chain_hg_gain_db, transistors (dB)
+     - 27.80
+   * - gain_err_db
+     - -0.097
+   * - nf_db, model (dB)
+     - 4.67
+   * - nf_cascade_db, schematic (dB)
+     - 4.52
+   * - step_db, model (dB)
+     - 13.87
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - fitted at tt
+   * - rin, lin, cin
+     - 30.9 ohm, 0.573 nH, 0
+   * - en_hg, en_lg
+     - 0.321 and 1.040 nV/sqrt(Hz)
+   * - a_hg, a3_hg
+     - 8.510, -12.59 1/V^2
+   * - a_lg, a3_lg
+     - 1.722, 15.87 1/V^2
+   * - g_mix, b3
+     - 8.858 mS, -1.507 1/V^2
+   * - v_th, v_sw
+     - 0.4 V, 83.9 mV
+   * - i_dc
+     - 0.340 mA
+   * - rl, cl
+     - 867.4 ohm, 4.60 pF
+   * - in_if
+     - 12.6 pA/sqrt(Hz)
+
+The mixer's IM3 lies within 7 degrees of its fundamental in both channels (cubic terms -1.52 and
+-1.51 1/V^2 in I and Q), while the LNA's lies at -52 degrees in high gain and 55 degrees in low gain.
 
 Model decks
 -----------
 
-Both model decks are in benches/model/ and use the same source, pad, LO, baseband load and bond wire
-as the transistor benches. Each holds its time step to 2 ps and writes its record with ``linearize``.
+Both model decks are in benches/model/ and use the same source, pad, four-phase LO, baseband loads
+and bond wires as the transistor benches. Each holds its time step to 2 ps and writes its record
+with ``linearize``.
 
 .. list-table::
    :header-rows: 1
@@ -187,22 +319,25 @@ as the transistor benches. Each holds its time step to 2 ps and writes its recor
      - record
    * - fe_tone.sp
      - gain_range
-     - fe_tone.txt, rf_pin and if_diff, 50 to 250 ns, one tone at -40 dBm
+     - fe_tone.txt, rf_pin, if_i and if_q, 50 to 150 ns, one tone at 2.45 GHz and -40 dBm, LO
+       2.44 GHz
    * - fe_twotone.sp
      - gain_range, pin_dbm
-     - fe_twotone.txt, rf_pin and if_diff, 50 to 450 ns, two tones of pin_dbm each
+     - fe_twotone.txt, rf_pin, if_i and if_q, 50 to 450 ns, two tones of pin_dbm each, LO
+       2.445 GHz
 
 Checking the decks
 ------------------
 
 ``make modelcheck`` runs both decks with cards of known parameters and compares them with the
-model's own formulas. The cards have A 10 and a3 -2 in high gain, A 2 and a3 -1 in low gain, g_mix
-20 mS, b3 -0.8, v_sw 0.1 V, rl 430 ohm and cl 9 pF, with 48 + 12j ohm at the input in high gain and
-45 - 20j ohm in low gain. The IIP3 is compared with the cascade, where c3 = a3 + b3 A^2 on x and the
-intercept amplitude sqrt(4 / (3 |c3|)) is referred to the source through the input network. The floor
-is the same run with a3 and b3 set to zero. A noise run with the LO held in one state checks en
-against a 2.4 dB noise figure. It is not part of CI, and it runs in about 20 s. These figures are from
-the model (``make modelcheck``):
+model's own formulas, in each channel. The cards have A 10 and a3 -2 in high gain, A 2 and a3 -1 in
+low gain, g_mix 20 mS, b3 -0.8, v_th 0.4 V, v_sw 0.1 V, rl 860 ohm and cl 4.5 pF, with 48 + 12j ohm
+at the input in high gain and 45 - 20j ohm in low gain. The IIP3 is compared with the cascade, where
+c3 = a3 + b3 A^2 on x and the intercept amplitude sqrt(4 / (3 |c3|)) is referred to the source
+through the input network. The floor is the same run with a3 and b3 set to zero. Two noise runs
+with loip's phase held ON check en_hg and en_lg against a 2.4 dB noise figure, and a third checks
+that in_if alone gives sqrt(2) in_if times one output's load across the I pair at 10 MHz. It is not
+part of CI. These figures are from the model (``make modelcheck``):
 
 .. list-table::
    :header-rows: 1
@@ -212,41 +347,49 @@ the model (``make modelcheck``):
      - model
      - formula
      - allowed
-   * - conversion gain, high gain (dB)
+   * - conversion gain, high gain, I and Q (dB)
      - fe_tone.sp
-     - 33.794
-     - 33.798
+     - 36.113
+     - 36.117
      - 0.05
-   * - conversion gain, low gain (dB)
+   * - conversion gain, low gain, I and Q (dB)
      - fe_tone.sp
-     - 19.820
-     - 19.823
+     - 22.139
+     - 22.143
      - 0.05
-   * - IIP3, high gain at -40 dBm (dBm)
+   * - IIP3, high gain at -40 dBm, I and Q (dBm)
      - fe_twotone.sp
-     - -8.010
+     - -8.009, -8.008
      - -7.956
      - 0.3
-   * - IIP3, low gain at -30 dBm (dBm)
+   * - IIP3, low gain at -30 dBm, I and Q (dBm)
      - fe_twotone.sp
-     - 4.966
+     - 4.966, 4.968
      - 5.012
      - 0.3
-   * - IM3 over floor, high gain (dB)
+   * - IM3 over floor, high gain, I and Q (dB)
      - fe_twotone.sp
-     - 78.1
+     - 71.7, 79.5
      - at least 40
      -
-   * - IM3 over floor, low gain (dB)
+   * - IM3 over floor, low gain, I and Q (dB)
      - fe_twotone.sp
-     - 72.1
+     - 65.7, 73.5
      - at least 40
      -
-   * - noise figure, both ranges (dB)
+   * - noise figure, high and low gain (dB)
      - noise run
-     - 2.400
+     - 2.400, 2.399
      - 2.400
      - 0.01
+   * - I pair density of in_if = 10 pA/sqrt(Hz) at 10 MHz (nV/sqrt(Hz))
+     - noise run
+     - 10.112
+     - 10.112
+     - 1 %
 
 The IIP3 reads about 0.05 dB under the cascade because each IM3 product is paired with a fundamental
-2.5 MHz away on the IF pole's slope.
+2.5 MHz away on the IF pole's slope. The model decks tie the model's vss to the bench ground, because
+its fitted input network and gains are taken from the pin against that ground with the transistor
+decks' ground bond inside them. With the bond in the model decks as well, the single-tone gains moved
+0.12 dB in high gain and 0.30 dB in low gain off the formula.

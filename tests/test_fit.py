@@ -7,7 +7,7 @@ import tomllib
 import numpy as np
 import pytest
 
-from toubal import fit
+from toubal import fit, measure
 
 CASE_FILE = pathlib.Path(__file__).resolve().parent / "cases" / "fit_cases.toml"
 
@@ -47,15 +47,15 @@ def test_scalars_reject_missing_log(tmp_path):
 
 # LO fundamental
 
-def test_lo_fundamental_tends_to_square_wave():
-    assert fit.lo_fundamental(1e-4, edge=0.0) == pytest.approx(4 / math.pi, rel=1e-3)
-    assert fit.lo_fundamental(1e-4) == pytest.approx(4 / math.pi, rel=2e-3)
+def test_lo_fundamental_tends_to_ideal_switching():
+    assert fit.lo_fundamental(1e-4, edge=0.0) == pytest.approx(fit.IDEAL_C1, rel=1e-3)
+    assert fit.lo_fundamental(1e-4) == pytest.approx(2 * math.sqrt(2) / math.pi, rel=3e-3)
 
 
 def test_lo_fundamental_of_linear_switch():
-    # A trapezoid's fundamental is the square wave's times sinc(pi edge / period)
+    # Two quarter-period trapezoids half a period apart, over 2 v_sw: (2 h / (pi v_sw)) sin(pi/4) sinc
     ratio = math.pi * fit.LO_EDGE_S / fit.LO_PERIOD_S
-    expected = fit.LO_PEAK_V / 100 * 4 / math.pi * math.sin(ratio) / ratio
+    expected = 2 * fit.LO_PEAK_V / (math.pi * 100) * math.sin(math.pi / 4) * math.sin(ratio) / ratio
     assert fit.lo_fundamental(100.0) == pytest.approx(expected, rel=1e-3)
 
 
@@ -63,13 +63,19 @@ def test_lo_fundamental_falls_with_soft_switch():
     assert fit.lo_fundamental(0.05) > fit.lo_fundamental(0.2) > fit.lo_fundamental(0.8)
 
 
+@pytest.mark.parametrize("threshold", [0.0, 0.8, -0.1])
+def test_lo_fundamental_rejects_threshold_outside_swing(threshold):
+    with pytest.raises(fit.FitError):
+        fit.lo_fundamental(0.1, v_th=threshold)
+
+
 # Mixer transconductance and DC sink
 
 def test_mixer_transconductance_round_trip():
-    # 2 cg0 / (c1 |Z|) with Z = 1 / (1/430 + 2/10k + j 2 pi 10 MHz 9.5 pF)
-    impedance = 1 / complex(1 / 430 + 2 / 10e3, 2 * math.pi * 10e6 * 9.5e-12)
-    assert fit.mixer_transconductance(2.0, 1.2, 430.0, 9e-12) == pytest.approx(
-        4.0 / (1.2 * abs(impedance)), rel=1e-9)
+    # 2 cg0 / (c1 |Z|) with Z = 1 / (1/860 + 2/10k + j 2 pi 10 MHz 5 pF)
+    impedance = 1 / complex(1 / 860 + 2 / 10e3, 2 * math.pi * 10e6 * 5e-12)
+    assert fit.mixer_transconductance(2.0, 0.9, 860.0, 4.5e-12) == pytest.approx(
+        4.0 / (0.9 * abs(impedance)), rel=1e-9)
     with pytest.raises(fit.FitError):
         fit.mixer_transconductance(0.0, 1.2, 430.0, 9e-12)
 
@@ -107,9 +113,10 @@ def test_input_noise_of_matched_input():
 # Card and cascade
 
 def card_parameters(**changes):
-    parameters = {"rin": 50.0, "lin": 0.0, "cin": 0.0, "en": 0.0, "a_hg": 10.0, "a3_hg": 0.0,
-                  "a_lg": 2.0, "a3_lg": 0.0, "g_mix": 0.02, "b3": -0.01, "v_sw": 0.1,
-                  "i_dc": 1e-3, "rl": 430.0, "cl": 9e-12}
+    parameters = {"rin": 50.0, "lin": 0.0, "cin": 0.0, "en_hg": 0.0, "en_lg": 0.0, "a_hg": 10.0,
+                  "a3_hg": 0.0, "a_lg": 2.0, "a3_lg": 0.0, "g_mix": 0.02, "b3": -0.01,
+                  "v_th": 0.4, "v_sw": 0.1, "i_dc": 1e-3, "rl": 860.0, "cl": 4.5e-12,
+                  "in_if": 1e-11}
     parameters.update(changes)
     return parameters
 
@@ -121,7 +128,7 @@ def test_model_card():
 
 
 @pytest.mark.parametrize("changes", [{"rl": 0.0}, {"cin": -1e-12}, {"g_mix": math.nan},
-                                     {"en": 1.0}])
+                                     {"en_hg": 1.0}, {"in_if": -1e-12}])
 def test_model_card_rejects_range(changes):
     with pytest.raises(fit.FitError, match="outside"):
         fit.model_card(card_parameters(**changes))
@@ -243,3 +250,140 @@ def test_two_tone_fit_rejects_wrong_vector(tmp_path):
     path = two_tone_record(tmp_path / "lna.txt", 10.0, -5.0, 0.01)
     with pytest.raises(fit.FitError, match="no vector"):
         fit.fit_two_tone(path, "sec_diff", "if_diff", fit.F1_HZ, F2_HZ, shift_hz=LO_HZ)
+
+
+# Drift removal
+
+IM3_LOWER = 5.6e-4
+IM3_UPPER = 3.2e-4
+
+
+def drifting_if_record(path, lower, upper, drift=0.03, vector="if_i"):
+    """IF tones at 10 and 12.5 MHz with IM3 at 7.5 and 15 MHz, a 2.5 MHz product, LO ripple and
+    a linear drift of `drift` volts over the 400 ns record."""
+    count = 200000
+    time = 50e-9 + 400e-9 * np.arange(count + 1) / count
+    values = (0.11 * np.cos(2 * np.pi * 10e6 * time + 0.3)
+              + 0.11 * np.cos(2 * np.pi * 12.5e6 * time - 1.0)
+              + lower * np.cos(2 * np.pi * 7.5e6 * time + 2.0)
+              + upper * np.cos(2 * np.pi * 15e6 * time - 0.4)
+              + 2e-3 * np.cos(2 * np.pi * 2.5e6 * time + 1.0)
+              + 5e-3 * np.sin(2 * np.pi * LO_HZ * time)
+              + drift * (time - time[0]) / 400e-9)
+    return write_record(path, time, {"rf_pin": np.zeros_like(time), vector: values})
+
+
+@pytest.mark.parametrize("lower, upper", [(IM3_LOWER, IM3_UPPER), (IM3_UPPER, IM3_LOWER)])
+def test_two_tone_levels_remove_drift(tmp_path, lower, upper):
+    path = drifting_if_record(tmp_path / "drift.txt", lower, upper)
+    levels = fit.two_tone_levels(path, fit.F1_HZ, F2_HZ, LO_HZ, "if_i")
+    print(f"drift: IM3 {levels['2f1-f2']:.3f} and {levels['2f2-f1']:.3f} dBV")
+    assert levels["f1"] == pytest.approx(20 * math.log10(0.11), abs=0.01)
+    assert levels["2f1-f2"] == pytest.approx(20 * math.log10(lower), abs=0.05)
+    assert levels["2f2-f1"] == pytest.approx(20 * math.log10(upper), abs=0.05)
+
+    # The worse product sets the IIP3 in either order: -30 + (fundamental - IM3) / 2
+    worse, _, _ = measure.iip3_from_levels(levels, -30.0)
+    assert worse == pytest.approx(-30 + 10 * math.log10(0.11 / IM3_LOWER), abs=0.03)
+
+
+def test_drift_reaches_im3_without_removal(tmp_path):
+    # The plain FFT of the same record reads the lower product several dB high
+    path = drifting_if_record(tmp_path / "drift.txt", IM3_LOWER, IM3_UPPER)
+    time, (values,) = measure.read_record(path, ["if_i"])
+    plain, = measure.amplitudes(time, values, [7.5e6])
+    assert 20 * math.log10(plain / IM3_LOWER) > 5
+
+
+def test_two_tone_levels_reject_missing_vector(tmp_path):
+    path = drifting_if_record(tmp_path / "drift.txt", IM3_LOWER, IM3_UPPER, vector="if_q")
+    with pytest.raises(fit.FitError, match="no vector"):
+        fit.two_tone_levels(path, fit.F1_HZ, F2_HZ, LO_HZ, "if_i")
+
+
+def test_two_tone_levels_reject_short_record(tmp_path):
+    path = drifting_if_record(tmp_path / "drift.txt", IM3_LOWER, IM3_UPPER)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[: len(lines) // 3]) + "\n")
+    with pytest.raises(fit.FitError, match="not a whole number"):
+        fit.two_tone_levels(path, fit.F1_HZ, F2_HZ, LO_HZ, "if_i")
+
+
+def test_two_tone_fit_removes_mixer_drift(tmp_path):
+    path = two_tone_record(tmp_path / "mixer.txt", 1.0, -1.4, 0.04, mixer=True)
+    time, (source, output) = measure.read_record(path, ["sec_diff", "if_diff"])
+    drift = 0.02 * (time - time[0]) / 400e-9
+    write_record(path, time, {"sec_diff": source, "if_diff": output + drift})
+    result = fit.fit_two_tone(path, "sec_diff", "if_diff", fit.F1_HZ, F2_HZ, shift_hz=LO_HZ)
+    assert result.cubic == pytest.approx(-1.4, rel=0.02)
+
+
+# Channel gain
+
+def channel_record(path, gain, drift=0.0):
+    count = 50000
+    time = 50e-9 + 100e-9 * np.arange(count + 1) / count
+    rf = 2e-3 * np.cos(2 * np.pi * 2.45e9 * time)
+    intermediate = (gain * 2e-3 * np.cos(2 * np.pi * 10e6 * time + 0.7)
+                    + drift * (time - time[0]) / 100e-9)
+    return write_record(path, time,
+                        {"rf_pin": rf, "if_i": intermediate, "if_q": 0.5 * intermediate})
+
+
+def test_channel_gain(tmp_path):
+    path = channel_record(tmp_path / "tone.txt", 30.0, drift=0.01)
+    in_phase = fit.channel_gain_db(path, "if_i", 2.45e9, 10e6)
+    quadrature = fit.channel_gain_db(path, "if_q", 2.45e9, 10e6)
+    print(f"channel gains {in_phase:.4f} and {quadrature:.4f} dB")
+    assert in_phase == pytest.approx(20 * math.log10(30), abs=0.01)
+    assert quadrature == pytest.approx(20 * math.log10(15), abs=0.01)
+
+
+def test_channel_gain_rejects_missing_channel(tmp_path):
+    path = channel_record(tmp_path / "tone.txt", 30.0)
+    with pytest.raises(fit.FitError, match="no vector"):
+        fit.channel_gain_db(path, "if_x", 2.45e9, 10e6)
+
+
+# Noise
+
+SOURCE_DENSITY = 4 * 1.380649e-23 * 290 * 50
+MATCHED = {"rin": 50.0, "lin": 0.0, "cin": 0.0}
+
+
+def test_output_noise_current_round_trip():
+    current = fit.output_noise_current(12.0, 4.0, 860.0, 4.5e-12)
+    impedance = abs(fit.side_impedance(860.0, 4.5e-12))
+    assert 2 * current**2 * impedance**2 == pytest.approx((144 + 16) * 1e-18)
+    with pytest.raises(fit.FitError):
+        fit.output_noise_current(-1.0, 4.0, 860.0, 4.5e-12)
+
+
+def test_baseband_noise_of_open_pair():
+    # With no load beside it, the baseband resistor gives its own 4 k T R across the pair
+    assert fit.baseband_noise(1e9, 0.0, 290.0, frequency=1.0) == pytest.approx(
+        4 * 1.380649e-23 * 290 * 10e3, rel=1e-4)
+
+
+def test_noise_figure_of_input_noise_alone():
+    # en of half the source's density and a large gain: F 2
+    en = 0.5 * math.sqrt(SOURCE_DENSITY)
+    nf = fit.noise_figure_db(en, MATCHED, 0.0, 860.0, 4.5e-12, 1e6, 290.0, pad=0.0)
+    assert nf == pytest.approx(10 * math.log10(2), abs=1e-4)
+
+
+def test_noise_figure_of_output_noise_alone():
+    # Output noise equal to the source's in both sidebands: F 2, and twice the output noise F 3
+    current = 1e-11
+    impedance = abs(fit.side_impedance(860.0, 4.5e-12))
+    output = 2 * current**2 * impedance**2 + fit.baseband_noise(860.0, 4.5e-12, 300.0)
+    gain = math.sqrt(output / (2 * SOURCE_DENSITY))
+    assert fit.noise_figure_db(0.0, MATCHED, current, 860.0, 4.5e-12, gain, 300.0) == pytest.approx(
+        10 * math.log10(2), abs=1e-6)
+    assert fit.noise_figure_db(0.0, MATCHED, current, 860.0, 4.5e-12, gain / math.sqrt(2),
+                               300.0) == pytest.approx(10 * math.log10(3), abs=1e-6)
+
+
+def test_noise_figure_rejects_no_gain():
+    with pytest.raises(fit.FitError):
+        fit.noise_figure_db(1e-10, MATCHED, 1e-11, 860.0, 4.5e-12, 0.0, 300.0)

@@ -6,16 +6,21 @@ import pathlib
 import re
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 from toubal import measure
 
 F1_HZ = 2.455e9
 IF_HZ = 10e6
 
-# Bench LO, differential at the model's pins
+# Bench LO, one 25 % phase at each of the model's four LO pins
 LO_PEAK_V = 0.8
+LO_CROSSING_V = 0.4
 LO_EDGE_S = 60e-12
 LO_PERIOD_S = 408.997955e-12
+
+# Ideal four-phase switching of one channel: +1, 0, -1, 0 over the quarters
+IDEAL_C1 = 2 * math.sqrt(2) / math.pi
 
 # Bench source and baseband load
 SOURCE_OHM = 50.0
@@ -31,18 +36,25 @@ PARAMETERS = {
     "rin": (0.0, 1e5, False),
     "lin": (0.0, 1e-6, True),
     "cin": (0.0, 1e-9, True),
-    "en": (0.0, 1e-6, True),
+    "en_hg": (0.0, 1e-6, True),
+    "en_lg": (0.0, 1e-6, True),
     "a_hg": (0.0, 1e4, False),
     "a3_hg": (-1e6, 1e6, True),
     "a_lg": (0.0, 1e4, False),
     "a3_lg": (-1e6, 1e6, True),
     "g_mix": (0.0, 10.0, False),
     "b3": (-1e6, 1e6, True),
+    "v_th": (0.0, 10.0, False),
     "v_sw": (0.0, 10.0, False),
     "i_dc": (0.0, 0.1, True),
     "rl": (0.0, 1e7, False),
     "cl": (0.0, 1e-9, True),
+    "in_if": (0.0, 1e-6, True),
 }
+
+# Drift removal: bins that may hold products, then the quiet bins that give the drift
+DRIFT_LOW_BINS = 16
+DRIFT_QUIET_BINS = 48
 
 SCALAR_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(.*?)\s*$")
 
@@ -83,6 +95,69 @@ def read_scalars(path, names):
     return found
 
 
+def drift_free_phasors(time, values, frequencies, low_bins=DRIFT_LOW_BINS,
+                       quiet_bins=DRIFT_QUIET_BINS):
+    """Complex peak amplitude of each tone, with the leakage of a slow drift taken out.
+
+    A record that has not settled ends at another level than it starts, and that step leaks into
+    every bin as a ramp's spectrum does, falling as 1/k. The ramp's share is fitted on the quiet
+    bins above low_bins, where the record holds no tone, and taken out of each tone's bin. Every
+    tone must hold a whole number of periods. Phase is against the record's first point.
+    """
+    span = time[-1] - time[0]
+    if not span > 0 or len(time) < 3:
+        raise FitError("record too short to fit")
+    indices = []
+    for frequency in frequencies:
+        cycles = frequency * span
+        if not (frequency > 0 and abs(cycles - round(cycles)) < measure.PERIOD_TOLERANCE):
+            raise FitError(f"{frequency / 1e6:g} MHz is not a whole number of periods "
+                           "of the record")
+        indices.append(round(cycles))
+    quiet = [k for k in range(low_bins + 1, low_bins + quiet_bins + 1) if k not in indices]
+
+    # Resample on a uniform grid over one record span
+    # The grid is never coarser than the record, so the LO's ripple can't alias onto a bin.
+    count = max(len(time) - 1, 64 * (max(indices + quiet) + 1))
+    grid = time[0] + span * np.arange(count) / count
+    spectrum = np.fft.rfft(CubicSpline(time, values)(grid)) * 2 / count
+    ramp = np.fft.rfft(np.arange(count) / count) * 2 / count
+
+    # Fit the ramp's share on the quiet bins and take it out
+    weight = np.vdot(ramp[quiet], ramp[quiet]).real
+    share = float(np.real(np.vdot(ramp[quiet], spectrum[quiet])) / weight)
+    return [complex(spectrum[k] - share * ramp[k]) for k in indices]
+
+
+def two_tone_levels(path, f1_hz, f2_hz, lo_hz, vector):
+    """IF fundamentals and IM3 products in dBV of one vector, drift taken out."""
+    try:
+        time, (output,) = measure.read_record(path, [vector])
+        plan = measure.tone_plan(f1_hz, f2_hz, lo_hz)
+        tones = {"f1": plan["fundamentals"]["f1"], "f2": plan["fundamentals"]["f2"],
+                 "2f1-f2": plan["im3"]["2f1-f2"], "2f2-f1": plan["im3"]["2f2-f1"]}
+        measure.check_periods(time, list(tones.values()), str(path))
+        measure.check_plan(plan, 0.5 / (time[-1] - time[0]))
+        found = drift_free_phasors(time, output, list(tones.values()))
+        return {name: measure.decibels(abs(phasor), f"{path}: {name}")
+                for name, phasor in zip(tones, found)}
+    except measure.MeasureError as error:
+        raise FitError(str(error)) from None
+
+
+def channel_gain_db(path, vector, rf_hz, if_hz, input_vector="rf_pin"):
+    """IF fundamental of one channel over the RF fundamental at the pin, drift taken out."""
+    try:
+        time, (rf, output) = measure.read_record(path, [input_vector, vector])
+        measure.check_periods(time, [rf_hz, if_hz], str(path))
+        rf_amplitude, = measure.amplitudes(time, rf, [rf_hz])
+        if_phasor, = drift_free_phasors(time, output, [if_hz])
+        return (measure.decibels(abs(if_phasor), f"{path}: {vector}")
+                - measure.decibels(rf_amplitude, f"{path}: {input_vector}"))
+    except measure.MeasureError as error:
+        raise FitError(str(error)) from None
+
+
 @dataclasses.dataclass
 class TwoToneFit:
     """Cubic term that gives a block's worse IM3 product at its two-tone drive."""
@@ -102,7 +177,8 @@ def fit_two_tone(path, input_vector, output_vector, f1_hz, f2_hz, shift_hz=0.0, 
     the LNA). Each IM3 product is set against its own fundamental's complex gain, and the
     larger product gives the cubic term. Its sign is that of the product's real part, and its
     phase from 0 or 180 degrees is reported. load(frequency), when given, is the output load's
-    complex gain against the fundamental's, so a product at another IF is taken back to it.
+    complex gain against the fundamental's, so a product at another IF is taken back to it. The
+    output's drift is fitted and taken out before its tones are read.
     """
     if not (0 < f1_hz < f2_hz) or shift_hz < 0 or f1_hz - shift_hz <= 0:
         raise FitError(f"two-tone plan {f1_hz:g}, {f2_hz:g} Hz less {shift_hz:g} Hz can't be fitted")
@@ -117,7 +193,7 @@ def fit_two_tone(path, input_vector, output_vector, f1_hz, f2_hz, shift_hz=0.0, 
         time, (source, output) = measure.read_record(path, [input_vector, output_vector])
         measure.check_periods(time, sorted(set(inputs + outputs)), str(path))
         x1, x2 = measure.phasors(time, source, inputs)
-        y1, y2, y_lower, y_upper = measure.phasors(time, output, outputs)
+        y1, y2, y_lower, y_upper = drift_free_phasors(time, output, outputs)
     except measure.MeasureError as error:
         raise FitError(str(error)) from None
     if min(abs(x1), abs(x2), abs(y1), abs(y2)) <= 0:
@@ -165,18 +241,26 @@ def cascade_cubic(lna_ratio, mixer_ratio, gain, mixer_cubic):
     return float(min(roots, key=lambda root: abs(root - lna_ratio.real)))
 
 
-def lo_fundamental(v_sw, peak=LO_PEAK_V, edge=LO_EDGE_S, period=LO_PERIOD_S, samples=1 << 16):
-    """Fundamental amplitude of tanh(v_LO/v_sw) for a 50 % trapezoid LO."""
-    if not (v_sw > 0 and peak > 0 and period > 0 and 0 <= edge < period / 2):
-        raise FitError(f"LO of v_sw {v_sw:g} V, peak {peak:g} V, edge {edge:g} s, "
+def lo_fundamental(v_sw, v_th=LO_CROSSING_V, peak=LO_PEAK_V, edge=LO_EDGE_S, period=LO_PERIOD_S,
+                   samples=1 << 16):
+    """Fundamental amplitude of one channel's switching for the bench's four-phase LO.
+
+    Each phase is a pulse from 0 to peak, a quarter period wide at its 50 % level with linear
+    edges, and the model switches it as 0.5 (1 + tanh((v - v_th) / v_sw)). The I channel is the
+    loip phase's switching less the loin phase's, half a period later.
+    """
+    if not (v_sw > 0 and 0 < v_th < peak and period > 0 and 0 <= edge < period / 4):
+        raise FitError(f"LO of v_sw {v_sw:g} V, v_th {v_th:g} V, peak {peak:g} V, edge {edge:g} s, "
                        f"period {period:g} s can't be drawn")
 
-    # Draw one period as the bench's pulse source gives it
+    # Draw one phase as the bench's pulse source gives it, and the opposite phase
     time = period * np.arange(samples) / samples
-    width = period / 2 - edge
+    width = period / 4 - edge
     corners = [0.0, edge, edge + width, 2 * edge + width, period]
-    levels = [-peak, peak, peak, -peak, -peak]
-    switched = np.tanh(np.interp(time, corners, levels) / v_sw)
+    levels = [0.0, peak, peak, 0.0, 0.0]
+    positive = np.interp(time, corners, levels)
+    negative = np.interp((time - period / 2) % period, corners, levels)
+    switched = 0.5 * (np.tanh((positive - v_th) / v_sw) - np.tanh((negative - v_th) / v_sw))
 
     # Take the fundamental's Fourier sum
     return float(abs(2 / samples * np.dot(switched, np.exp(-2j * np.pi * time / period))))
@@ -286,3 +370,38 @@ def cascade_iip3_dbm(parameters, gain_range, pad=PAD_F):
     network = {key: parameters[key] for key in ("rin", "lin", "cin")}
     emf = amplitude / abs(source_transfer(network, F1_HZ, pad))
     return 10 * math.log10(emf**2 / (8 * SOURCE_OHM) / 1e-3)
+
+
+def output_noise_current(mixer_nv, load_nv, rl, cl, frequency=IF_HZ):
+    """in_if at each output, in A/sqrt(Hz), from the mixer's and the loads' densities.
+
+    mixer_nv and load_nv are differential densities in nV/sqrt(Hz). Two uncorrelated currents, one
+    at each output of the pair, give 2 in_if^2 |Z|^2 there, with Z one side's load.
+    """
+    if not (mixer_nv >= 0 and load_nv >= 0 and rl > 0 and cl >= 0):
+        raise FitError(f"mixer {mixer_nv:g} and load {load_nv:g} nV/sqrt(Hz) give no in_if")
+    density = (mixer_nv**2 + load_nv**2) * 1e-18
+    return math.sqrt(density / 2) / abs(side_impedance(rl, cl, frequency))
+
+
+def baseband_noise(rl, cl, kelvin, frequency=IF_HZ):
+    """Density in V^2/Hz that the baseband resistor gives across the IF pair."""
+    if not (kelvin > 0 and rl > 0 and cl >= 0):
+        raise FitError(f"baseband noise at {kelvin:g} K can't be formed")
+    return 4 * BOLTZMANN * kelvin / BASEBAND_OHM * abs(2 * side_impedance(rl, cl, frequency))**2
+
+
+def noise_figure_db(en, network, in_if, rl, cl, conversion_gain, kelvin, pad=PAD_F):
+    """DSB noise figure of one channel from the model's noise sources and its conversion gain.
+
+    en is referred to the source's EMF through the input network and pad. in_if at both outputs
+    and the baseband resistor are referred through conversion_gain, the IF over the source's EMF
+    of one sideband, with the source's noise in both sidebands.
+    """
+    values = [en, in_if, conversion_gain]
+    if not (all(math.isfinite(value) and value >= 0 for value in values) and conversion_gain > 0):
+        raise FitError(f"en {en:g}, in_if {in_if:g}, gain {conversion_gain:g} give no noise figure")
+    source = 4 * BOLTZMANN * NOISE_KELVIN * SOURCE_OHM
+    input_part = en**2 / (source * abs(source_transfer(network, F1_HZ, pad))**2)
+    output = 2 * in_if**2 * abs(side_impedance(rl, cl))**2 + baseband_noise(rl, cl, kelvin)
+    return 10 * math.log10(1 + input_part + output / (2 * conversion_gain**2 * source))

@@ -1,5 +1,6 @@
 """Model bench: block runs, fit and model runs at one corner."""
 
+import math
 import os
 import pathlib
 import shutil
@@ -13,10 +14,19 @@ DECKS = pathlib.Path("benches/model")
 TOP = pathlib.Path("cells/toubal_rx.spice")
 OSDI = pathlib.Path("build/model/toubal_fe.osdi")
 
+NOISE_DECK = pathlib.Path("benches/noise.sp")
+
+# Two-tone plan, LO exactly 1/2.445 GHz
 F1_HZ = 2.455e9
 F2_HZ = 2.4575e9
 LO_HZ = 2.445e9
-IF_HZ = F1_HZ - LO_HZ
+
+# Single-tone plan, -40 dBm available
+TONE_RF_HZ = 2.45e9
+TONE_IF_HZ = 10e6
+TONE_EMF_V = 6.325e-3
+
+CHANNELS = ("if_i", "if_q")
 
 # Two-tone power per tone, where IM3 still rises 3 dB/dB
 TWO_TONE_DBM = {"hg": -40.0, "lg": -30.0}
@@ -73,6 +83,7 @@ class Runner:
         self.top = top_level()
 
     def run(self, deck, label, params=None, card=None):
+        """Run a deck of benches/model, or a bench deck given by its path, in its own folder."""
         work = self.folder / label
         if work.exists():
             shutil.rmtree(work)
@@ -88,7 +99,10 @@ class Runner:
             (work / "model_card.spice").write_text(card)
             init.append(f"osdi '{(ROOT / OSDI).resolve()}'")
         (work / ".spiceinit").write_text("\n".join(init) + "\n")
-        shutil.copy(ROOT / DECKS / deck, work / deck)
+        if isinstance(deck, pathlib.Path):
+            deck = self.adopt(deck, work)
+        else:
+            shutil.copy(ROOT / DECKS / deck, work / deck)
 
         # Run ngspice on one thread
         print(f"model: {label}: ngspice {deck}", flush=True)
@@ -99,6 +113,25 @@ class Runner:
             raise BenchError(f"{label}: ngspice {deck} exited with {result.returncode}, see {work}")
         return work
 
+    @staticmethod
+    def adopt(path, work):
+        """Copy a bench deck, with the setup in place of its own top level and supply."""
+        lines = (ROOT / path).read_text().splitlines()
+        dropped = [line for line in lines[1:]
+                   if line.lower().startswith(".include") or line.lower().startswith(".param vdd=")]
+        if len(dropped) != 2:
+            raise BenchError(f"{path}: expected one .include and one .param vdd, found {dropped}")
+        kept = [lines[0], ".include setup.spice"]
+        kept += [line for line in lines[1:] if line not in dropped]
+        (work / path.name).write_text("\n".join(kept) + "\n")
+        return path.name
+
+
+def lesser(values):
+    """The lesser channel's name and value."""
+    name = min(values, key=values.get)
+    return name, values[name]
+
 
 def main():
     folder, header, netlist = environment()
@@ -107,26 +140,33 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not vdd > 0:
         raise BenchError("SIGNOFF_VDD not set")
+    temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    if not -60 < temp < 200:
+        raise BenchError("SIGNOFF_TEMP not set")
     runner = Runner(folder, header, netlist)
     bias = ["iref_ua", "id_m1_ma"]
     figures = {}
 
-    # Run the LNA blocks in both ranges
+    # Run the LNA's small-signal blocks in both ranges
     lna = {}
     for name, level in RANGES.items():
         work = runner.run("lna_small.sp", f"lna_small_{name}", {"gain_range": level})
-        small = fit.read_scalars(work / "run.log", ["lna_gain", "zin_re", "zin_im", "nf_db"] + bias)
+        lna[name] = fit.read_scalars(work / "run.log",
+                                     ["lna_gain", "zin_re", "zin_im", "nf_db"] + bias)
+
+    # Run the LNA's two-tones in both ranges
+    for name, level in RANGES.items():
         work = runner.run("lna_twotone.sp", f"lna_twotone_{name}",
                           {"gain_range": level, "pin_dbm": LNA_TWO_TONE_DBM[name]})
         fit.read_scalars(work / "run.log", bias)
         tones = fit.fit_two_tone(work / "lna_twotone.txt", "rf_pin", "sec_diff", F1_HZ, F2_HZ)
-        lna[name] = {**small, "fit": tones}
+        lna[name]["fit"] = tones
 
         # Hold the two-tone gain to the .ac gain
-        gap = tones.gain / small["lna_gain"] - 1
-        print(f"model: {name} LNA gain {tones.gain:.4g} from the tones, {small['lna_gain']:.4g} "
-              f"from .ac, cubic {tones.cubic:.4g} on {tones.side} at {tones.phase_deg:.1f} degrees",
-              flush=True)
+        gap = tones.gain / lna[name]["lna_gain"] - 1
+        print(f"model: {name} LNA gain {tones.gain:.4g} from the tones, "
+              f"{lna[name]['lna_gain']:.4g} from .ac, cubic {tones.cubic:.4g} on {tones.side} at "
+              f"{tones.phase_deg:.1f} degrees", flush=True)
         if abs(gap) > AC_GAP:
             raise BenchError(f"{name} LNA: tone gain and .ac gain differ by {100 * gap:.1f} %")
 
@@ -137,15 +177,28 @@ def main():
     cl = small["cl_pf"] * 1e-12
     work = runner.run("mixer_twotone.sp", "mixer_twotone", {"gain_range": 1})
     fit.read_scalars(work / "run.log", bias)
-    mixer = fit.fit_two_tone(work / "mixer_twotone.txt", "sec_diff", "if_diff", F1_HZ, F2_HZ,
-                             shift_hz=LO_HZ, load=lambda hz: fit.side_impedance(rl, cl, hz))
-    print(f"model: mixer gain {mixer.gain:.4g}, cubic {mixer.cubic:.4g} on {mixer.side} at "
-          f"{mixer.phase_deg:.1f} degrees, {1e3 * mixer.amplitude:.1f} mV a tone", flush=True)
+    channels = {}
+    for channel in CHANNELS:
+        channels[channel] = fit.fit_two_tone(
+            work / "mixer_twotone.txt", "sec_diff", channel, F1_HZ, F2_HZ, shift_hz=LO_HZ,
+            load=lambda hz: fit.side_impedance(rl, cl, hz))
+        result = channels[channel]
+        print(f"model: mixer {channel} gain {result.gain:.4g}, cubic {result.cubic:.4g} on "
+              f"{result.side} at {result.phase_deg:.1f} degrees, {1e3 * result.amplitude:.1f} mV "
+              f"a tone", flush=True)
+    mixer_channel, _ = lesser({channel: channels[channel].gain for channel in CHANNELS})
+    mixer = channels[mixer_channel]
 
     # Run the whole chain on transistors
     work = runner.run("chain_tone.sp", "chain_tone", {"gain_range": 1})
     chain = fit.read_scalars(work / "run.log", bias)
-    chain_gain_db = measure.gain_db(work / "chain.txt", F1_HZ, IF_HZ)
+    chain_gain = {channel: fit.channel_gain_db(work / "chain.txt", channel, TONE_RF_HZ, TONE_IF_HZ)
+                  for channel in CHANNELS}
+
+    # Run the cascade noise estimate on transistors
+    work = runner.run(NOISE_DECK, "noise")
+    noise = fit.read_scalars(work / "run.log", ["nf_cascade_db", "nf_lna_held_db", "mix_out_nv",
+                                                "load_out_nv"] + bias)
 
     # Fit the model card
     # The model holds one input network, the high-gain range's, which is the one the noise
@@ -158,46 +211,77 @@ def main():
     c1 = fit.lo_fundamental(small["vsw_v"])
     parameters = {
         **network,
-        "en": fit.input_noise(lna["hg"]["nf_db"], network),
+        "en_hg": fit.input_noise(noise["nf_lna_held_db"], network),
+        "en_lg": fit.input_noise(lna["lg"]["nf_db"], network),
         "a_hg": lna["hg"]["lna_gain"], "a3_hg": cubic["hg"],
         "a_lg": lna["lg"]["lna_gain"], "a3_lg": cubic["lg"],
         "g_mix": fit.mixer_transconductance(mixer.gain, c1, rl, cl), "b3": mixer.cubic,
-        "v_sw": small["vsw_v"], "i_dc": fit.dc_sink(small["if_dc_v"], vdd, rl),
-        "rl": rl, "cl": cl,
+        "v_th": fit.LO_CROSSING_V, "v_sw": small["vsw_v"],
+        "i_dc": fit.dc_sink(small["if_dc_v"], vdd, rl), "rl": rl, "cl": cl,
+        "in_if": fit.output_noise_current(noise["mix_out_nv"], noise["load_out_nv"], rl, cl),
     }
     card = fit.model_card(parameters)
     print(f"model: card {card.strip()}", flush=True)
 
-    # Run the model's single tones and two-tones
+    # Run the model's single tones
     model_gain = {}
+    model_pin = {}
     for name, level in RANGES.items():
         work = runner.run("fe_tone.sp", f"fe_tone_{name}", {"gain_range": level}, card)
-        model_gain[name] = measure.gain_db(work / "fe_tone.txt", F1_HZ, IF_HZ)
+        gains = {channel: fit.channel_gain_db(work / "fe_tone.txt", channel, TONE_RF_HZ,
+                                              TONE_IF_HZ) for channel in CHANNELS}
+        model_gain[name] = gains
+        time, (pin,) = measure.read_record(work / "fe_tone.txt", ["rf_pin"])
+        model_pin[name], = measure.amplitudes(time, pin, [TONE_RF_HZ])
+
+    # Run the model's two-tones, the lesser channel's IIP3
     for name, level in RANGES.items():
         power = TWO_TONE_DBM[name]
         work = runner.run("fe_twotone.sp", f"fe_twotone_{name}",
-                             {"gain_range": level, "pin_dbm": power}, card)
-        levels = measure.two_tone_levels(work / "fe_twotone.txt", F1_HZ, F2_HZ, LO_HZ)
-        worse, lower, upper = measure.iip3_from_levels(levels, power)
-        side, fundamental = ("2f1-f2", "f1") if lower <= upper else ("2f2-f1", "f2")
+                          {"gain_range": level, "pin_dbm": power}, card)
+        results = {}
+        for channel in CHANNELS:
+            levels = fit.two_tone_levels(work / "fe_twotone.txt", F1_HZ, F2_HZ, LO_HZ, channel)
+            worse, lower, upper = measure.iip3_from_levels(levels, power)
+            results[channel] = (worse, levels, lower <= upper)
+        channel, worse = lesser({channel: results[channel][0] for channel in CHANNELS})
+        _, levels, low_side = results[channel]
+        side, fundamental = ("2f1-f2", "f1") if low_side else ("2f2-f1", "f2")
         figures[f"{name}_iip3_dbm"] = worse
+        figures[f"{name}_iip3_q_less_i_db"] = results["if_q"][0] - results["if_i"][0]
         figures[f"{name}_twotone_pin_dbm"] = power
         figures[f"{name}_fund_dbv"] = levels[fundamental]
         figures[f"{name}_im3_dbv"] = levels[side]
 
+    # Work out the model's noise figure
+    # The model's high-gain conversion gain from the source's EMF refers its output noise, as the
+    # cascade estimate does with the transistors' (doc/noise.rst).
+    _, model_hg = lesser(model_gain["hg"])
+    model_emf_gain = 10 ** (model_hg / 20) * model_pin["hg"] / TONE_EMF_V
+    nf_db = fit.noise_figure_db(parameters["en_hg"], network, parameters["in_if"], rl, cl,
+                                model_emf_gain, temp + 273.15)
+
     # Collect the figures
-    figures["hg_gain_db"] = model_gain["hg"]
-    figures["lg_gain_db"] = model_gain["lg"]
-    figures["step_db"] = model_gain["hg"] - model_gain["lg"]
-    figures["chain_hg_gain_db"] = chain_gain_db
-    figures["gain_err_db"] = model_gain["hg"] - chain_gain_db
+    _, chain_hg = lesser(chain_gain)
+    _, model_lg = lesser(model_gain["lg"])
+    figures["hg_gain_db"] = model_hg
+    figures["lg_gain_db"] = model_lg
+    figures["step_db"] = model_hg - model_lg
+    figures["chain_hg_gain_db"] = chain_hg
+    figures["chain_q_less_i_db"] = chain_gain["if_q"] - chain_gain["if_i"]
+    figures["gain_err_db"] = model_hg - chain_hg
+    figures["nf_db"] = nf_db
+    figures["nf_cascade_db"] = noise["nf_cascade_db"]
+    figures["nf_err_db"] = nf_db - noise["nf_cascade_db"]
     figures["iref_ua"] = chain["iref_ua"]
     figures["id_m1_ma"] = chain["id_m1_ma"]
     figures["lna_hg_nf_db"] = lna["hg"]["nf_db"]
+    figures["lna_lg_nf_db"] = lna["lg"]["nf_db"]
     for name in RANGES:
         figures[f"lna_{name}_im3_phase_deg"] = lna[name]["fit"].phase_deg
         figures[f"lna_{name}_cubic_own"] = lna[name]["fit"].cubic
     figures["mixer_cg0"] = mixer.gain
+    figures["mixer_q_less_i_db"] = 20 * math.log10(channels["if_q"].gain / channels["if_i"].gain)
     figures["mixer_im3_phase_deg"] = mixer.phase_deg
     figures["lo_c1"] = c1
     for name, value in parameters.items():

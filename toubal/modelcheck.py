@@ -15,16 +15,21 @@ OSDI = ROOT / "build" / "model" / "toubal_fe.osdi"
 
 F2_HZ = 2.4575e9
 LO_HZ = 2.445e9
+TONE_RF_HZ = 2.45e9
+TONE_LO_PERIOD_S = 1 / 2.44e9
+CHANNELS = ("if_i", "if_q")
 
 GAIN_TOLERANCE_DB = 0.05
 IIP3_TOLERANCE_DB = 0.3
 FLOOR_MARGIN_DB = 40.0
 NOISE_TOLERANCE_DB = 0.01
 NOISE_FIGURE_DB = 2.4
+OUTPUT_NOISE_A = 1e-11
 
 # Known cards, one with each sign of input reactance
-BASE = {"en": 0.0, "a_hg": 10.0, "a3_hg": -2.0, "a_lg": 2.0, "a3_lg": -1.0, "g_mix": 0.02,
-        "b3": -0.8, "v_sw": 0.1, "i_dc": 1e-3, "rl": 430.0, "cl": 9e-12}
+BASE = {"en_hg": 0.0, "en_lg": 0.0, "a_hg": 10.0, "a3_hg": -2.0, "a_lg": 2.0, "a3_lg": -1.0,
+        "g_mix": 0.02, "b3": -0.8, "v_th": 0.4, "v_sw": 0.1, "i_dc": 5e-4, "rl": 860.0,
+        "cl": 4.5e-12, "in_if": 0.0}
 CARDS = {
     "inductive": {**BASE, **fit.input_network(48.0, 12.0)},
     "capacitive": {**BASE, **fit.input_network(45.0, -20.0)},
@@ -43,8 +48,8 @@ osdi '{osdi}'
 """
 
 
-# Noise figure of the model alone, LO held in one state so the mixer passes the secondary
-NOISE_DECK = """Toubal front-end model, noise figure check
+# Noise of the model alone, LO held with loip's phase ON so the I channel passes the secondary
+NOISE_DECK = """Toubal front-end model, noise check
 .include setup.spice
 .include model_card.spice
 
@@ -56,21 +61,27 @@ vrf rfs 0 dc 0 ac 1
 rrf rfs rfin 50 noisy=0
 cpad rfin 0 150f
 
-* LO held high
-vlop lop 0 dc 0.4
-vlon lon 0 dc -0.4
+* LO held, loip's phase ON
+vloip loip 0 dc 0.8
+vloqp loqp 0 dc 0
+vloin loin 0 dc 0
+vloqn loqn 0 dc 0
 
-* baseband filter input, noiseless
-rbb ifp ifn 10k noisy=0
-cbbp ifp 0 0.5p
-cbbn ifn 0 0.5p
+* baseband filter inputs, noiseless
+rbbi ifip ifin 10k noisy=0
+cbbip ifip 0 0.5p
+cbbin ifin 0 0.5p
+rbbq ifqp ifqn 10k noisy=0
+cbbqp ifqp 0 0.5p
+cbbqn ifqn 0 0.5p
 
-nfe rfin lop lon gr ifp ifn vdd 0 toubal_fe_fit
+nfe rfin loip loqp loin loqn gr ifip ifin ifqp ifqn vdd 0 toubal_fe_fit
 
 .control
-noise v(ifp,ifn) vrf lin 3 2.45g 2.46g
-let nf = 10*log10(1 + noise1.inoise_spectrum[1]^2/(4*1.380649e-23*290*50))
-print nf
+noise v(ifip,ifin) vrf lin 1 {frequency} {frequency}
+let nf = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
+let out_nv = 1e9*onoise_spectrum
+print nf out_nv
 .endc
 
 .end
@@ -112,49 +123,67 @@ def run_deck(out, name, deck, card, parameters):
 
 
 def check_tone(out, name, card_name, gain_range):
-    """fe_tone's conversion gain against the cascade of the model's own terms."""
+    """fe_tone's conversion gain in I and Q against the cascade of the model's own terms."""
     card = CARDS[card_name]
     folder = run_deck(out, name, "fe_tone.sp", card, {"gain_range": gain_range})
     record = folder / "fe_tone.txt"
-    measured = measure.gain_db(record, rf_hz=fit.F1_HZ, if_hz=fit.IF_HZ)
 
     # Predict from the amplitude that the record holds at rfin
     time, (rf,) = measure.read_record(record, [measure.RF_VECTOR])
-    amplitude, = measure.amplitudes(time, rf, [fit.F1_HZ])
-    expected = fit.conversion_gain_db(card, gain_range, amplitude, fit.lo_fundamental(card["v_sw"]))
-    return [(name, "gain_db", measured, expected, GAIN_TOLERANCE_DB)]
+    amplitude, = measure.amplitudes(time, rf, [TONE_RF_HZ])
+    c1 = fit.lo_fundamental(card["v_sw"], card["v_th"], period=TONE_LO_PERIOD_S)
+    expected = fit.conversion_gain_db(card, gain_range, amplitude, c1)
+    return [(name, f"gain_{channel}_db",
+             fit.channel_gain_db(record, channel, TONE_RF_HZ, fit.IF_HZ), expected,
+             GAIN_TOLERANCE_DB) for channel in CHANNELS]
 
 
 def two_tone(out, name, card_name, gain_range, pin_dbm):
     folder = run_deck(out, name, "fe_twotone.sp", CARDS[card_name],
                       {"gain_range": gain_range, "pin_dbm": pin_dbm})
-    return measure.two_tone_levels(folder / "fe_twotone.txt", fit.F1_HZ, F2_HZ, LO_HZ)
+    record = folder / "fe_twotone.txt"
+    return {channel: fit.two_tone_levels(record, fit.F1_HZ, F2_HZ, LO_HZ, channel)
+            for channel in CHANNELS}
 
 
 def check_two_tone(out, name, card_name, gain_range, pin_dbm):
-    """fe_twotone's IIP3 against the cascade, and the IM3 floor of a linear card."""
-    levels = two_tone(out, name, card_name, gain_range, pin_dbm)
-    worse, _, _ = measure.iip3_from_levels(levels, pin_dbm)
+    """fe_twotone's IIP3 in I and Q against the cascade, and the IM3 floor of a linear card."""
+    channels = two_tone(out, name, card_name, gain_range, pin_dbm)
+    floors = two_tone(out, name + "_floor", "linear", gain_range, pin_dbm)
     expected = fit.cascade_iip3_dbm(CARDS[card_name], gain_range)
-    rows = [(name, "iip3_dbm", worse, expected, IIP3_TOLERANCE_DB)]
-
-    # Hold the linear card's IM3 well under the products measured
-    floor = two_tone(out, name + "_floor", "linear", gain_range, pin_dbm)
     products = ("2f1-f2", "2f2-f1")
-    margin = min(levels[product] for product in products) - max(floor[product] for product in products)
-    print(f"modelcheck: {name}: IM3 {max(levels[p] for p in products):.1f} dBV, "
-          f"floor {max(floor[p] for p in products):.1f} dBV", flush=True)
-    rows.append((name, "floor_margin_db", margin, None, FLOOR_MARGIN_DB))
+    rows = []
+    for channel, levels in channels.items():
+        worse, _, _ = measure.iip3_from_levels(levels, pin_dbm)
+        rows.append((name, f"iip3_{channel}_dbm", worse, expected, IIP3_TOLERANCE_DB))
+
+        # Hold the linear card's IM3 well under the products measured
+        floor = floors[channel]
+        margin = min(levels[p] for p in products) - max(floor[p] for p in products)
+        print(f"modelcheck: {name} {channel}: IM3 {max(levels[p] for p in products):.1f} dBV, "
+              f"floor {max(floor[p] for p in products):.1f} dBV", flush=True)
+        rows.append((name, f"floor_margin_{channel}_db", margin, None, FLOOR_MARGIN_DB))
     return rows
 
 
 def check_noise(out, name, card_name, gain_range):
-    """Noise figure of a card whose en is fitted to NOISE_FIGURE_DB."""
+    """Noise figure of a card whose input noise is fitted to NOISE_FIGURE_DB, at 2.45 GHz."""
     card = dict(CARDS[card_name])
-    card["en"] = fit.input_noise(NOISE_FIGURE_DB, card)
-    folder = run_deck(out, name, NOISE_DECK, card, {"gain_range": gain_range})
+    card["en_hg" if gain_range else "en_lg"] = fit.input_noise(NOISE_FIGURE_DB, card)
+    deck = NOISE_DECK.replace("{frequency}", "2.45g")
+    folder = run_deck(out, name, deck, card, {"gain_range": gain_range})
     measured = fit.read_scalars(folder / "deck.log", ["nf"])["nf"]
     return [(name, "nf_db", measured, NOISE_FIGURE_DB, NOISE_TOLERANCE_DB)]
+
+
+def check_output_noise(out, name, card_name):
+    """IF density of in_if alone at 10 MHz against sqrt(2) in_if times one side's load."""
+    card = {**CARDS[card_name], "in_if": OUTPUT_NOISE_A}
+    deck = NOISE_DECK.replace("{frequency}", "10meg")
+    folder = run_deck(out, name, deck, card, {"gain_range": 1})
+    measured = fit.read_scalars(folder / "deck.log", ["out_nv"])["out_nv"]
+    expected = 1e9 * math.sqrt(2) * OUTPUT_NOISE_A * abs(fit.side_impedance(card["rl"], card["cl"]))
+    return [(name, "out_nv", measured, expected, 0.01 * expected)]
 
 
 def main(argv=None):
@@ -175,6 +204,7 @@ def main(argv=None):
         rows += check_two_tone(out, "twotone_lg", "capacitive", 0, -30)
         rows += check_noise(out, "noise_hg", "inductive", 1)
         rows += check_noise(out, "noise_lg", "capacitive", 0)
+        rows += check_output_noise(out, "noise_out", "inductive")
     except (CheckError, measure.MeasureError, fit.FitError) as error:
         print(f"modelcheck: error: {error}", file=sys.stderr)
         return 1
