@@ -22,9 +22,11 @@ NOT_MEASURED = "not measured"
 
 # Figures of the model bench, in the order the table gives them
 MODEL_FIGURES = [
-    ("hg_iip3_dbm", "high-gain IIP3", "dBm"),
-    ("lg_iip3_dbm", "low-gain IIP3", "dBm"),
+    ("hg_iip3_dbm", "high-gain IIP3, lesser of I and Q", "dBm"),
+    ("lg_iip3_dbm", "low-gain IIP3, lesser of I and Q", "dBm"),
     ("gain_err_db", "high-gain conversion gain, model less transistors", "dB"),
+    ("nf_db", "high-gain noise figure of one channel, DSB", "dB"),
+    ("nf_cascade_db", "cascade noise estimate from .noise, DSB", "dB"),
     ("hg_twotone_pin_dbm", "high-gain two-tone input power per tone", "dBm"),
     ("hg_fund_dbv", "high-gain IF fundamental", "dBV"),
     ("hg_im3_dbv", "high-gain IF IM3 product", "dBV"),

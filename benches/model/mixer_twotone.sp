@@ -28,10 +28,16 @@ iinj2 vdd_chip xdut.pri dc 0 sin(0 1u 2.4575g)
 
 * four-phase LO at exactly 2.445 GHz
 * The period is given to the attosecond, so every IF tone falls on its bin.
-vloip lis 0 pulse(0 0.8 0 60p 60p {tlo/4-60p} {tlo})
-vloqp lqs 0 pulse(0 0.8 {tlo/4} 60p 60p {tlo/4-60p} {tlo})
-vloin lins 0 pulse(0 0.8 {tlo/2} 60p 60p {tlo/4-60p} {tlo})
-vloqn lqns 0 pulse(0 0.8 {3*tlo/4} 60p 60p {tlo/4-60p} {tlo})
+* Each phase starts at its 0.2 V mean and steps to the pulse at 1 ps, so the coupling MIMs
+* begin charged as after a long run of the LO and vblo needs no 70 ns to settle.
+vloip lis lism pulse(0 0.8 0 60p 60p {tlo/4-60p} {tlo})
+vmeanip lism 0 pwl(0 0.2 1p 0)
+vloqp lqs lqsm pulse(0 0.8 {tlo/4} 60p 60p {tlo/4-60p} {tlo})
+vmeanqp lqsm 0 pwl(0 0.2 1p 0)
+vloin lins linsm pulse(0 0.8 {tlo/2} 60p 60p {tlo/4-60p} {tlo})
+vmeanin linsm 0 pwl(0 0.2 1p 0)
+vloqn lqns lqnsm pulse(0 0.8 {3*tlo/4} 60p 60p {tlo/4-60p} {tlo})
+vmeanqn lqnsm 0 pwl(0 0.2 1p 0)
 rloip lis loip 50
 rloqp lqs loqp 50
 rloin lins loin 50
