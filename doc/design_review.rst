@@ -170,3 +170,100 @@ Findings on the first cut
      - minor
      - A row on the leftover current, and F2 re-measured.
      - Row startup_leftover (at most 1 %): at most 9.1e-6 %. F2 above.
+
+Findings on the signed-off design and the plan for the modes
+------------------------------------------------------------
+
+The signed-off two-channel design was reviewed again by reading its cells, benches, layout script,
+model and fit, and by transistor runs of its own. The plan for the quadrature four-phase mixer, the
+bypass range and the drawn LNA core was reviewed before the four-phase core was built. The findings
+that belong to the four-phase mixer are answered below. U1, U4, V1 and V2 belong to the bypass range
+and the drawn LNA core, which are not built yet. Unless a line says otherwise, figures come from
+``signoff sim signoff/toubal.toml BENCH --corner C`` on the four-phase circuit, with the mixer core
+simulated as its extraction and every other block as its schematic with wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 32
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and what it shows
+   * - T1
+     - Every bench tied vss to the bench ground while vdd came through a bond wire. The input's real
+       part rests on a 0.3 nH Ls, so 0.5 nH in the return would have put S11 near -7.8 dB.
+     - serious
+     - Every deck returns vss through its own bond (lvss 0.2 nH, rvss 0.05 ohm). With the bond in,
+       the input's real part fell to about 25 ohm, so Ls was raised to 0.5 nH. A sweep of Lg from 6.8
+       to 8.0 nH left it at 7.2 nH.
+     - Rows s11_hg and s11_lg: -11.96 and -12.94 dB worst, at ss_cold (were -9.81 dB). Crossing at
+       tt with a 0.5 nH return (toubal/crossings.py): -10.56 and -13.56 dB. Row nf_lna: 2.61 dB at tt,
+       3.34 dB at ss_hot. Conversion gain fell about 2 dB with the larger Ls (row conv_gain_hg,
+       27.41 dB at tt).
+   * - T2
+     - The model's noise was one input voltage reused in low gain, with the mixer and RL silent, and
+       the cascade estimate referred the IF-side noise through the static gain, pi/2 above the
+       conversion gain.
+     - serious
+     - nf_cascade refers the RF-side noise (LNA, balun, transconductors, bleeds) through the
+       conversion gain with the switching's harmonic folding and the IF-side noise (RL, wires,
+       baseband resistor) at the IF (doc/noise.rst, benches/noise.sp). The model has an input noise
+       voltage for each range and an output noise current at each IF output, fitted at each corner.
+     - Row model_noise (within 1 dB at tt): the model bench gives 4.84 dB against the estimate's
+       4.56 dB at tt (0.28 dB). At ss_cold, ss_hot and ff_cold, 0.41, 0.16 and -0.05 dB.
+   * - T3
+     - The drawn core stacked vss, csp, ifp, ifn, csn, so csp had a neighbour on one side that csn
+       lacked, and only one gate bus faced the guard ring.
+     - minor
+     - The four-phase core's bus stack is mirror-symmetric (vss, csp, ifip, ifqp, ifqn, ifin, csn, vss),
+       with vss shields outside both gate buses, and every column and gate stub runs to the same
+       level.
+     - Row core_pair_capacitance (at most 1 fF), bench capdiff on the extraction: 0.164 fF on csp and
+       csn, 0.075 fF or less on every other pair. A version of the drawing with one-sided dummies gave
+       1.35 fF (doc/notes.rst).
+   * - T4
+     - M1's gate resistance was missing from the netlist, about 0.6 dB of noise figure.
+     - minor
+     - A 1.7 ohm series resistor (rpoly_m1) in lna.spice for 80 fingers of 5 um contacted at both
+       ends.
+     - Row nf_lna with it in: 2.61 dB at tt, 3.34 dB at ss_hot.
+   * - T5
+     - mixer_io.spice still gave Rd2 as 443 ohm and R2 near 330 ohm, and the core row drove from
+       330 ohm.
+     - minor
+     - The comments give Rd2 231 ohm, R2 about 190 ohm and the mode at 2.70 GHz. The core bench drives
+       from the loaded R2 (190 ohm differential).
+     - signoff/mixer_core.toml, row core_conversion_gain: 8.95 to 9.07 dB over the four corners
+       (extracted).
+   * - U2
+     - Both extractions, the modes and a mismatch bench would reach about 200 CPU-minutes.
+     - serious
+     - Single-tone records of 100 ns after 50 ns (RF 2.45 GHz, LO 2.44 GHz), both mismatch benches
+       on the mixer alone, and .ci/run prints its CPU time and fails over 100 CPU-minutes.
+     - The CPU time that .ci/run prints.
+   * - U3
+     - An unsigned I/Q phase reads the Q-swapped core as 0 degrees of error.
+     - moderate
+     - Row iq_phase_error holds the signed phase of Q against I, wrapped to (-180, 180], less +90.
+     - Fault q_phases_swapped (loqp and loqn crossed in schematic and layout) moves it to about -180
+       degrees. tests/test_measure.py holds Q leading and lagging and the channels swapped. Row
+       iq_phase_error: -0.011 degrees at tt.
+   * - U5
+     - A 1.2 V four-phase LO would lift csp and csn 0.21 V more and take the ON switch out of
+       headroom.
+     - moderate
+     - Every bench drives 0 to 0.8 V EMF a phase, and conv prints and holds the headroom of every
+       device.
+     - Rows headroom_m5 to headroom_m14 (at least 50 mV): at tt, M5 and M6 308.7 and 309.2 mV and the
+       switches 561.9 to 566.8 mV while ON.
+   * - V3
+     - Two-tone records after 50 ns of settling drifted into the IM3 bins.
+     - minor
+     - Both two-tones settle 250 ns, every LO phase starts at its mean so that the switch bias needs
+       no settling (doc/notes.rst), and the fit removes a drift before it reads the tones. Tests with a
+       drifting record of known IM3 are in tests/test_fit.py and tests/test_measure.py.
+     - ``make twotone`` (doc/twotone.rst): high-gain IIP3 -7.34 dBm at tt and -8.11 to -8.27 dBm at
+       the other corners, low-gain 2.39 dBm at tt. The model bench gives -7.35, -8.33, -8.41 and
+       -8.08 dBm in high gain and 2.29 dBm in low gain at tt.

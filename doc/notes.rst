@@ -537,3 +537,48 @@ When the LO starts from rest, the four coupling MIMs charge to the pulses' 0.2 V
 9.3 kohm, and vblo settles with a time constant of about 70 ns. A record from 50 to 150 ns then saw the
 switch bias drift by tens of millivolts. Each LO source in the decks starts at its mean with a series
 step from 0.2 V to 0 at 1 ps, so the couplings begin charged as after a long run of the LO.
+
+Input match lost to the ground bond
+-----------------------------------
+
+With vss returned through 0.2 nH and 0.05 ohm, the input's real part fell to about 25 ohm and high-gain
+S11 rose to -8.5 dB at tt. A sweep of Ls from 0.05 to 0.7 nH and Lg from 6.8 to 8.0 nH put the best
+match at Ls 0.5 nH with Lg unchanged at 7.2 nH. S11 is now -12.40 dB in high gain at tt and -11.96 dB
+worst (ss_cold). The larger Ls costs about 2 dB of conversion gain, 27.41 dB at tt (conv, core
+extracted).
+
+Ratio sweep without a drive at the primary
+------------------------------------------
+
+The ratio bench's design-point check failed on the four-phase core, because the core is symmetric
+between its csp and csn halves and no LO drive reaches the primary, which the sweep had relied on. The
+bench now drives a small AC current across the secondary.
+
+Two-tone IIP3 read 9 dB low
+---------------------------
+
+The first four-phase two-tone read a high-gain IIP3 of -17.0 dBm at tt with 50 ns of settling. The
+gain was still settling (the I/Q envelope fell about 1.5 % over the record), which puts sidebands on
+each tone that land in the IM3 bins, and a fitted drift could not remove them. With 250 ns of
+settling it read -8.48 dBm, and with the LO phases also started at their mean (see "LO start-up drifts
+the switch bias") -7.34 dBm. The mixer's block two-tone in the model bench showed the same, with IM3 9
+to 14 dB high after 50 ns.
+
+Drift fit ill-conditioned
+-------------------------
+
+A polynomial drift fitted together with the tones gave errors of several dB on the IM3 products. The
+model bench's fit now estimates the ramp's leakage on the bins free of tones and subtracts it.
+
+Model decks with the ground bond
+--------------------------------
+
+Putting the vss bond into the model's own decks moved the model's gain 0.12 dB (high gain) and 0.30 dB
+(low gain) off its formula, because the fitted input network and gains already hold the bond. The
+model's vss now goes to the bench ground, and ``make modelcheck`` passes its 15 checks.
+
+One-point .noise runs
+---------------------
+
+A .noise run at a single frequency leaves fewer plots than a sweep, so the noise deck's fixed plot names
+pointed at the wrong runs. The deck now takes each plot's name right after its run.
