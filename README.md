@@ -106,9 +106,12 @@ of supply, temperature and passives that the four corners leave out, and at two 
 (doc/crossings.rst). signoff/pending lists every row, cell and planted fault that is not built or
 not met yet, with its reason.
 
-The mixer core alone (signoff/mixer_core.toml) passes DRC in KLayout's and Magic's decks and LVS in
-netgen, and its extraction gives a conversion gain of 6.87 to 7.12 dB from the secondary's EMF to the
-IF over the four corners (`signoff sim signoff/mixer_core.toml core --corner tt,ss_cold,ss_hot,ff_cold`).
+The four-phase mixer core alone (signoff/mixer_core.toml) passes DRC in KLayout's and Magic's decks and
+LVS in netgen (58 devices in the extraction, 14 of them dummies). Its extraction gives a conversion gain
+of 8.95 to 9.07 dB from the secondary's EMF, through the loaded R2 of 190 ohm, to each IF pair over the
+four corners, the lesser of I and Q (`signoff run signoff/mixer_core.toml`). The largest difference of
+extracted capacitance between the two nets of a differential pair is 0.164 fF, on csp and csn
+(capdiff bench).
 
 ## Using the checks
 
