@@ -582,3 +582,14 @@ One-point .noise runs
 
 A .noise run at a single frequency leaves fewer plots than a sweep, so the noise deck's fixed plot names
 pointed at the wrong runs. The deck now takes each plot's name right after its run.
+
+Mismatch sample outside the bias window at ss_cold
+--------------------------------------------------
+
+A datasheet run that drew the mismatch samples at every corner (``signoff sim ... --corner
+tt,ss_cold,ss_hot,ff_cold``) left sample 14 at ss_cold without figures in both the offset and the
+iq_mismatch benches. Its reference current was 11.64 uA, under the benches' 12 to 30 uA window, which
+refuses a wrong bias state. The nominal ss_cold current is 14.0 uA and mismatch moves it by about
+1.3 uA (one sigma). The mismatch rows are taken at tt, where the 80 samples lie between 17.0 and
+22.5 uA, so ``make datasheet`` now runs the two mismatch benches at their own corner. The window was
+left as it is.

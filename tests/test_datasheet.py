@@ -118,3 +118,30 @@ def test_uneven_columns_fail(tmp_path):
     record.write_text("1e9 -3 1e9\n2e9 -4 2e9 -4\n3e9 -5 3e9 -5\n")
     with pytest.raises(measure.RecordError, match="expected 4 columns"):
         plots.read_columns(record, 2)
+
+
+def test_mismatch_run_gives_its_benches_rows(outputs, tmp_path):
+    # Keep only the tt samples of if_offset in the mismatch run
+    folder = tmp_path / "mismatch"
+    shutil.copytree(ROOT / CASE, folder)
+    values = (folder / "spec" / "values.csv").read_text().splitlines()
+    kept = [line for line in values if not line.startswith("if_offset,\"ff_cold")]
+    kept = [line.replace("-7.12", "-5.5") for line in kept]
+    (folder / "spec" / "values.csv").write_text("\n".join(kept) + "\n")
+
+    datasheet.write_rows(CASE, "corners", datasheet.CONFIG, (folder, "mismatch"))
+    text = (outputs / "rows.rst").read_text()
+    print("datasheet test: if_offset", row_line(text, "if_offset"))
+    assert row_line(text, "if_offset")[:3] == ["-5.5", "-5.5 to 6.49", "6.49"]
+    assert row_line(text, "if_offset")[6] == "tt"
+    assert row_line(text, "if_offset")[8] == "[2]"
+    assert row_line(text, "conv_gain_hg")[8] == "[1]"
+    assert "[2] ``mismatch``" in text
+
+
+def test_mismatch_run_without_table_fails(outputs, tmp_path):
+    folder = tmp_path / "mismatch"
+    shutil.copytree(ROOT / CASE, folder)
+    (folder / "spec" / "table.md").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="table.md is missing"):
+        datasheet.write_rows(CASE, "corners", datasheet.CONFIG, (folder, "mismatch"))

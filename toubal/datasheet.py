@@ -12,6 +12,7 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONFIG = pathlib.Path("signoff/toubal.toml")
 BUILD = pathlib.Path("build/datasheet")
+MISMATCH_BUILD = pathlib.Path("build/datasheet_mismatch")
 ROWS_DOC = pathlib.Path("doc/datasheet_rows.rst")
 MODEL_DOC = pathlib.Path("doc/datasheet_model.rst")
 TWOTONE_DOC = pathlib.Path("doc/twotone.rst")
@@ -19,6 +20,9 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 TYPICAL = "tt"
 GENERATOR = "make datasheet (toubal/datasheet.py)"
 NOT_MEASURED = "not measured"
+
+# Benches whose rows draw mismatch samples at tt
+MISMATCH_BENCHES = ["offset", "iq_mismatch"]
 
 # Figures of the model bench, in the order the table gives them
 MODEL_FIGURES = [
@@ -135,10 +139,21 @@ def list_table(header, rows):
     return lines + [""]
 
 
-def write_rows(folder, command, config):
+def write_rows(folder, command, config, mismatch=None):
+    """Write the rows; mismatch is an optional (folder, command) whose run gives the rows of the
+    mismatch benches, because a run with --corner draws their samples at every corner."""
     rows, drawn, _ = load_rows(config)
     values = read_values(ROOT / folder)
     status = read_status(ROOT / folder, rows)
+    sources = {}
+    if mismatch is not None:
+        mismatch_values = read_values(ROOT / mismatch[0])
+        mismatch_status = read_status(ROOT / mismatch[0], rows)
+        for row in rows:
+            if row["figure"].split(".")[0] in MISMATCH_BENCHES:
+                values[row["name"]] = mismatch_values.get(row["name"], [])
+                status[row["name"]] = mismatch_status.get(row["name"], NOT_MEASURED)
+                sources[row["name"]] = "[2]"
 
     # Build one line a row
     table = []
@@ -150,7 +165,7 @@ def write_rows(folder, command, config):
         if found:
             cells = [number(min(everything)), spread(typical) if typical else NOT_MEASURED,
                      number(max(everything))]
-            run = "[1]"
+            run = sources.get(row["name"], "[1]")
         else:
             cells = [NOT_MEASURED] * 3
             run = "none"
@@ -170,6 +185,8 @@ def write_rows(folder, command, config):
         f"[1] ``{command}``",
         "",
     ]
+    if mismatch is not None:
+        text += [f"[2] ``{mismatch[1]}``", ""]
     (ROOT / ROWS_DOC).write_text("\n".join(text))
     return len(rows), unmeasured
 
@@ -248,32 +265,51 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m toubal.datasheet")
     parser.add_argument("--run", type=pathlib.Path,
                         help="read this signoff sim folder, which holds its command.txt, and run nothing")
+    parser.add_argument("--mismatch-run", type=pathlib.Path,
+                        help="read the mismatch rows from this signoff sim folder, which holds its "
+                             "command.txt")
     parser.add_argument("--model-log", type=pathlib.Path,
                         help="the model bench's command.log (default: the run's own at tt)")
     parser.add_argument("-j", "--cores", type=int, default=2, choices=range(1, 9))
     arguments = parser.parse_args(argv)
 
-    # Run every bench at the four corners
+    # Run every bench at the four corners, and the mismatch benches at their own corner
     folder = arguments.run or BUILD
+    mismatch_folder = arguments.mismatch_run or (None if arguments.run else MISMATCH_BUILD)
     if arguments.run is None:
         _, _, benches = load_rows(CONFIG)
-        command = ["signoff", "sim", str(CONFIG), *benches, "--corner", ",".join(CORNERS),
-                   "-j", str(arguments.cores), "--out", str(BUILD)]
-        print(f"datasheet: {shlex.join(command)}", flush=True)
-        done = subprocess.run(command, cwd=ROOT, check=False)
-        if (ROOT / BUILD).is_dir():
-            (ROOT / BUILD / "command.txt").write_text(shlex.join(command) + "\n")
-        print(f"datasheet: signoff sim exited {done.returncode}", flush=True)
+        commands = [
+            (BUILD, ["signoff", "sim", str(CONFIG),
+                     *[bench for bench in benches if bench not in MISMATCH_BENCHES],
+                     "--corner", ",".join(CORNERS),
+                     "-j", str(arguments.cores), "--out", str(BUILD)]),
+            (MISMATCH_BUILD, ["signoff", "sim", str(CONFIG), *MISMATCH_BENCHES,
+                              "-j", str(arguments.cores), "--out", str(MISMATCH_BUILD)]),
+        ]
+        for out, command in commands:
+            print(f"datasheet: {shlex.join(command)}", flush=True)
+            done = subprocess.run(command, cwd=ROOT, check=False)
+            if (ROOT / out).is_dir():
+                (ROOT / out / "command.txt").write_text(shlex.join(command) + "\n")
+            print(f"datasheet: signoff sim exited {done.returncode}", flush=True)
     command_file = ROOT / folder / "command.txt"
     if not command_file.is_file():
         print(f"datasheet: {folder} holds no command.txt, so the command that made it is unknown",
               flush=True)
         return 1
     command = command_file.read_text().strip()
+    mismatch = None
+    if mismatch_folder is not None:
+        mismatch_file = ROOT / mismatch_folder / "command.txt"
+        if not mismatch_file.is_file():
+            print(f"datasheet: {mismatch_folder} holds no command.txt, so the command that made it "
+                  "is unknown", flush=True)
+            return 1
+        mismatch = (mismatch_folder, mismatch_file.read_text().strip())
 
     # Write the rows
     try:
-        count, unmeasured = write_rows(folder, command, CONFIG)
+        count, unmeasured = write_rows(folder, command, CONFIG, mismatch)
     except DatasheetError as error:
         print(f"datasheet: {error}", flush=True)
         return 1

@@ -57,54 +57,70 @@ make layout model    # the mixer core's GDS and the compiled Verilog-A model
 
 ## Results
 
-Every figure in this table is from one run of every bench at the four corners,
-`signoff sim signoff/toubal.toml conv s11 noise stab startup offset ratio replica model ringdown
---corner tt,ss_cold,ss_hot,ff_cold -j 6 --out build/datasheet`, in ngspice 45, which `make datasheet`
-also turns into doc/datasheet_rows.rst. `signoff run signoff/toubal.toml` (as `make test` runs it)
-gives the same figures. Every block is simulated as its hand-written SPICE schematic with junction
-areas and estimated wire loads, except the mixer core, which is drawn (doc/mixer_core_layout.png)
-and simulated as its Magic extraction. The IIP3 rows and the model agreement come from the
-Verilog-A model, fitted at each corner to that corner's own block runs (doc/model.rst).
+Every figure in this table comes from one of two runs in ngspice 45, which `make datasheet` also turns
+into doc/datasheet_rows.rst:
 
-| figure | limit | tt | ss_cold | ss_hot | ff_cold | bench |
+- [1] `signoff sim signoff/toubal.toml conv s11 noise stab startup offset ratio replica model
+  iq_mismatch capdiff ringdown --corner tt,ss_cold,ss_hot,ff_cold -j 5 --out build/datasheet`
+- [2] `signoff sim signoff/toubal.toml offset iq_mismatch -j 6 --out build/datasheet_mismatch`, the two
+  mismatch benches with their samples at tt
+
+Every block is simulated as its hand-written SPICE schematic with junction areas and estimated wire
+loads, except the four-phase mixer core, which is drawn (doc/mixer_core_layout.png) and simulated as its
+Magic extraction. Rows marked model come from the Verilog-A model, fitted at each corner to that
+corner's own block runs (doc/model.rst). A gain of I and Q is given as I / Q, and the locked rows read
+the lesser of the two.
+
+| figure | limit | tt | ss_cold | ss_hot | ff_cold | source, run |
 |---|---|---|---|---|---|---|
-| high-gain conversion gain (dB) | at least 20 | 27.10 | 26.96 | 27.63 | 27.37 | conv |
-| gain step (dB) | 14 plus or minus 3 | 13.91 | 13.08 | 13.51 | 15.53 | conv |
-| supply power, high gain (mW) | at most 20 at tt | 13.59 | 8.43 | 11.06 | 17.82 | conv |
-| mixer headroom, high gain (mV) | at least 50 | 283.6 | 246.9 | 291.8 | 279.3 | conv |
-| high-gain IIP3, model (dBm) | at least -20 (stretch -15) | -8.16 | -9.13 | -9.16 | -9.42 | model |
-| low-gain IIP3, model (dBm) | at least -8 | 1.91 | -0.49 | 1.92 | 2.21 | model |
-| model less transistors, high-gain conversion gain (dB) | within 1 | 0.015 | 0.026 | 0.027 | 0.015 | model |
-| low-gain compression at -10 dBm (dB) | at most 1 | 0.22 | 0.32 | 0.35 | 0.05 | conv |
-| mixer headroom, low gain at -10 dBm (mV) | at least 50 | 183.8 | 124.7 | 155.6 | 210.7 | conv |
-| S11 high gain, worst in band (dB) | at most -8 | -10.40 | -9.99 | -10.19 | -11.65 | s11 |
-| S11 low gain, worst in band (dB) | at most -8 | -10.39 | -9.81 | -9.99 | -12.03 | s11 |
-| LNA gain peak (GHz) | one peak, 2.3 to 2.6 | 2.45 | 2.40 | 2.41 | 2.46 | s11 |
-| LNA in-band droop (dB) | at most 2 | 0.03 | 0.11 | 0.09 | 0.03 | s11 |
-| LNA noise figure (dB) | at most 5 | 2.44 | 2.45 | 3.14 | 1.73 | noise |
-| least mu, 0.1 to 10 GHz | at least 1 | 1.094 | 1.094 | 1.094 | 1.094 | stab |
-| ring-down, envelope after 10 ns over peak | at most 0.01 | 2.2e-4 | 1.8e-4 | 1.8e-4 | 3.2e-4 | ringdown |
-| vb replica loop, swing back over undershoot | at most 0.2 | 0.044 | 0.047 | 0.076 | 0.040 | ringdown |
-| bias settling (us) | at most 5 | 0.94 | 0.91 | 0.96 | 0.94 | startup |
-| start-up leftover current (% of iref) | at most 1 | 6e-7 | 9e-9 | 9e-6 | 3e-8 | startup |
-| M1 against its replica (%) | within 10 | -4.0 | -2.2 | -2.6 | -3.2 | replica |
-| M5 and M6 against their replica (%) | within 10 | 0.7 | 0.1 | -0.2 | 3.9 | replica |
-| each quad device against its replica (%) | within 10 | -0.9 | 1.2 | -0.8 | 3.8 | replica |
-| balun ratio, peak against formula (%) | within 15 | 0.37 | 0.61 | 0.24 | 0.04 | ratio |
+| high-gain conversion gain, I / Q (dB) | at least 20 | 27.43 / 27.41 | 27.10 / 27.08 | 27.56 / 27.54 | 27.84 / 27.82 | transistors, [1] |
+| low-gain conversion gain, I / Q (dB) | | 13.54 / 13.52 | 14.10 / 14.08 | 14.11 / 14.09 | 12.54 / 12.52 | transistors, [1] |
+| gain step (dB) | 14 plus or minus 3 | 13.89 | 13.00 | 13.45 | 15.30 | transistors, [1] |
+| I/Q gain imbalance, high gain (dB) | at most 0.2 | 0.019 | 0.019 | 0.019 | 0.021 | transistors, [1] |
+| I/Q phase error, high gain (degrees) | within 2 | -0.011 | 0.002 | -0.008 | -0.026 | transistors, [1] |
+| LO leakage into the source at rfin (dBm) | at most -60 | -128.2 | -130.3 | -131.7 | -135.4 | transistors, [1] |
+| supply power, high gain (mW) | at most 20 at tt | 13.42 | 8.39 | 10.94 | 17.45 | transistors, [1] |
+| supply power, low gain (mW) | | 20.74 | 12.91 | 16.89 | 26.84 | transistors, [1] |
+| headroom of M5 and M6, high gain (mV) | at least 50 | 308.7 | 307.4 | 308.7 | 305.2 | transistors, [1] |
+| headroom of the ON switches, high gain (mV) | at least 50 | 561.9 | 533.0 | 341.9 | 731.9 | transistors, [1] |
+| low-gain compression at -10 dBm (dB) | within 1 | -0.07 | -0.02 | 0.12 | -0.25 | transistors, [1] |
+| mixer headroom, low gain at -10 dBm (mV) | at least 50 | 200.0 | 182.5 | 185.5 | 217.1 | transistors, [1] |
+| high-gain IIP3, lesser channel (dBm) | at least -20 (stretch -15) | -7.35 | -8.33 | -8.41 | -8.08 | model, [1] |
+| low-gain IIP3, lesser channel (dBm) | at least -8 | 2.29 | -0.18 | 2.64 | 3.15 | model, [1] |
+| model less transistors, high-gain conversion gain (dB) | within 1 | -0.019 | -0.018 | -0.015 | -0.011 | model, [1] |
+| model noise figure less the cascade estimate (dB) | within 1 at tt | 0.28 | 0.41 | 0.16 | -0.05 | model, [1] |
+| S11 high gain, worst in band (dB) | at most -8 | -12.41 | -11.96 | -12.27 | -13.31 | schematic, [1] |
+| S11 low gain, worst in band (dB) | at most -8 | -13.92 | -12.94 | -13.31 | -15.38 | schematic, [1] |
+| LNA gain peak (GHz) | one peak, 2.3 to 2.6 | 2.42 | 2.38 | 2.39 | 2.43 | schematic, [1] |
+| LNA in-band droop (dB) | at most 2 | 0.03 | 0.15 | 0.14 | 0.02 | schematic, [1] |
+| LNA noise figure (dB) | at most 5 | 2.61 | 2.62 | 3.34 | 1.88 | schematic, [1] |
+| cascade noise estimate, one channel, DSB (dB) | stretch, printed | 4.56 | 4.56 | 5.46 | 3.35 | schematic, [1] |
+| least mu, 0.1 to 10 GHz | at least 1 | 1.094 | 1.094 | 1.094 | 1.094 | schematic, [1] |
+| ring-down, envelope after 10 ns over peak | at most 0.01 | 2e-4 | 2e-4 | 2e-4 | 3e-4 | schematic, [1] |
+| vb replica loop, swing back over undershoot | at most 0.2 | 0.044 | 0.047 | 0.076 | 0.039 | schematic, [1] |
+| bias settling (us) | at most 5 | 0.94 | 0.95 | 0.96 | 0.94 | transistors, [1] |
+| M1 against its replica (%) | within 10 | -5.7 | -3.7 | -4.1 | -5.6 | schematic, [1] |
+| M5 and M6 against their replica, held crossing (%) | within 10 | 1.1 | 2.7 | -0.3 | 5.3 | extracted core, [1] |
+| each switch against its replica, held crossing (%) | within 10 | 0.2 to 0.9 | 7.2 to 8.0 | -0.4 to 0.2 | 6.4 to 7.6 | extracted core, [1] |
+| balun ratio, peak against formula (%) | within 15 | 0.69 | 0.47 | 1.00 | 0.72 | schematic, [1] |
+| largest pair capacitance difference in the core (fF) | at most 1 | 0.164 | | | | extracted core, [1] |
+| I/Q gain imbalance over 30 mismatch samples, 3 sigma (dB) | within 0.3 | -0.026 to 0.064 | | | | transistors, [2] |
+| I/Q phase error over 30 mismatch samples, 3 sigma (degrees) | within 3 | -0.080 to 0.025 | | | | transistors, [2] |
+| IF offset over 50 mismatch samples, 3 sigma, worse channel (mV) | stretch, within 20 | -8.62 to 9.15 | | | | transistors, [2] |
 
-The cascade noise figure (noise bench) is an estimate with the LO switches held still, because ngspice
-has no periodic noise analysis: 5.8 dB at tt and 7.4 dB at ss_hot. It rose from the first cut's 3.3 dB
-because the LNA now gives 20 dB ahead of the mixer, where it gave 26. The untrimmed IF offset over 50
-fixed-seed mismatch samples has a 3-sigma range of -7.1 to 6.5 mV at tt, and -8.2 to 7.7 mV over the
-four corners, against the stretch limit of 20 mV. Supply power is a row at tt only.
+Supply power is a row at tt only, in high gain. The low-gain power of 20.74 mW at tt is over the 20 mW
+that the bypass range's plan sets for it, and it stays on signoff/pending until that work. The I/Q
+mismatch samples give an image rejection of 50.3 to 77.6 dB, and both mismatch benches simulate the
+mixer alone (bias, mixer_io, the extracted core and the balun driven from the LNA's side).
 
-The transistor two-tone (`make twotone`, doc/twotone.rst, mixer core extracted) gives a high-gain IIP3
-of -8.11 dBm at tt and -9.6 to -9.7 dBm at the other three corners, and a low-gain IIP3 of 0.92 dBm at
-tt. The model lies 0.05 dB below it in high gain and 0.99 dB above it in low gain at tt, and 0.3 to
-0.6 dB above it in high gain at the other corners. `make crossings` runs the benches once at crossings
-of supply, temperature and passives that the four corners leave out, and at two bond wires
-(doc/crossings.rst). signoff/pending lists every row, cell and planted fault that is not built or
-not met yet, with its reason.
+The transistor two-tone (`make twotone`, doc/twotone.rst, mixer core extracted) settles 250 ns and starts
+every LO phase at its mean. It gives a high-gain IIP3 of -7.34 dBm at tt and -8.20, -8.27 and -8.11 dBm
+at ss_cold, ss_hot and ff_cold, and a low-gain IIP3 of 2.39 dBm at tt. The model lies 0.01 dB below it
+in high gain and 0.10 dB below it in low gain at tt, and 0.13 dB below, 0.14 dB below and 0.03 dB above
+it in high gain at the other three corners. `make crossings` runs the benches once at crossings of
+supply, temperature and passives that the four corners leave out, at two bond wires and at a 0.5 nH
+ground return (doc/crossings.rst, not rerun on the four-phase circuit). signoff/pending lists every row,
+cell and planted fault that is not built or not met yet, with its reason.
 
 The four-phase mixer core alone (signoff/mixer_core.toml) passes DRC in KLayout's and Magic's decks and
 LVS in netgen (58 devices in the extraction, 14 of them dummies). Its extraction gives a conversion gain
