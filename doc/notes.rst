@@ -593,3 +593,15 @@ refuses a wrong bias state. The nominal ss_cold current is 14.0 uA and mismatch 
 1.3 uA (one sigma). The mismatch rows are taken at tt, where the 80 samples lie between 17.0 and
 22.5 uA, so ``make datasheet`` now runs the two mismatch benches at their own corner. The window was
 left as it is.
+
+Switches off their replica at a crossing
+----------------------------------------
+
+``make crossings`` on the four-phase circuit found every switch 10.2 to 11.3 % above the vblo replica
+with fast transistors, high passives, 1.98 V and -20 C (ff_cold_high_rc), against the replica rows'
+10 %. The vblo shift is a current that follows iref through a poly resistor, and the constant-gm iref
+falls with high resistors and fast transistors, so the shift shrinks and the switch gates cross 35 mV
+above the replica there (43 mV at ss_cold, where the rows still hold). The LO's amplitude does not
+follow either, so a shift that tracks it needs a reference that neither process nor resistors move.
+The case is listed in signoff/pending and not mended yet. Every other row holds at every crossing,
+and the 0.5 nH ground return gives S11 of -10.56 dB in high gain and -13.55 dB in low gain at tt.

@@ -119,8 +119,10 @@ at ss_cold, ss_hot and ff_cold, and a low-gain IIP3 of 2.39 dBm at tt. The model
 in high gain and 0.10 dB below it in low gain at tt, and 0.13 dB below, 0.14 dB below and 0.03 dB above
 it in high gain at the other three corners. `make crossings` runs the benches once at crossings of
 supply, temperature and passives that the four corners leave out, at two bond wires and at a 0.5 nH
-ground return (doc/crossings.rst, not rerun on the four-phase circuit). signoff/pending lists every row,
-cell and planted fault that is not built or not met yet, with its reason.
+ground return (doc/crossings.rst). Every row holds there except the switch replica rows with fast
+transistors and high passives (10.2 to 11.3 % against 10 %), which signoff/pending lists. With the
+0.5 nH return, S11 is -10.56 dB in high gain at tt. signoff/pending lists every row, cell and planted
+fault that is not built or not met yet, with its reason.
 
 The four-phase mixer core alone (signoff/mixer_core.toml) passes DRC in KLayout's and Magic's decks and
 LVS in netgen (58 devices in the extraction, 14 of them dummies). Its extraction gives a conversion gain
