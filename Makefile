@@ -8,6 +8,11 @@ CONFIG := signoff/toubal.toml
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
+# Four simulations at once at most
+# With eight at once, the model bench took 462 s of CPU at tt against 363 s beside a few others,
+# and CI's CPU time is held to 100 minutes.
+SIGNOFF_CORES ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
+
 .PHONY: all venv gmid layout model modelcheck sim twotone plots datasheet test pytest signoff pending crossings clean
 
 all: test
@@ -61,7 +66,7 @@ pytest: venv
 # Run every configuration, and fail at the end if any failed
 signoff: venv layout
 	@status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
-	  echo "signoff run $$config"; signoff run $$config || status=1; \
+	  echo "signoff run -j $(SIGNOFF_CORES) $$config"; signoff run -j $(SIGNOFF_CORES) $$config || status=1; \
 	done; exit $$status
 
 pending:

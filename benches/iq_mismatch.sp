@@ -23,14 +23,14 @@ ven en 0 {vdd}
 * secondary source
 * The balun is driven from the LNA's side, so the mixer sees the loaded secondary's own impedance
 * at the RF and at every LO harmonic. The primary carries C1, Rd1 and its wire as in the LNA, and
-* M2's drain stands as 2.1 kohm with a 2.45 GHz current of 0.1 mA peak, about 30 mV across the
+* M2's drain stands as 2.1 kohm with a 2.46 GHz current of 0.1 mA peak, about 30 mV across the
 * secondary.
 xbal pri vdd s1 s2 vbmix balun
 xc1 pri vdd sky130_fd_pr__cap_mim_m3_1 w=14.35 l=14.35
 xrd1 pri vdd vss sky130_fd_pr__res_high_po w=10 l=2.7
 cw_pri pri vss 20f
 rdrain pri vdd 2.1k
-irf pri vss dc 0 sin(0 0.1m 2.45g)
+irf pri vss dc 0 sin(0 0.1m 2.46g)
 
 * four-phase LO at 2.44 GHz, one 50 ohm source a phase
 * Each phase starts at its 0.2 V mean and steps to the pulse at 1 ps, so the coupling MIMs
@@ -101,27 +101,27 @@ xrdmp12 dmp12 vss vss sky130_fd_pr__res_high_po w=8 l=1
 .control
 set wr_vecnames
 
-echo "iq_mismatch: transient, 30 ns settling and a 100 ns record"
-tran 2p 130n 0 5p
+echo "iq_mismatch: transient, 30 ns settling and a 50 ns record"
+tran 2p 80n 0 5p
 
 * check the bias
-meas tran iref_a avg @m.xbias.xmref.msky130_fd_pr__nfet_01v8[id] from=30n to=130n
-meas tran csp_v avg v(csp) from=30n to=130n
-meas tran csn_v avg v(csn) from=30n to=130n
+meas tran iref_a avg @m.xbias.xmref.msky130_fd_pr__nfet_01v8[id] from=30n to=80n
+meas tran csp_v avg v(csp) from=30n to=80n
+meas tran csn_v avg v(csn) from=30n to=80n
 let iref_ua = iref_a*1e6
 let cs_mv = 500*(csp_v + csn_v)
 print iref_ua cs_mv
 
-* write the record on the 2 ps grid, 30 to 130 ns
-* linearize starts at zero, so point 15000 is exactly 30 ns and the record holds whole periods of
-* the RF (245), the LO (244) and the IF (1). A sample in a wrong bias state writes no record, so
+* write the record on the 2 ps grid, 30 to 80 ns
+* linearize starts at zero, so point 15000 is exactly 30 ns. The RF sits 20 MHz above the LO, so the
+* 50 ns record holds whole periods of the RF (123), the LO (122) and the IF (1). A sample in a wrong bias state writes no record, so
 * its measurement fails.
 if (iref_ua gt 12) and (iref_ua lt 30) and (cs_mv gt 300) and (cs_mv lt 1000)
   linearize v(s1) v(s2) v(ifip) v(ifin) v(ifqp) v(ifqn)
-  let record_time = time[15000,65000]
-  let rf_sec = v(s1)[15000,65000] - v(s2)[15000,65000]
-  let if_i = v(ifip)[15000,65000] - v(ifin)[15000,65000]
-  let if_q = v(ifqp)[15000,65000] - v(ifqn)[15000,65000]
+  let record_time = time[15000,40000]
+  let rf_sec = v(s1)[15000,40000] - v(s2)[15000,40000]
+  let if_i = v(ifip)[15000,40000] - v(ifin)[15000,40000]
+  let if_q = v(ifqp)[15000,40000] - v(ifqn)[15000,40000]
   setscale record_time
   wrdata iq.txt rf_sec if_i if_q
 else

@@ -247,7 +247,7 @@ simulated as its extraction and every other block as its schematic with wire loa
      - An unsigned I/Q phase reads the Q-swapped core as 0 degrees of error.
      - moderate
      - Row iq_phase_error holds the signed phase of Q against I, wrapped to (-180, 180], less +90.
-     - Fault q_phases_swapped (loqp and loqn crossed in schematic and layout) moves it to about -180
+     - Fault q_phases_swapped (loqp and loqn crossed in schematic and layout) moves it to about 180
        degrees. tests/test_measure.py holds Q leading and lagging and the channels swapped. Row
        iq_phase_error: -0.011 degrees at tt.
    * - U5
@@ -261,8 +261,8 @@ simulated as its extraction and every other block as its schematic with wire loa
    * - V3
      - Two-tone records after 50 ns of settling drifted into the IM3 bins.
      - minor
-     - Both two-tones settle 250 ns, every LO phase starts at its mean so that the switch bias needs
-       no settling (doc/notes.rst), and the fit removes a drift before it reads the tones. Tests with a
+     - The transistor two-tone settles 250 ns and the model's mixer block two-tone 100 ns, every LO
+       phase starts at its mean so that the switch bias needs no settling (doc/notes.rst), and the fit removes a drift before it reads the tones. Tests with a
        drifting record of known IM3 are in tests/test_fit.py and tests/test_measure.py.
      - ``make twotone`` (doc/twotone.rst): high-gain IIP3 -7.34 dBm at tt and -8.11 to -8.27 dBm at
        the other corners, low-gain 2.39 dBm at tt. The model bench gives -7.35, -8.33, -8.41 and

@@ -140,9 +140,11 @@ toubal/fit.py turns the block runs into a card. The functions are:
 Each block is driven with two tones at 2.455 and 2.4575 GHz with the LO at exactly 2.445 GHz, and
 records 400 ns. The LNA is driven from rfin at -30 dBm a tone in high gain and -20 dBm in low gain,
 with the LO at rest, after 50 ns of settling. The mixer is driven by two currents into the balun
-primary that put about 40 mV a tone on the secondary, with the four LO phases running, after 250 ns
-of settling. The mixer's IF was still settling after 50 ns, and its IM3 read 9 to 14 dB above the
-settled level at tt, with its phase 60 degrees off.
+primary that put about 40 mV a tone on the secondary, with the four LO phases running from their
+mean, after 100 ns of settling. The mixer's IF was still settling after 50 ns when the LO started
+from rest, and its IM3 read 9 to 14 dB above the settled level at tt, with its phase 60 degrees off.
+With the LO started at its mean, 100 ns of settling gives a mixer cubic within 1 % of the one after
+250 ns at tt.
 
 A record that has not settled ends at another level than it starts, and that step leaks into every
 bin as a ramp does, falling as 1/k. ``drift_free_phasors`` fits the ramp's share on the quiet bins

@@ -605,3 +605,16 @@ above the replica there (43 mV at ss_cold, where the rows still hold). The LO's 
 follow either, so a shift that tracks it needs a reference that neither process nor resistors move.
 The case is listed in signoff/pending and not mended yet. Every other row holds at every crossing,
 and the 0.5 nH ground return gives S11 of -10.56 dB in high gain and -13.55 dB in low gain at tt.
+
+CI over its CPU time
+--------------------
+
+The first whole CI run of the four-phase circuit (``.ci/run`` in a fresh clone) passed both sign-offs
+but took 129 CPU-minutes against its 100. The model bench cost about 460 s a corner, most of it the
+mixer's 650 ns two-tone, and the fault on the inverted gain-range decode reran it at all four corners
+only to catch the low-gain IIP3 at two of them by 0.2 to 0.4 dB. Three changes followed. The mixer's
+block two-tone settles 100 ns, which the LO's start at its mean allows (cubic within 1 % of the 250 ns
+record at tt). The model's fault is aimed at a new row on the fitted model's own gain step at tt
+(model_gain_step), which the fault turns from +13.9 to -13.9 dB. The I/Q mismatch bench takes a 20 MHz
+IF and a 50 ns record. signoff also runs at most four simulations at once, because with eight the
+same model bench took about a quarter more CPU time.

@@ -77,32 +77,33 @@ let sec_aim_v = 0.04
 let inj_a = sec_aim_v/sec_ohm
 alter @iinj1[sin] = [ 0 $&inj_a 2.455g ]
 alter @iinj2[sin] = [ 0 $&inj_a 2.4575g ]
-echo "mixer_twotone: transient," $&inj_a "A a tone, 250 ns settling and a 400 ns record"
-tran 2p 650n 0 5p
+echo "mixer_twotone: transient," $&inj_a "A a tone, 100 ns settling and a 400 ns record"
+tran 2p 500n 0 5p
 
 * check the bias
 let iref_a = 0
 let id_m1_a = 0
-meas tran iref_a avg @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] from=250n to=650n
-meas tran id_m1_a avg @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id] from=250n to=650n
+meas tran iref_a avg @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] from=100n to=500n
+meas tran id_m1_a avg @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id] from=100n to=500n
 let iref_ua = iref_a*1e6
 let id_m1_ma = id_m1_a*1e3
 let bias_ok = (iref_ua gt 12) and (iref_ua lt 30) and (id_m1_ma gt 2) and (id_m1_ma lt 8)
 let bias_ok = bias_ok and (abs({$acplot}.iref_ac - iref_ua) lt 0.5)
 echo "mixer_twotone: iref (uA)" $&iref_ua "M1 (mA)" $&id_m1_ma
 
-* write the record on the 2 ps grid, 250 to 650 ns
+* write the record on the 2 ps grid, 100 to 500 ns
 * After 50 ns the IF was still settling and its IM3 stood 9 to 14 dB above the settled level at tt,
-* more than a fitted drift could take out, so the record starts at 250 ns. The fit still removes a
-* linear drift before it reads the tones.
+* more than a fitted drift could take out. With the LO phases started at their mean, 100 ns holds
+* the mixer's cubic within 1 % of its value after 250 ns at tt. The fit still removes a linear drift
+* before it reads the tones.
 if bias_ok
   let sec_aim_v = {$acplot}.sec_aim_v
   print iref_ua id_m1_ma sec_aim_v
   linearize v(xdut.s1) v(xdut.s2) v(ifip) v(ifin) v(ifqp) v(ifqn)
-  let record_time = time[125000,325000]
-  let sec_diff = v(xdut.s1)[125000,325000] - v(xdut.s2)[125000,325000]
-  let if_i = v(ifip)[125000,325000] - v(ifin)[125000,325000]
-  let if_q = v(ifqp)[125000,325000] - v(ifqn)[125000,325000]
+  let record_time = time[50000,250000]
+  let sec_diff = v(xdut.s1)[50000,250000] - v(xdut.s2)[50000,250000]
+  let if_i = v(ifip)[50000,250000] - v(ifin)[50000,250000]
+  let if_q = v(ifqp)[50000,250000] - v(ifqn)[50000,250000]
   setscale record_time
   wrdata mixer_twotone.txt sec_diff if_i if_q
 else

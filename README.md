@@ -164,7 +164,7 @@ CI runs `.ci/run`, which installs what it needs and calls `make test`.
 | model/ | toubal_fe.va, the Verilog-A model of the whole front-end |
 | layout/ | mixer_core.py, the gdstk script that draws the mixer core |
 | toubal/ | the FFT gain, I/Q and IIP3 measurement (measure.py), the extracted core's pair capacitances (capdiff.py), the model fit (fit.py) and model bench (modelbench.py), the gm/ID sweep (gmid.py), the two-tone, crossing and model check runs, and the datasheet's plots and tables |
-| tests/ | pytest, with its inputs in tests/cases/, and the planted faults in tests/faults/ that `signoff run` applies to a copy (one pair of switches on crossed LO phases in the schematic and layout alike, caught on the core's own gain row; loqp and loqn crossed in the core, caught on the signed I/Q phase; inverted gain-range decode, caught on the gain step and on the model's low-gain IIP3; one switch unit's gate on the wrong LO phase in the layout only, caught by LVS) |
+| tests/ | pytest, with its inputs in tests/cases/, and the planted faults in tests/faults/ that `signoff run` applies to a copy (one pair of switches on crossed LO phases in the schematic and layout alike, caught on the core's own gain row; loqp and loqn crossed in the core, caught on the signed I/Q phase; inverted gain-range decode, caught on the gain step and on the fitted model's own gain step; one switch unit's gate on the wrong LO phase in the layout only, caught by LVS) |
 | signoff/ | toubal.toml, mixer_core.toml, the locked limits copy and the pending list |
 | doc/ | datasheet.rst (the user's datasheet, with generated tables and plots in plots/), design_review.rst (review findings and what answers them), notes.rst (design failures), model.rst (the Verilog-A model and its fit), noise.rst (the cascade noise estimate), twotone.rst and crossings.rst (generated records) and the layout picture |
 
