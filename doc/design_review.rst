@@ -212,7 +212,7 @@ simulated as its extraction and every other block as its schematic with wire loa
        baseband resistor) at the IF (doc/noise.rst, benches/noise.sp). The model has an input noise
        voltage for each range and an output noise current at each IF output, fitted at each corner.
      - Row model_noise (within 1 dB at tt): the model bench gives 4.84 dB against the estimate's
-       4.56 dB at tt (0.28 dB). At ss_cold, ss_hot and ff_cold, 0.41, 0.16 and -0.05 dB.
+       4.56 dB at tt (0.28 dB), in CI's run of ``signoff run signoff/toubal.toml``.
    * - T3
      - The drawn core stacked vss, csp, ifp, ifn, csn, so csp had a neighbour on one side that csn
        lacked, and only one gate bus faced the guard ring.
@@ -242,7 +242,9 @@ simulated as its extraction and every other block as its schematic with wire loa
      - serious
      - Single-tone records of 100 ns after 50 ns (RF 2.45 GHz, LO 2.44 GHz), both mismatch benches
        on the mixer alone, and .ci/run prints its CPU time and fails over 100 CPU-minutes.
-     - The CPU time that .ci/run prints.
+     - The CPU time that .ci/run prints: 83 CPU-minutes (4939 s user, 65 s system) and 1528 s of wall
+       time on 8 cores for the last tested commit. The first four-phase run took 129 CPU-minutes
+       (doc/notes.rst, "CI over its CPU time").
    * - U3
      - An unsigned I/Q phase reads the Q-swapped core as 0 degrees of error.
      - moderate
@@ -265,5 +267,6 @@ simulated as its extraction and every other block as its schematic with wire loa
        phase starts at its mean so that the switch bias needs no settling (doc/notes.rst), and the fit removes a drift before it reads the tones. Tests with a
        drifting record of known IM3 are in tests/test_fit.py and tests/test_measure.py.
      - ``make twotone`` (doc/twotone.rst): high-gain IIP3 -7.34 dBm at tt and -8.11 to -8.27 dBm at
-       the other corners, low-gain 2.39 dBm at tt. The model bench gives -7.35, -8.33, -8.41 and
-       -8.08 dBm in high gain and 2.29 dBm in low gain at tt.
+       the other corners, low-gain 2.39 dBm at tt. The model bench gives -7.40, -8.39, -8.47 and
+       -8.13 dBm in high gain and 2.31 dBm in low gain at tt (CI's run of ``signoff run
+       signoff/toubal.toml``).

@@ -57,13 +57,9 @@ make layout model    # the mixer core's GDS and the compiled Verilog-A model
 
 ## Results
 
-Every figure in this table comes from one of two runs in ngspice 45, which `make datasheet` also turns
-into doc/datasheet_rows.rst:
-
-- [1] `signoff sim signoff/toubal.toml conv s11 noise stab startup offset ratio replica model
-  iq_mismatch capdiff ringdown --corner tt,ss_cold,ss_hot,ff_cold -j 5 --out build/datasheet`
-- [2] `signoff sim signoff/toubal.toml offset iq_mismatch -j 6 --out build/datasheet_mismatch`, the two
-  mismatch benches with their samples at tt
+Every figure in this table comes from CI's own run of the last tested commit (9d7244d): `.ci/run`
+in a fresh clone, whose `make test` ran `signoff run -j 4 signoff/toubal.toml` in ngspice 45 and ended
+with SIGNOFF PASS. `make datasheet` turned the same run into doc/datasheet_rows.rst.
 
 Every block is simulated as its hand-written SPICE schematic with junction areas and estimated wire
 loads, except the four-phase mixer core, which is drawn (doc/mixer_core_layout.png) and simulated as its
@@ -71,53 +67,55 @@ Magic extraction. Rows marked model come from the Verilog-A model, fitted at eac
 corner's own block runs (doc/model.rst). A gain of I and Q is given as I / Q, and the locked rows read
 the lesser of the two.
 
-| figure | limit | tt | ss_cold | ss_hot | ff_cold | source, run |
+| figure | limit | tt | ss_cold | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|---|
-| high-gain conversion gain, I / Q (dB) | at least 20 | 27.43 / 27.41 | 27.10 / 27.08 | 27.56 / 27.54 | 27.84 / 27.82 | transistors, [1] |
-| low-gain conversion gain, I / Q (dB) | | 13.54 / 13.52 | 14.10 / 14.08 | 14.11 / 14.09 | 12.54 / 12.52 | transistors, [1] |
-| gain step (dB) | 14 plus or minus 3 | 13.89 | 13.00 | 13.45 | 15.30 | transistors, [1] |
-| I/Q gain imbalance, high gain (dB) | at most 0.2 | 0.019 | 0.019 | 0.019 | 0.021 | transistors, [1] |
-| I/Q phase error, high gain (degrees) | within 2 | -0.011 | 0.002 | -0.008 | -0.026 | transistors, [1] |
-| LO leakage into the source at rfin (dBm) | at most -60 | -128.2 | -130.3 | -131.7 | -135.4 | transistors, [1] |
-| supply power, high gain (mW) | at most 20 at tt | 13.42 | 8.39 | 10.94 | 17.45 | transistors, [1] |
-| supply power, low gain (mW) | | 20.74 | 12.91 | 16.89 | 26.84 | transistors, [1] |
-| headroom of M5 and M6, high gain (mV) | at least 50 | 308.7 | 307.4 | 308.7 | 305.2 | transistors, [1] |
-| headroom of the ON switches, high gain (mV) | at least 50 | 561.9 | 533.0 | 341.9 | 731.9 | transistors, [1] |
-| low-gain compression at -10 dBm (dB) | within 1 | -0.07 | -0.02 | 0.12 | -0.25 | transistors, [1] |
-| mixer headroom, low gain at -10 dBm (mV) | at least 50 | 200.0 | 182.5 | 185.5 | 217.1 | transistors, [1] |
-| high-gain IIP3, lesser channel (dBm) | at least -20 (stretch -15) | -7.35 | -8.33 | -8.41 | -8.08 | model, [1] |
-| low-gain IIP3, lesser channel (dBm) | at least -8 | 2.29 | -0.18 | 2.64 | 3.15 | model, [1] |
-| model less transistors, high-gain conversion gain (dB) | within 1 | -0.019 | -0.018 | -0.015 | -0.011 | model, [1] |
-| model noise figure less the cascade estimate (dB) | within 1 at tt | 0.28 | 0.41 | 0.16 | -0.05 | model, [1] |
-| S11 high gain, worst in band (dB) | at most -8 | -12.41 | -11.96 | -12.27 | -13.31 | schematic, [1] |
-| S11 low gain, worst in band (dB) | at most -8 | -13.92 | -12.94 | -13.31 | -15.38 | schematic, [1] |
-| LNA gain peak (GHz) | one peak, 2.3 to 2.6 | 2.42 | 2.38 | 2.39 | 2.43 | schematic, [1] |
-| LNA in-band droop (dB) | at most 2 | 0.03 | 0.15 | 0.14 | 0.02 | schematic, [1] |
-| LNA noise figure (dB) | at most 5 | 2.61 | 2.62 | 3.34 | 1.88 | schematic, [1] |
-| cascade noise estimate, one channel, DSB (dB) | stretch, printed | 4.56 | 4.56 | 5.46 | 3.35 | schematic, [1] |
-| least mu, 0.1 to 10 GHz | at least 1 | 1.094 | 1.094 | 1.094 | 1.094 | schematic, [1] |
-| ring-down, envelope after 10 ns over peak | at most 0.01 | 2e-4 | 2e-4 | 2e-4 | 3e-4 | schematic, [1] |
-| vb replica loop, swing back over undershoot | at most 0.2 | 0.044 | 0.047 | 0.076 | 0.039 | schematic, [1] |
-| bias settling (us) | at most 5 | 0.94 | 0.95 | 0.96 | 0.94 | transistors, [1] |
-| M1 against its replica (%) | within 10 | -5.7 | -3.7 | -4.1 | -5.6 | schematic, [1] |
-| M5 and M6 against their replica, held crossing (%) | within 10 | 1.1 | 2.7 | -0.3 | 5.3 | extracted core, [1] |
-| each switch against its replica, held crossing (%) | within 10 | 0.2 to 0.9 | 7.2 to 8.0 | -0.4 to 0.2 | 6.4 to 7.6 | extracted core, [1] |
-| balun ratio, peak against formula (%) | within 15 | 0.69 | 0.47 | 1.00 | 0.72 | schematic, [1] |
-| largest pair capacitance difference in the core (fF) | at most 1 | 0.164 | | | | extracted core, [1] |
-| I/Q gain imbalance over 30 mismatch samples, 3 sigma (dB) | within 0.3 | -0.026 to 0.064 | | | | transistors, [2] |
-| I/Q phase error over 30 mismatch samples, 3 sigma (degrees) | within 3 | -0.080 to 0.025 | | | | transistors, [2] |
-| IF offset over 50 mismatch samples, 3 sigma, worse channel (mV) | stretch, within 20 | -8.62 to 9.15 | | | | transistors, [2] |
+| high-gain conversion gain, I / Q (dB) | at least 20 | 27.43 / 27.41 | 27.10 / 27.08 | 27.56 / 27.54 | 27.84 / 27.82 | transistors |
+| low-gain conversion gain, I / Q (dB) | | 13.54 / 13.52 | 14.10 / 14.08 | 14.11 / 14.09 | 12.54 / 12.52 | transistors |
+| gain step (dB) | 14 plus or minus 3 | 13.89 | 13.00 | 13.45 | 15.30 | transistors |
+| I/Q gain imbalance, high gain (dB) | at most 0.2 | 0.019 | 0.019 | 0.019 | 0.021 | transistors |
+| I/Q phase error, high gain (degrees) | within 2 | -0.011 | 0.002 | -0.008 | -0.026 | transistors |
+| LO leakage into the source at rfin (dBm) | at most -60 | -128.2 | -130.3 | -131.7 | -135.4 | transistors |
+| supply power, high gain (mW) | at most 20 at tt | 13.42 | 8.39 | 10.94 | 17.45 | transistors |
+| supply power, low gain (mW) | | 20.74 | 12.91 | 16.89 | 26.84 | transistors |
+| headroom of M5 and M6, high gain (mV) | at least 50 | 308.7 | 307.4 | 308.7 | 305.2 | transistors |
+| headroom of the ON switches, high gain (mV) | at least 50 | 561.9 | 533.0 | 341.9 | 731.9 | transistors |
+| low-gain compression at -10 dBm (dB) | within 1 | -0.07 | -0.02 | 0.12 | -0.25 | transistors |
+| mixer headroom, low gain at -10 dBm (mV) | at least 50 | 200.0 | 182.5 | 185.5 | 217.1 | transistors |
+| high-gain IIP3, lesser channel (dBm) | at least -20 (stretch -15) | -7.40 | -8.39 | -8.47 | -8.13 | model |
+| low-gain IIP3, lesser channel (dBm) | at least -8 | 2.31 | -0.16 | 2.69 | 3.17 | model |
+| model less transistors, high-gain conversion gain (dB) | within 1 | -0.019 | -0.017 | -0.014 | -0.011 | model |
+| model noise figure less the cascade estimate (dB) | within 1 at tt | 0.28 | | | | model |
+| model's own gain step (dB) | 14 plus or minus 3 at tt | 13.87 | | | | model |
+| S11 high gain, worst in band (dB) | at most -8 | -12.41 | -11.96 | -12.27 | -13.31 | schematic |
+| S11 low gain, worst in band (dB) | at most -8 | -13.92 | -12.94 | -13.31 | -15.38 | schematic |
+| LNA gain peak (GHz) | one peak, 2.3 to 2.6 | 2.42 | 2.38 | 2.39 | 2.43 | schematic |
+| LNA in-band droop (dB) | at most 2 | 0.03 | 0.15 | 0.14 | 0.02 | schematic |
+| LNA noise figure (dB) | at most 5 | 2.61 | 2.62 | 3.34 | 1.88 | schematic |
+| cascade noise estimate, one channel, DSB (dB) | stretch, printed | 4.56 | 4.56 | 5.46 | 3.35 | schematic |
+| least mu, 0.1 to 10 GHz | at least 1 | 1.094 | 1.094 | 1.094 | 1.094 | schematic |
+| ring-down, envelope after 10 ns over peak | at most 0.01 | 2e-4 | 2e-4 | 2e-4 | 3e-4 | schematic |
+| vb replica loop, swing back over undershoot | at most 0.2 | 0.044 | 0.047 | 0.076 | 0.039 | schematic |
+| bias settling (us) | at most 5 | 0.94 | 0.95 | 0.96 | 0.94 | transistors |
+| M1 against its replica (%) | within 10 | -5.7 | -3.7 | -4.1 | -5.6 | schematic |
+| M5 and M6 against their replica, held crossing (%) | within 10 | 1.1 | 2.7 | -0.3 | 5.3 | extracted core |
+| each switch against its replica, held crossing (%) | within 10 | 0.2 to 0.9 | 7.2 to 8.0 | -0.4 to 0.2 | 6.4 to 7.6 | extracted core |
+| balun ratio, peak against formula (%) | within 15 | 0.69 | 0.47 | 1.00 | 0.72 | schematic |
+| largest pair capacitance difference in the core (fF) | at most 1 | 0.164 | | | | extracted core |
+| I/Q gain imbalance over 30 mismatch samples, 3 sigma (dB) | within 0.3 | -0.023 to 0.062 | | | | transistors |
+| I/Q phase error over 30 mismatch samples, 3 sigma (degrees) | within 3 | -0.128 to 0.063 | | | | transistors |
+| IF offset over 50 mismatch samples, 3 sigma, worse channel (mV) | stretch, within 20 | -8.62 to 9.15 | | | | transistors |
 
 Supply power is a row at tt only, in high gain. The low-gain power of 20.74 mW at tt is over the 20 mW
 that the bypass range's plan sets for it, and it stays on signoff/pending until that work. The I/Q
-mismatch samples give an image rejection of 50.3 to 77.6 dB, and both mismatch benches simulate the
-mixer alone (bias, mixer_io, the extracted core and the balun driven from the LNA's side).
+mismatch samples give an image rejection of 50.4 to 74.2 dB on a 20 MHz IF, and both mismatch
+benches simulate the mixer alone (bias, mixer_io, the extracted core and the balun driven from the
+LNA's side).
 
 The transistor two-tone (`make twotone`, doc/twotone.rst, mixer core extracted) settles 250 ns and starts
 every LO phase at its mean. It gives a high-gain IIP3 of -7.34 dBm at tt and -8.20, -8.27 and -8.11 dBm
-at ss_cold, ss_hot and ff_cold, and a low-gain IIP3 of 2.39 dBm at tt. The model lies 0.01 dB below it
-in high gain and 0.10 dB below it in low gain at tt, and 0.13 dB below, 0.14 dB below and 0.03 dB above
-it in high gain at the other three corners. `make crossings` runs the benches once at crossings of
+at ss_cold, ss_hot and ff_cold, and a low-gain IIP3 of 2.39 dBm at tt. The model lies 0.06 dB below it
+in high gain and 0.08 dB below it in low gain at tt, and 0.19, 0.20 and 0.02 dB below it in high gain
+at the other three corners. `make crossings` runs the benches once at crossings of
 supply, temperature and passives that the four corners leave out, at two bond wires and at a 0.5 nH
 ground return (doc/crossings.rst). Every row holds there except the switch replica rows with fast
 transistors and high passives (10.2 to 11.3 % against 10 %), which signoff/pending lists. With the
@@ -140,7 +138,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in signof
 
 | command | what it does |
 |---|---|
-| `make test` | the test command: builds the Python environment, sweeps the gm/ID tables, draws the mixer core, compiles the model, runs pytest, prints signoff/pending and runs `signoff run` on every configuration in signoff/ |
+| `make test` | the test command: builds the Python environment, sweeps the gm/ID tables, draws the mixer core, compiles the model, runs pytest, prints signoff/pending and runs `signoff run` on every configuration in signoff/, four simulations at once; `.ci/run` prints its CPU and wall time and fails over 100 CPU-minutes |
 | `make layout` | draws the mixer core into build/gds/mixer_core.gds and doc/mixer_core_layout.png |
 | `make sim` | runs the conv bench at tt and prints the conversion gain in both ranges |
 | `make model` | compiles the Verilog-A model (model/toubal_fe.va) with OpenVAF into build/model/toubal_fe.osdi |
@@ -150,7 +148,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in signof
 | `make twotone` | the transistor two-tone at tt in both ranges and at the other corners in high gain, recorded in doc/twotone.rst (not part of CI) |
 | `make crossings` | the benches at the crossings, recorded in doc/crossings.rst (not part of CI) |
 | `make plots` | runs the benches at tt and draws the datasheet's plots into doc/plots/ (not part of CI) |
-| `make datasheet` | runs every bench at the four corners and writes the datasheet's generated tables (not part of CI) |
+| `make datasheet` | runs every bench at the four corners, and the mismatch benches with their samples at tt, and writes the datasheet's generated tables (not part of CI); `python -m toubal.datasheet --run FOLDER` writes them from an earlier run |
 | `signoff sim signoff/toubal.toml BENCH --corner C` | one bench at one corner while you work |
 
 CI runs `.ci/run`, which installs what it needs and calls `make test`.
