@@ -249,8 +249,8 @@ simulated as its extraction and every other block as its schematic with wire loa
      - An unsigned I/Q phase reads the Q-swapped core as 0 degrees of error.
      - moderate
      - Row iq_phase_error holds the signed phase of Q against I, wrapped to (-180, 180], less +90.
-     - Fault q_phases_swapped (loqp and loqn crossed in schematic and layout) moves it to about 180
-       degrees. tests/test_measure.py holds Q leading and lagging and the channels swapped. Row
+     - Fault q_phases_swapped (loqp and loqn crossed in schematic and layout) moves it to -179.99 to
+       -180.02 degrees at the four corners (CI's faults check). tests/test_measure.py holds Q leading and lagging and the channels swapped. Row
        iq_phase_error: -0.011 degrees at tt.
    * - U5
      - A 1.2 V four-phase LO would lift csp and csn 0.21 V more and take the ON switch out of
