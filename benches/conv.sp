@@ -17,6 +17,7 @@ rgnd vgnd 0 {rvss}
 * controls
 vgr gr 0 {vdd}
 ven en 0 {vdd}
+vbyp byp 0 0
 
 * RF tone at 2.45 GHz, -40 dBm available from 50 ohm
 * The low-gain large-signal run raises it to 0.2 V peak EMF, -10 dBm available. The pad's
@@ -50,10 +51,10 @@ rbbq ifqp ifqn 10k
 cbbqp ifqp vss_chip 0.5p
 cbbqn ifqn vss_chip 0.5p
 
-xdut rfin loip loqp loin loqn ifip ifin ifqp ifqn gr en vdd_chip vss_chip toubal_rx
+xdut rfin loip loqp loin loqn ifip ifin ifqp ifqn gr byp en vdd_chip vss_chip toubal_rx
 
 .save v(rfin) v(ifip) v(ifin) v(ifqp) v(ifqn) v(vsrc) i(vsup)
-.save @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id]
+.save @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] @l.xdut.xls.lcoil[i]
 
 * headroom monitors
 * The mixer core may be its extraction, whose devices are one per finger under other names, so the
@@ -104,7 +105,7 @@ tran 2p 150n 0 5p
 let p_sup = -v(vsrc)*i(vsup)
 meas tran p_hg_w avg p_sup from=50n to=150n
 meas tran iref_a avg @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] from=50n to=150n
-meas tran id_m1_a avg @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id] from=50n to=150n
+meas tran id_m1_a avg @l.xdut.xls.lcoil[i] from=50n to=150n
 
 * headroom of M5 and M6 over the record
 * Points before 50 ns get 10 V added, so the start-up transient never sets the least.
@@ -213,7 +214,7 @@ echo "conv: low gain transient at -10 dBm"
 alter @vrf[sin] = [ 0 0.2 2.45g ]
 tran 2p 150n 0 5p
 let lg10_id_m1_a = 0
-meas tran lg10_id_m1_a avg @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id] from=50n to=150n
+meas tran lg10_id_m1_a avg @l.xdut.xls.lcoil[i] from=50n to=150n
 
 * least headroom over the large record
 let early = 10*(time lt 50n)

@@ -21,6 +21,7 @@ rgnd vgnd 0 {rvss}
 * controls
 vgr gr 0 {vdd}
 ven en 0 {vdd}
+vbyp byp 0 0
 
 * RF tone, -40 dBm available from 50 ohm
 vrf rfs 0 dc 0 sin(0 6.325m {rf_hz})
@@ -51,10 +52,10 @@ rbbq ifqp ifqn 10k
 cbbqp ifqp vss_chip 0.5p
 cbbqn ifqn vss_chip 0.5p
 
-xdut rfin loip loqp loin loqn ifip ifin ifqp ifqn gr en vdd_chip vss_chip toubal_rx
+xdut rfin loip loqp loin loqn ifip ifin ifqp ifqn gr byp en vdd_chip vss_chip toubal_rx
 
 .save v(rfin) v(ifip) v(ifin) v(ifqp) v(ifqn)
-.save @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id]
+.save @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] @l.xdut.xls.lcoil[i]
 
 .control
 set wr_vecnames
@@ -63,7 +64,7 @@ set wr_vecnames
 echo "gainsweep: high gain transient"
 tran 2p 150n 0 5p
 meas tran iref_a avg @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] from=50n to=150n
-meas tran id_m1_a avg @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id] from=50n to=150n
+meas tran id_m1_a avg @l.xdut.xls.lcoil[i] from=50n to=150n
 let hg_iref_ua = iref_a*1e6
 let hg_id_m1_ma = id_m1_a*1e3
 let hg_bias_ok = (hg_iref_ua gt 12) and (hg_iref_ua lt 30) and (hg_id_m1_ma gt 2) and (hg_id_m1_ma lt 8)
@@ -92,7 +93,7 @@ tran 2p 150n 0 5p
 let iref_a = 0
 let id_m1_a = 0
 meas tran iref_a avg @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] from=50n to=150n
-meas tran id_m1_a avg @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id] from=50n to=150n
+meas tran id_m1_a avg @l.xdut.xls.lcoil[i] from=50n to=150n
 let lg_iref_ua = iref_a*1e6
 let lg_id_m1_ma = id_m1_a*1e3
 let lg_bias_ok = (lg_iref_ua gt 12) and (lg_iref_ua lt 30) and (lg_id_m1_ma gt 2) and (lg_id_m1_ma lt 8)

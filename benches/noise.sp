@@ -17,6 +17,7 @@ rgnd vgnd 0 {rvss}
 * controls, high gain
 vgr gr 0 {vdd}
 ven en 0 {vdd}
+vbyp byp 0 0
 
 * RF source, noiseless 50 ohm
 vrf rfs 0 dc 0 ac 1
@@ -41,7 +42,7 @@ rbbq ifqp ifqn 10k
 cbbqp ifqp vss_chip 0.5p
 cbbqn ifqn vss_chip 0.5p
 
-xdut rfin loip loqp loin loqn ifip ifin ifqp ifqn gr en vdd_chip vss_chip toubal_rx
+xdut rfin loip loqp loin loqn ifip ifin ifqp ifqn gr byp en vdd_chip vss_chip toubal_rx
 
 * switch hold for the cascade estimate
 * A DC level on the LO pins stops at the coupling MIMs, so the bench holds the switch gates itself,
@@ -73,7 +74,7 @@ iinjn xdut.csn vss_chip dc 0 ac 0
 echo "noise: operating point"
 op
 let iref_ua = @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]*1e6
-let id_m1_ma = @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id]*1e3
+let id_m1_ma = @l.xdut.xls.lcoil[i]*1e3
 set opplot = $curplot
 echo "noise: iref (uA)" $&iref_ua "M1 (mA)" $&id_m1_ma
 
@@ -100,8 +101,8 @@ let s_src = 4*1.380649e-23*290*50
 
 * sum low-gain branch contributions
 * M3 has no channel in high gain, but its coupling MIM ties M3, M4, Rdeg and the 20 kohm from vb3 to g.
-let s_lg = noise1.onoise.m.xdut.xlna.xm3.msky130_fd_pr__nfet_01v8^2
-let s_lg = s_lg + noise1.onoise.m.xdut.xlna.xm4.msky130_fd_pr__nfet_01v8^2
+let s_lg = noise1.onoise.m.xdut.xlnacore.xm3.msky130_fd_pr__nfet_01v8^2
+let s_lg = s_lg + noise1.onoise.m.xdut.xlnacore.xm4.msky130_fd_pr__nfet_01v8^2
 let s_lg = s_lg + noise1.onoise_r.xdut.xlna.xrb3.rbody^2 + noise1.onoise_r.xdut.xlna.xrb3.rhead^2
 let s_lg = s_lg + noise1.onoise_r.xdut.xlna.xrdega.rbody^2 + noise1.onoise_r.xdut.xlna.xrdega.rhead^2
 let s_lg = s_lg + noise1.onoise_r.xdut.xlna.xrdegb.rbody^2 + noise1.onoise_r.xdut.xlna.xrdegb.rhead^2

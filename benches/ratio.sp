@@ -15,6 +15,7 @@ rgnd vgnd 0 {rvss}
 * controls
 vgr gr 0 {vdd}
 ven en 0 {vdd}
+vbyp byp 0 0
 
 * RF source
 vrf rfs 0 dc 0 ac 1
@@ -41,15 +42,15 @@ rbbq ifqp ifqn 10k
 cbbqp ifqp vss_chip 0.5p
 cbbqn ifqn vss_chip 0.5p
 
-xdut rfin loip loqp loin loqn ifip ifin ifqp ifqn gr en vdd_chip vss_chip toubal_rx
+xdut rfin loip loqp loin loqn ifip ifin ifqp ifqn gr byp en vdd_chip vss_chip toubal_rx
 
 * working state of the reference loop
 .nodeset v(xdut.xbias.nref)=0.75 v(xdut.xbias.pg)={vdd-1.0}
 
 .save v(rfin) v(vdd_chip) v(xdut.g) v(xdut.pri) v(xdut.s1) v(xdut.s2) v(xdut.vbmix)
 .save l.xdut.xbal.lpri#branch l.xdut.xbal.lsa#branch l.xdut.xbal.lsb#branch
-.save @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[gm]
+.save @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] @l.xdut.xls.lcoil[i]
+.save @m.xdut.xlnacore.xm1.msky130_fd_pr__nfet_01v8[gm]
 
 .control
 * set the sweep
@@ -127,7 +128,7 @@ tran 5n 3u
 linearize
 let win = time ge 2e-6
 let iref_tran = mean(@m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]*win)/mean(win)
-let id_tran = mean(@m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id]*win)/mean(win)
+let id_tran = mean(@l.xdut.xls.lcoil[i]*win)/mean(win)
 if (iref_tran gt 0) & (id_tran gt 0)
   let iref_ua = iref_tran*1e6
   let id_m1_ma = id_tran*1e3
@@ -141,8 +142,8 @@ end
 echo "ratio: design point"
 op
 let iref_op = @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
-let id_op = @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id]
-let gm1 = @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[gm]
+let id_op = @l.xdut.xls.lcoil[i]
+let gm1 = @m.xdut.xlnacore.xm1.msky130_fd_pr__nfet_01v8[gm]
 echo "ratio: op iref and M1 current" $&iref_op $&id_op
 
 * read element values at the design point
@@ -262,7 +263,7 @@ while k < npts
     op
     * A failed op must leave ok_op at 0, not at the last point's value.
     let ok_op = 0
-    let ok_op = (abs(@m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]/iref_tran - 1) lt 0.02) & (abs(@m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id]/id_tran - 1) lt 0.02)
+    let ok_op = (abs(@m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]/iref_tran - 1) lt 0.02) & (abs(@l.xdut.xls.lcoil[i]/id_tran - 1) lt 0.02)
     let c2_v[k] = @c.xdut.xio.xc2.c1[capacitance]
     ac lin 201 1.44g 3.44g
     let ggate = db((v(xdut.s1) - v(xdut.s2))/v(xdut.g))

@@ -21,6 +21,7 @@ rgnd vgnd 0 {rvss}
 * controls, high gain
 vgr gr 0 {vdd}
 ven en 0 {vdd}
+vbyp byp 0 0
 
 * RF source quiet
 rrf rfin 0 50
@@ -55,7 +56,7 @@ rbbq ifqp ifqn 10k
 cbbqp ifqp vss_chip 0.5p
 cbbqn ifqn vss_chip 0.5p
 
-xdut rfin loip loqp loin loqn ifip ifin ifqp ifqn gr en vdd_chip vss_chip toubal_rx
+xdut rfin loip loqp loin loqn ifip ifin ifqp ifqn gr byp en vdd_chip vss_chip toubal_rx
 
 * working state of the reference loop
 .nodeset v(xdut.xbias.nref)=0.75 v(xdut.xbias.pg)={vdd-1.0}
@@ -66,7 +67,7 @@ xdut rfin loip loqp loin loqn ifip ifin ifqp ifqn gr en vdd_chip vss_chip toubal
 .save @m.xdut.xbias.xmrb.msky130_fd_pr__nfet_01v8[id]
 .save @m.xdut.xbias.xmrmx.msky130_fd_pr__nfet_01v8[id]
 .save @m.xdut.xbias.xmrlo.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id]
+.save @l.xdut.xls.lcoil[i]
 * core monitors
 * The mixer core may be its extraction, whose devices are one per finger under other names, so the
 * bench reads their currents from monitor fingers of its own. Each is a 5 um finger like those of M5,
@@ -111,7 +112,7 @@ tran 2n 3.101u 0 2n
 
 * collect currents
 let p_sup = -v(vsrc)*i(vsup)
-let i_m1 = @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id]
+let i_m1 = @l.xdut.xls.lcoil[i]
 let i_m5 = 6*@m.xmon5.msky130_fd_pr__nfet_01v8[id]
 let i_m6 = 6*@m.xmon6.msky130_fd_pr__nfet_01v8[id]
 let i_m7 = 4*@m.xmon7.msky130_fd_pr__nfet_01v8[id]

@@ -15,6 +15,7 @@ rgnd vgnd 0 {rvss}
 * controls, high gain
 vgr gr 0 {vdd}
 ven en 0 {vdd}
+vbyp byp 0 0
 
 * RF source at rest
 vrf rfs 0 dc 0
@@ -35,7 +36,7 @@ rbbq ifqp ifqn 10k
 cbbqp ifqp vss_chip 0.5p
 cbbqn ifqn vss_chip 0.5p
 
-xdut rfin loip loqp loin loqn ifip ifin ifqp ifqn gr en vdd_chip vss_chip toubal_rx
+xdut rfin loip loqp loin loqn ifip ifin ifqp ifqn gr byp en vdd_chip vss_chip toubal_rx
 
 * kicks, 5 mA for 100 ps each
 * Each is 0.5 pC, which moves the pin by about 0.2 V and the supply by about 20 mV.
@@ -52,7 +53,7 @@ ikyb 0 xdut.xbias.yb pulse(0 5m 70n 20p 20p 100p 1)
 .nodeset v(xdut.xbias.nref)=0.75 v(xdut.xbias.pg)={vdd-1.0}
 
 .save v(rfin) v(xdut.pri) v(vdd_chip) v(xdut.s1) v(xdut.s2) v(xdut.vb)
-.save @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id]
+.save @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] @l.xdut.xls.lcoil[i]
 
 .control
 echo "ringdown: transient 110 ns, kicks at 10, 30, 50 and 70 ns"
@@ -60,7 +61,7 @@ tran 2p 110n 0 5p
 
 * take bias from the quiet first 9 ns
 meas tran iref_a avg @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] from=1n to=9n
-meas tran id_m1_a avg @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id] from=1n to=9n
+meas tran id_m1_a avg @l.xdut.xls.lcoil[i] from=1n to=9n
 
 let vsec = v(xdut.s1) - v(xdut.s2)
 

@@ -15,6 +15,7 @@ rgnd vgnd 0 {rvss}
 * controls
 vgr gr 0 {vdd}
 ven en 0 {vdd}
+vbyp byp 0 0
 
 * RF port, 1 V AC behind 50 ohm
 vrf rfs 0 dc 0 ac 1
@@ -35,7 +36,7 @@ rbbq ifqp ifqn 10k
 cbbqp ifqp vss_chip 0.5p
 cbbqn ifqn vss_chip 0.5p
 
-xdut rfin loip loqp loin loqn ifip ifin ifqp ifqn gr en vdd_chip vss_chip toubal_rx
+xdut rfin loip loqp loin loqn ifip ifin ifqp ifqn gr byp en vdd_chip vss_chip toubal_rx
 
 * working state of the reference loop
 .nodeset v(xdut.xbias.nref)=0.75 v(xdut.xbias.pg)={vdd-1.0}
@@ -45,7 +46,7 @@ xdut rfin loip loqp loin loqn ifip ifin ifqp ifqn gr en vdd_chip vss_chip toubal
 echo "s11: high gain operating point"
 op
 let iref_ua = @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]*1e6
-let id_m1_ma = @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id]*1e3
+let id_m1_ma = @l.xdut.xls.lcoil[i]*1e3
 set hgop = $curplot
 echo "s11: high gain iref (uA)" $&iref_ua "M1 (mA)" $&id_m1_ma
 
@@ -97,7 +98,7 @@ echo "s11: low gain operating point"
 alter vgr dc=0
 op
 let iref_ua = @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]*1e6
-let id_m1_ma = @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id]*1e3
+let id_m1_ma = @l.xdut.xls.lcoil[i]*1e3
 set lgop = $curplot
 echo "s11: low gain iref (uA)" $&iref_ua "M1 (mA)" $&id_m1_ma
 

@@ -15,6 +15,7 @@ rgnd vgnd 0 {rvss}
 * controls
 vgr gr 0 {vdd}
 ven en 0 {vdd}
+vbyp byp 0 0
 
 * port 1 at the RF pin, 50 ohm, pad included
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
@@ -40,7 +41,7 @@ rbbq ifqp ifqn 10k
 cbbqp ifqp vss_chip 0.5p
 cbbqn ifqn vss_chip 0.5p
 
-xdut rfin loip loqp loin loqn ifip ifin ifqp ifqn gr en vdd_chip vss_chip toubal_rx
+xdut rfin loip loqp loin loqn ifip ifin ifqp ifqn gr byp en vdd_chip vss_chip toubal_rx
 
 * working state of the reference loop
 .nodeset v(xdut.xbias.nref)=0.75 v(xdut.xbias.pg)={vdd-1.0}
@@ -65,7 +66,7 @@ let f_least_ghz = vecmax(real(frequency)*(mu_sweep eq mu_least))/1e9
 * would still give S-parameters, so mu is printed only when iref and M1 sit within a factor of two
 * of their design values (20 uA, 4 mA) in both ranges.
 let iref_ua = @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]*1e6
-let id_m1_ma = @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id]*1e3
+let id_m1_ma = @l.xdut.xls.lcoil[i]*1e3
 print iref_ua id_m1_ma
 if iref_ua < 10 or iref_ua > 40 or id_m1_ma < 2 or id_m1_ma > 8
   set bias_ok = 0
@@ -89,7 +90,7 @@ let f_least_ghz = vecmax(real(frequency)*(mu_sweep eq mu_least))/1e9
 
 * check the low-gain operating point
 let iref_lg_ua = @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]*1e6
-let id_m1_lg_ma = @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id]*1e3
+let id_m1_lg_ma = @l.xdut.xls.lcoil[i]*1e3
 print iref_lg_ua id_m1_lg_ma
 if iref_lg_ua < 10 or iref_lg_ua > 40 or id_m1_lg_ma < 2 or id_m1_lg_ma > 8
   set bias_ok = 0

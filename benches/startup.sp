@@ -16,6 +16,7 @@ rgnd vgnd 0 {rvss}
 * controls, en low from 3 us to 4 us
 vgr gr 0 {vdd}
 ven en 0 dc {vdd} pwl(0 {vdd} 3u {vdd} 3.01u 0 4u 0 4.01u {vdd})
+vbyp byp 0 0
 
 * RF source and LO at rest
 rrf rfin 0 50
@@ -33,13 +34,13 @@ rbbq ifqp ifqn 10k
 cbbqp ifqp vss_chip 0.5p
 cbbqn ifqn vss_chip 0.5p
 
-xdut rfin loip loqp loin loqn ifip ifin ifqp ifqn gr en vdd_chip vss_chip toubal_rx
+xdut rfin loip loqp loin loqn ifip ifin ifqp ifqn gr byp en vdd_chip vss_chip toubal_rx
 
 * working state of the reference loop
 .nodeset v(xdut.xbias.nref)=0.75 v(xdut.xbias.pg)={vdd-1.0}
 
 .save @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmst.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id]
+.save @l.xdut.xls.lcoil[i]
 
 .control
 * find the design value
@@ -80,7 +81,7 @@ let settle_us = settle*1e6
 * leftover start-up current and bias currents
 meas tran leak_a avg @m.xdut.xbias.xmst.msky130_fd_pr__nfet_01v8[id] from=9.5u to=10u
 meas tran iref_a avg @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] from=9.5u to=10u
-meas tran id_m1_a avg @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id] from=9.5u to=10u
+meas tran id_m1_a avg @l.xdut.xls.lcoil[i] from=9.5u to=10u
 let startup_leak_ua = abs(leak_a)*1e6
 let startup_leak_pct = 100*abs(leak_a)/iref_a
 let iref_ua = iref_a*1e6

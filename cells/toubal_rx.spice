@@ -3,22 +3,24 @@
 .include coil_gate.spice
 .include coil_degen.spice
 .include balun.spice
+.include lna_core.spice
 .include lna.spice
 .include mixer_core.spice
 .include mixer_io.spice
 .include bias.spice
 
-.subckt toubal_rx rfin loip loqp loin loqn ifip ifin ifqp ifqn gr en vdd vss
+.subckt toubal_rx rfin loip loqp loin loqn ifip ifin ifqp ifqn gr byp en vdd vss
 
 * blocks
-xlna rfin lga g s pri vdd vb vb3 hg hgb vdd vss lna
+xlna rfin lga g g1 pri vdd dump g3 s3 s3x hgf hgbf hgb4 bsh bs1 bs2 bpg vb vb3 vbs hg hgb bp vdd vss lna
+xlnacore g1 s pri dump g3 s3 s3x hgf hgbf hgb4 bsh bs1 bs2 bpg bp vdd vss lna_core
 xlg lga g coil_gate
 xls s vss coil_degen
 xbal pri vdd s1 s2 vbmix balun
 xcore s1 s2 loip_g loqp_g loin_g loqn_g ifip_c ifin_c ifqp_c ifqn_c csp csn vss mixer_core
 xio s1 s2 loip loqp loin loqn loip_g loqp_g loin_g loqn_g ifip ifin ifqp ifqn
 + ifip_c ifin_c ifqp_c ifqn_c csp csn vblo vbp vdd vss mixer_io
-xbias en gr vb vb3 vbmix vblo vbp hg hgb vdd vss bias
+xbias en gr byp vb vb3 vbs vbmix vblo vbp hg hgb bp vdd vss bias
 
 * supply decoupling, 12 x 1.8 pF MIM (30 x 30 um at 2 fF/um2)
 xcd1 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -63,4 +65,6 @@ cw_vblo vblo vss 30f
 cw_vbp vbp vss 30f
 cw_hg hg vss 20f
 cw_hgb hgb vss 20f
+cw_bp bp vss 20f
+cw_vbs vbs vss 30f
 .ends toubal_rx

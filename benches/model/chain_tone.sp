@@ -16,6 +16,7 @@ rgnd vgnd 0 {rvss}
 * controls, high gain
 vgr gr 0 {vdd}
 ven en 0 {vdd}
+vbyp byp 0 0
 
 * RF tone at 2.45 GHz, -40 dBm available from 50 ohm
 vrf rfs 0 dc 0 sin(0 6.325m 2.45g)
@@ -46,10 +47,10 @@ rbbq ifqp ifqn 10k
 cbbqp ifqp vss_chip 0.5p
 cbbqn ifqn vss_chip 0.5p
 
-xdut rfin loip loqp loin loqn ifip ifin ifqp ifqn gr en vdd_chip vss_chip toubal_rx
+xdut rfin loip loqp loin loqn ifip ifin ifqp ifqn gr byp en vdd_chip vss_chip toubal_rx
 
 .save v(rfin) v(ifip) v(ifin) v(ifqp) v(ifqn)
-.save @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id]
+.save @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] @l.xdut.xls.lcoil[i]
 
 .control
 set wr_vecnames
@@ -63,7 +64,7 @@ tran 2p 150n 0 5p
 let iref_a = 0
 let id_m1_a = 0
 meas tran iref_a avg @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] from=50n to=150n
-meas tran id_m1_a avg @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id] from=50n to=150n
+meas tran id_m1_a avg @l.xdut.xls.lcoil[i] from=50n to=150n
 let iref_ua = iref_a*1e6
 let id_m1_ma = id_m1_a*1e3
 let bias_ok = (iref_ua gt 12) and (iref_ua lt 30) and (id_m1_ma gt 2) and (id_m1_ma lt 8)

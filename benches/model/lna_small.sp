@@ -15,6 +15,7 @@ rgnd vgnd 0 {rvss}
 * controls
 vgr gr 0 {vdd*gain_range}
 ven en 0 {vdd}
+vbyp byp 0 0
 
 * RF source, noiseless 50 ohm
 * vin is a zero-volt sense source past the pad, so i(vin) is the chip's own input current.
@@ -41,7 +42,7 @@ rbbq ifqp ifqn 10k
 cbbqp ifqp vss_chip 0.5p
 cbbqn ifqn vss_chip 0.5p
 
-xdut rfchip loip loqp loin loqn ifip ifin ifqp ifqn gr en vdd_chip vss_chip toubal_rx
+xdut rfchip loip loqp loin loqn ifip ifin ifqp ifqn gr byp en vdd_chip vss_chip toubal_rx
 
 * working state of the reference loop
 .nodeset v(xdut.xbias.nref)=0.75 v(xdut.xbias.pg)={vdd-1.0}
@@ -53,7 +54,7 @@ xdut rfchip loip loqp loin loqn ifip ifin ifqp ifqn gr en vdd_chip vss_chip toub
 echo "lna_small: operating point"
 op
 let iref_ua = @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]*1e6
-let id_m1_ma = @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id]*1e3
+let id_m1_ma = @l.xdut.xls.lcoil[i]*1e3
 set opplot = $curplot
 echo "lna_small: iref (uA)" $&iref_ua "M1 (mA)" $&id_m1_ma
 

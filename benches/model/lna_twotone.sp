@@ -19,6 +19,7 @@ rgnd vgnd 0 {rvss}
 * controls
 vgr gr 0 {vdd*gain_range}
 ven en 0 {vdd}
+vbyp byp 0 0
 
 * RF tones at 2.455 and 2.4575 GHz
 vrf1 rfs rfm dc 0 sin(0 {tone_emf} 2.455g)
@@ -44,10 +45,10 @@ rbbq ifqp ifqn 10k
 cbbqp ifqp vss_chip 0.5p
 cbbqn ifqn vss_chip 0.5p
 
-xdut rfin loip loqp loin loqn ifip ifin ifqp ifqn gr en vdd_chip vss_chip toubal_rx
+xdut rfin loip loqp loin loqn ifip ifin ifqp ifqn gr byp en vdd_chip vss_chip toubal_rx
 
 .save v(rfin) v(xdut.s1) v(xdut.s2)
-.save @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id]
+.save @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] @l.xdut.xls.lcoil[i]
 
 .control
 set wr_vecnames
@@ -62,7 +63,7 @@ tran 2p 450n 0 10p
 let iref_a = 0
 let id_m1_a = 0
 meas tran iref_a avg @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] from=50n to=450n
-meas tran id_m1_a avg @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id] from=50n to=450n
+meas tran id_m1_a avg @l.xdut.xls.lcoil[i] from=50n to=450n
 let iref_ua = iref_a*1e6
 let id_m1_ma = id_m1_a*1e3
 let bias_ok = (iref_ua gt 12) and (iref_ua lt 30) and (id_m1_ma gt 2) and (id_m1_ma lt 8)

@@ -15,6 +15,7 @@ rgnd vgnd 0 {rvss}
 * controls, high gain
 vgr gr 0 {vdd}
 ven en 0 {vdd}
+vbyp byp 0 0
 
 * RF source quiet
 rrf rfin 0 50
@@ -38,7 +39,7 @@ iifin vss_chip ifin dc 0 ac 1
 iifqp vss_chip ifqp dc 0 ac 1
 iifqn vss_chip ifqn dc 0 ac 1
 
-xdut rfin loip loqp loin loqn ifip ifin ifqp ifqn gr en vdd_chip vss_chip toubal_rx
+xdut rfin loip loqp loin loqn ifip ifin ifqp ifqn gr byp en vdd_chip vss_chip toubal_rx
 
 * working state of the reference loop
 .nodeset v(xdut.xbias.nref)=0.75 v(xdut.xbias.pg)={vdd-1.0}
@@ -48,7 +49,7 @@ xdut rfin loip loqp loin loqn ifip ifin ifqp ifqn gr en vdd_chip vss_chip toubal
 echo "mixer_small: operating point"
 op
 let iref_ua = @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]*1e6
-let id_m1_ma = @m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id]*1e3
+let id_m1_ma = @l.xdut.xls.lcoil[i]*1e3
 let if_dc_v = v(ifip) - v(vss_chip)
 echo "mixer_small: iref (uA)" $&iref_ua "M1 (mA)" $&id_m1_ma
 
