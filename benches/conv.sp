@@ -193,7 +193,10 @@ setscale record_time
 wrdata hg.txt rf_pin if_i if_q
 
 * run low gain
+* The circuit is reloaded first. A second transient in one session carried state over from the
+* first and left M1 near 5.6 mA, against its 3.8 mA operating point, for the whole record.
 echo "conv: low gain transient"
+reset
 alter vgr dc=0
 tran 2p 150n 0 5p
 let p_sup = -v(vsrc)*i(vsup)
@@ -211,6 +214,8 @@ wrdata lg.txt rf_pin if_i if_q
 
 * run low gain at -10 dBm
 echo "conv: low gain transient at -10 dBm"
+reset
+alter vgr dc=0
 alter @vrf[sin] = [ 0 0.2 2.45g ]
 tran 2p 150n 0 5p
 let lg10_id_m1_a = 0

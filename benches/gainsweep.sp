@@ -88,6 +88,7 @@ end
 * run low gain
 * The measures are cleared first, because a failed measure keeps its old value.
 echo "gainsweep: low gain transient"
+reset
 alter vgr dc=0
 tran 2p 150n 0 5p
 let iref_a = 0
