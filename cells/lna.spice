@@ -51,13 +51,16 @@ xrd1 pri pc vss sky130_fd_pr__res_high_po w=10 l=2.7
 
 * bypass attenuator
 * The series arm and the switched shunt come ahead of the switch, so the switch channel sees about
-* a quarter of the pin voltage. In the other ranges the shunt switch is open, and lga carries only
-* the series arm into a few hundred fF.
-xrser lga ba vss sky130_fd_pr__res_high_po w=20 l=1.54
-xrsh ba bsh vss sky130_fd_pr__res_high_po w=60 l=1.03
+* a quarter of the pin voltage. The path taps rfin through its own DC block rather than lga, since
+* lga follows g's bias and a range change would then recharge 5 pF through M1's 20 kohm: M1 came
+* back 23 % low 1 us after leaving bypass. In the other ranges the shunt switch is open and the pin
+* carries only the series arm into a few hundred fF.
+xcb1 rfin bs0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xrser bs0 bs1 vss sky130_fd_pr__res_high_po w=20 l=1.45
+xrsh bs1 bsx vss sky130_fd_pr__res_high_po w=60 l=1.46
+xcsh bsx bsh sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
-* bypass switch DC blocks, 5 pF each side
-xcb1 ba bs1 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* pri-side DC block, 5 pF
 xcb2 bs2 pri sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * switch channel and gate bias, 20 kohm each
@@ -71,5 +74,5 @@ cw_g3 g3 vss 5f
 cw_dump dump vss 10f
 cw_hgf hgf vss 5f
 cw_hgbf hgbf vss 5f
-cw_ba ba vss 10f
+cw_bs0 bs0 vss 10f
 .ends lna
