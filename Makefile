@@ -13,7 +13,7 @@ LIMITS := $(wildcard signoff/*.limits.toml)
 # and CI's CPU time is held to 100 minutes.
 SIGNOFF_CORES ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 
-.PHONY: all venv gmid layout model modelcheck sim twotone plots datasheet test pytest signoff pending crossings clean
+.PHONY: all venv gmid layout model modelcheck sim twotone modes plots datasheet test pytest signoff pending crossings clean
 
 all: test
 
@@ -51,6 +51,10 @@ sim: venv
 # Two-tone record, not part of CI
 twotone: venv
 	$(PY) -m toubal.twotone
+
+# IF gain through the range changes at tt and ss_cold, not part of CI
+modes: venv
+	$(PY) -m toubal.modes run
 
 # Datasheet plots at tt, not part of CI
 plots: venv model
