@@ -13,7 +13,7 @@ LIMITS := $(wildcard signoff/*.limits.toml)
 # and CI's CPU time is held to 100 minutes.
 SIGNOFF_CORES ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 
-.PHONY: all venv gmid layout model modelcheck sim twotone modes plots datasheet test pytest signoff pending crossings clean
+.PHONY: all venv gmid layout model modelcheck sim twotone modes iip2 plots datasheet test pytest signoff pending crossings clean
 
 all: test
 
@@ -55,6 +55,10 @@ twotone: venv
 # IF gain through the range changes at tt and ss_cold, not part of CI
 modes: venv
 	$(PY) -m toubal.modes run
+
+# Second-order intercept over 10 mismatch samples at tt, not part of CI
+iip2: venv
+	$(PY) -m toubal.iip2 run
 
 # Datasheet plots at tt, not part of CI
 plots: venv model
