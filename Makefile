@@ -30,9 +30,10 @@ venv: $(VENV)/done
 gmid: venv
 	$(PY) toubal/gmid.py --out build/gmid
 
-# Mixer core GDS and its picture
+# Drawn cells' GDS and their pictures
 layout: venv
 	PYTHON_EXE=$(PYTHON_EXE) $(PY) layout/mixer_core.py --gds build/gds/mixer_core.gds --png doc/mixer_core_layout.png
+	PYTHON_EXE=$(PYTHON_EXE) $(PY) layout/lna_core.py --gds build/gds/lna_core.gds --png doc/lna_core_layout.png
 
 # Verilog-A model
 model:

@@ -41,6 +41,7 @@ OpenROAD flow and logic faults have nothing to apply to.
 |---|---|---|
 | SPICE schematic | cells/, one block a file, with cells/toubal_rx.spice as the top level | hand-written |
 | four-phase mixer core layout | layout/mixer_core.py (gdstk), drawn into build/gds/mixer_core.gds and doc/mixer_core_layout.png | `make layout` |
+| LNA core layout | layout/lna_core.py (gdstk), drawn into build/gds/lna_core.gds and doc/lna_core_layout.png, signed off alone by signoff/lna_core.toml; the benches of signoff/toubal.toml still simulate the LNA core's schematic | `make layout` |
 | extracted mixer core | the Magic extraction of that GDS (capacitance only), which every bench simulates in place of the core's schematic | `signoff run` |
 | Verilog-A model | model/toubal_fe.va, compiled into build/model/toubal_fe.osdi, with its parameters fitted at each corner by the model bench | `make model`, then the model bench |
 | datasheet | doc/datasheet.rst, with tables and plots generated from the benches | `make datasheet`, `make plots` |
@@ -138,7 +139,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in signof
 
 | command | what it does |
 |---|---|
-| `make test` | the test command: builds the Python environment, sweeps the gm/ID tables, draws the mixer core, compiles the model, runs pytest, prints signoff/pending and runs `signoff run` on every configuration in signoff/, four simulations at once; `.ci/run` prints its CPU and wall time and fails over 100 CPU-minutes |
+| `make test` | the test command: builds the Python environment, sweeps the gm/ID tables, draws the mixer core and the LNA core, compiles the model, runs pytest, prints signoff/pending and runs `signoff run` on every configuration in signoff/, four simulations at once; `.ci/run` prints its CPU and wall time and fails over 100 CPU-minutes |
 | `make layout` | draws the mixer core into build/gds/mixer_core.gds and doc/mixer_core_layout.png |
 | `make sim` | runs the conv bench at tt and prints the conversion gain in both ranges |
 | `make model` | compiles the Verilog-A model (model/toubal_fe.va) with OpenVAF into build/model/toubal_fe.osdi |
@@ -158,13 +159,13 @@ CI runs `.ci/run`, which installs what it needs and calls `make test`.
 | folder | contents |
 |---|---|
 | cells/ | one leaf block a file, and toubal_rx.spice, the top level that the benches include |
-| benches/ | ngspice testbenches: conv, s11, noise, stab, startup, ringdown, replica, ratio, offset and iq_mismatch (the mixer alone over mismatch), twotone, gainsweep (for the plots) and mixer_core (the core alone), and in benches/model/ the model bench's block and model decks |
+| benches/ | ngspice testbenches: conv, s11, noise, stab, startup, ringdown, replica, ratio, offset and iq_mismatch (the mixer alone over mismatch), twotone, gainsweep (for the plots) mixer_core (the core alone) and lna_core (the LNA core alone), and in benches/model/ the model bench's block and model decks |
 | model/ | toubal_fe.va, the Verilog-A model of the whole front-end |
-| layout/ | mixer_core.py, the gdstk script that draws the mixer core |
+| layout/ | the gdstk scripts that draw the mixer core (mixer_core.py) and the LNA core (lna_core.py), and the layers, sizes, guard ring and picture that both use (devices.py) |
 | toubal/ | the FFT gain, I/Q and IIP3 measurement (measure.py), the extracted core's pair capacitances (capdiff.py), the model fit (fit.py) and model bench (modelbench.py), the gm/ID sweep (gmid.py), the two-tone, crossing and model check runs, and the datasheet's plots and tables |
-| tests/ | pytest, with its inputs in tests/cases/, and the planted faults in tests/faults/ that `signoff run` applies to a copy (one pair of switches on crossed LO phases in the schematic and layout alike, caught on the core's own gain row; loqp and loqn crossed in the core, caught on the signed I/Q phase; inverted gain-range decode, caught on the gain step and on the fitted model's own gain step; one switch unit's gate on the wrong LO phase in the layout only, caught by LVS) |
-| signoff/ | toubal.toml, mixer_core.toml, the locked limits copy and the pending list |
-| doc/ | datasheet.rst (the user's datasheet, with generated tables and plots in plots/), design_review.rst (review findings and what answers them), notes.rst (design failures), model.rst (the Verilog-A model and its fit), noise.rst (the cascade noise estimate), twotone.rst and crossings.rst (generated records) and the layout picture |
+| tests/ | pytest, with its inputs in tests/cases/, and the planted faults in tests/faults/ that `signoff run` applies to a copy (one pair of switches on crossed LO phases in the schematic and layout alike, caught on the core's own gain row; loqp and loqn crossed in the core, caught on the signed I/Q phase; inverted gain-range decode, caught on the gain step and on the fitted model's own gain step; one switch unit's gate on the wrong LO phase in the layout only, caught by LVS; M1's gate tied to its source in the LNA core's layout only, caught by LVS) |
+| signoff/ | toubal.toml, mixer_core.toml, lna_core.toml, the locked limits copy and the pending list |
+| doc/ | datasheet.rst (the user's datasheet, with generated tables and plots in plots/), design_review.rst (review findings and what answers them), notes.rst (design failures), model.rst (the Verilog-A model and its fit), noise.rst (the cascade noise estimate), twotone.rst and crossings.rst (generated records) and the layout pictures |
 
 ## Sources
 
