@@ -100,10 +100,10 @@ let s_out = noise1.onoise_spectrum^2
 let s_src = 4*1.380649e-23*290*50
 
 * sum low-gain branch contributions
-* M3 has no channel in high gain, but its coupling MIM ties M3, M4, Rdeg and the 20 kohm from vb3 to g.
-let s_lg = noise1.onoise.m.xdut.xlnacore.xm3.msky130_fd_pr__nfet_01v8^2
-let s_lg = s_lg + noise1.onoise.m.xdut.xlnacore.xm4.msky130_fd_pr__nfet_01v8^2
-let s_lg = s_lg + noise1.onoise_r.xdut.xlna.xrb3.rbody^2 + noise1.onoise_r.xdut.xlna.xrb3.rhead^2
+* The coupling MIM ties M3's gate, its 20 kohm from vb3 and, through M3, Rdeg to g. M3, M4 and the
+* source switch are off in high gain and carry no channel noise, and the extracted core names them
+* otherwise, so only the branch's resistors are summed.
+let s_lg = noise1.onoise_r.xdut.xlna.xrb3.rbody^2 + noise1.onoise_r.xdut.xlna.xrb3.rhead^2
 let s_lg = s_lg + noise1.onoise_r.xdut.xlna.xrdega.rbody^2 + noise1.onoise_r.xdut.xlna.xrdega.rhead^2
 let s_lg = s_lg + noise1.onoise_r.xdut.xlna.xrdegb.rbody^2 + noise1.onoise_r.xdut.xlna.xrdegb.rhead^2
 

@@ -50,7 +50,15 @@ xdut rfin loip loqp loin loqn ifip ifin ifqp ifqn gr byp en vdd_chip vss_chip to
 .save v(rfin) v(vdd_chip) v(xdut.g) v(xdut.pri) v(xdut.s1) v(xdut.s2) v(xdut.vbmix)
 .save l.xdut.xbal.lpri#branch l.xdut.xbal.lsa#branch l.xdut.xbal.lsb#branch
 .save @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] @l.xdut.xls.lcoil[i]
-.save @m.xdut.xlnacore.xm1.msky130_fd_pr__nfet_01v8[gm]
+.save @m.xmon1.msky130_fd_pr__nfet_01v8[gm]
+
+* M1 monitor finger
+* The LNA core may be its extraction, one device a finger under other names, so M1's gm is read
+* from a 5 um finger of the bench's own whose terminals are buffered copies of M1's, times 80.
+ecg1 mon_g1 0 xdut.g1 vss_chip 1
+ecs mon_s 0 xdut.s vss_chip 1
+ecd1 mon_d1 0 xdut.xlnacore.d1 vss_chip 1
+xmon1 mon_d1 mon_g1 mon_s 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 .control
 * set the sweep
@@ -143,7 +151,7 @@ echo "ratio: design point"
 op
 let iref_op = @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
 let id_op = @l.xdut.xls.lcoil[i]
-let gm1 = @m.xdut.xlnacore.xm1.msky130_fd_pr__nfet_01v8[gm]
+let gm1 = 80*@m.xmon1.msky130_fd_pr__nfet_01v8[gm]
 echo "ratio: op iref and M1 current" $&iref_op $&id_op
 
 * read element values at the design point

@@ -90,12 +90,11 @@ xmsd st enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 xmst pg st vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vb replica, M1 density, 100 uA
-* Two 5 um fingers like M1's, under a cascode with its gate at vdd like M2's, so its drain sits at d1.
-* The kit's corner shift scales with one over the finger count, so a single finger misses M1 by 5 %.
+* One 10 um finger like M1's, under a cascode with its gate at vdd like M2's, so its drain sits at d1.
 * The diode connection goes through a follower from the cascode's drain, because d1 is above vb.
 xmfb yb plo vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=1 nf=40 ad=29 as=29 pd=211.6 ps=211.6
 xmcb yb vdd xb vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xmrb xb vb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmrb xb vb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmfvb vdd yb vb vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
 xmsfb vb nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmoffb vb lnab vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

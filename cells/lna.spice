@@ -10,9 +10,9 @@ xcdc2 rfin lga sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrb vb g vss sky130_fd_pr__res_high_po w=1 l=60
 
 * M1 gate poly
-* The kit's card has no gate resistance. Each 5 um finger is 1.6 kohm of poly at 48 ohm/sq, and
-* with the gate contacted at both ends it acts as a twelfth of that, so the 80 fingers give 1.7 ohm.
-rpoly_m1 g g1 1.7
+* The kit's card has no gate resistance. Each 10 um finger is 3.2 kohm of poly at 48 ohm/sq, and
+* with the gate contacted at both ends it acts as a twelfth of that, so the 40 fingers give 6.7 ohm.
+rpoly_m1 g g1 6.7
 
 * dump node feed and decoupling
 * About 64 ohm drops 0.5 V at the 8 mA that M1 rectifies to with -10 dBm at the pin in low gain.

@@ -4,8 +4,9 @@
 
 * input device
 * 3.7 mA at tt, 9 uA/um, L 0.15 (gm/ID about 14), Cgg about 0.29 pF (replica bench)
-* 5 um fingers like the vb replica's, since 5 um and 7 um and up fall in different model bins
-xm1 d1 g1 s vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80 ad=116 as=116 pd=846.4 ps=846.4
+* 10 um fingers like the vb replica's, since 5 um and 7 um and up fall in different model bins.
+* Half as many fingers as at 5 um, each one more device in every whole-chain run of the extraction.
+xm1 d1 g1 s vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=40 ad=116 as=116 pd=823.2 ps=823.2
 
 * high-gain cascode
 * 4.0 mA at 20 uA/um, L 0.15 (gm/ID 11.6); 20 um fingers, since every finger is one more

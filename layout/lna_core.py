@@ -30,9 +30,9 @@ M1_SIDE_BAR = (0.2, 0.5)
 
 # M1 row below, the cascodes and switches above
 # M1 is centred under the gap between M2d and M2, so that d1 rises to both through the same met2.
-M1_FINGER_W = 5.0
+M1_FINGER_W = 10.0
 UPPER_FINGER_W = 20.0
-UPPER_Y = 8.0
+UPPER_Y = 13.0
 TAP_STRIP_Y = 6.5
 
 # devices of the upper row, left to right
@@ -50,7 +50,7 @@ UPPER_ROW = [
     ("xm3", 9, UPPER_FINGER_W, 0.15, "g3", ("d3", "s3"), ("d3", "s3")),
     ("xmsw3", 5, UPPER_FINGER_W, 0.15, "hgb4", ("s3x", "vss"), ("s3x", "vss")),
 ]
-M1 = ("xm1", 80, M1_FINGER_W, 0.15, "g1", ("s", "d1"), ("s", "d1"))
+M1 = ("xm1", 40, M1_FINGER_W, 0.15, "g1", ("s", "d1"), ("s", "d1"))
 
 
 def island_width(fingers, length):
