@@ -618,3 +618,41 @@ record at tt). The model's fault is aimed at a new row on the fitted model's own
 (model_gain_step), which the fault turns from +13.9 to -13.9 dB. The I/Q mismatch bench takes a 20 MHz
 IF and a 50 ns record. signoff also runs at most four simulations at once, because with eight the
 same model bench took about a quarter more CPU time.
+
+A second transient inherited the first one's state
+--------------------------------------------------
+
+Once M3's source was switched, conv's low-gain case, which ran after the high-gain transient in the same
+ngspice session, drew 22.76 mW, with M1 near 5.6 mA, against 20.0 mW and 3.78 mA when the same
+low-gain transient ran alone. Both transients started from the right operating point, so the first run
+left state behind that the second one integrated from (the circuit's slow nodes drifted back over
+hundreds of ns). conv and gainsweep now reload the circuit with ``reset`` before each later transient,
+and the low-gain case then matches its own operating point.
+
+M3 kept its channel with its source switch open
+-----------------------------------------------
+
+With vb3 held in every range and M3's source switch open in high gain, M3's source drifted to 57 mV,
+so its gate at 1.01 V still had a full channel loading g through Cc3. A 1 um nfet with its gate on the
+high-gain cascode's filtered drive lifts M3's drain in high gain, and M3's source then follows to about
+0.86 V with no channel. The high-gain LNA gain rose 0.15 dB (scratch .ac at tt, rfin to the secondary).
+
+M1 came back slowly after the bypass
+------------------------------------
+
+The first modes bench read M1 24 % under its operating point 1 us after the change from bypass to high
+gain. In bypass g is held at vss, and the bypass path's 5 pF DC block hung from lga, which follows g's
+bias, so every change back recharged it through M1's 20 kohm bias resistor (a time constant near
+250 ns, with a longer tail). Moving the shunt behind a DC block of its own was not enough (23 %). The
+bypass path now taps rfin, which sits at 0 V in every range, through its own DC block, and the error is
+0.08 % (row mode_change_settling). High-gain S11 at tt went from -13.3 to -11.7 dB (scratch .ac).
+
+xschem stopped on the testbench
+-------------------------------
+
+Two faults of the first xschem testbench. xschem exits 10 in batch mode when a symbol pin marked as an
+input has no driver in the schematic, and the stimulus lives in a code block, so every pin of the
+toubal_rx symbol is inout. A code block's value ends at the first double quote, so its ngspice
+``echo`` lines carry no quotes. In the same test, a scratch ngspice run needs ``set ngbehavior=hsa`` in
+a .spiceinit beside the netlist: set inside ``.control`` it comes after the kit is read, and the kit's
+parameters are then undefined.
