@@ -381,3 +381,44 @@ def test_cli_conv_failure_prints_no_figure(tmp_path, kind):
     assert result.returncode != 0
     assert result.stdout == ""
     assert len(result.stderr.strip().splitlines()) == 1
+
+
+BYPASS_FIGURES = ["byp_gain_db", "lg_gain_db", "byp_gain_i_db", "byp_gain_q_db", "lg_gain_i_db",
+                  "lg_gain_q_db", "byp_below_lg_db", "byp_iq_gain_db", "byp_iq_phase_deg",
+                  "byp0_gain_db", "byp_compression_db"]
+BYPASS_RECORDS = [("low", "lg.txt"), ("small", "byp.txt"), ("large", "byp0.txt")]
+
+
+def bypass_cli(setup, folder):
+    plan = [] if setup.get("default_plan") else ["--rf", CLI["bypass"]["rf_hz"],
+                                                 "--if", CLI["bypass"]["if_hz"]]
+    return run_cli("bypass", "--dir", folder, *plan)
+
+
+@pytest.mark.parametrize("key", ["bypass", "bypass_reversed"])
+def test_cli_bypass(tmp_path, key):
+    setup = CLI[key]
+    for side, file_name in BYPASS_RECORDS:
+        render(IQ[setup[side]], "iq", tmp_path / file_name)
+    result = bypass_cli(setup, tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = parse_figures(result.stdout)
+    assert set(figures) == set(BYPASS_FIGURES)
+    for name, value in figures.items():
+        assert value == pytest.approx(setup[name], abs=setup["tolerance"]), name
+
+
+@pytest.mark.parametrize("kind", CLI["bypass_failure"])
+def test_cli_bypass_failure_prints_no_figure(tmp_path, kind):
+    setup = CLI["bypass_failure"][kind]
+    for side, file_name in BYPASS_RECORDS:
+        if side not in setup:
+            continue
+        record = render(IQ[setup[side]], "iq", tmp_path / file_name)
+        damage = setup.get(f"corrupt_{side}")
+        if damage:
+            corrupt(record, damage, record)
+    result = bypass_cli(setup, tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert len(result.stderr.strip().splitlines()) == 1

@@ -291,6 +291,30 @@ def conv_figures(folder, rf_hz=RF_HZ, if_hz=IF_HZ, lo_hz=LO_HZ):
     ]
 
 
+def bypass_figures(folder, rf_hz=RF_HZ, if_hz=IF_HZ, lo_hz=LO_HZ):
+    """Figures of the bypass bench from its lg.txt, byp.txt and byp0.txt records."""
+    folder = pathlib.Path(folder)
+    low = iq_figures(folder / "lg.txt", rf_hz, if_hz)
+    small = iq_figures(folder / "byp.txt", rf_hz, if_hz)
+    large = iq_figures(folder / "byp0.txt", rf_hz, if_hz)
+    gain_error, phase_error = quadrature_error(small, rf_hz > lo_hz)
+    lg_gain = min(low["gain_i_db"], low["gain_q_db"])
+    byp_gain = min(small["gain_i_db"], small["gain_q_db"])
+
+    # Take the more compressed channel, which is the lower figure
+    compression = min(large["gain_i_db"] - small["gain_i_db"],
+                      large["gain_q_db"] - small["gain_q_db"])
+    return [
+        ("byp_gain_db", byp_gain), ("lg_gain_db", lg_gain),
+        ("byp_gain_i_db", small["gain_i_db"]), ("byp_gain_q_db", small["gain_q_db"]),
+        ("lg_gain_i_db", low["gain_i_db"]), ("lg_gain_q_db", low["gain_q_db"]),
+        ("byp_below_lg_db", lg_gain - byp_gain),
+        ("byp_iq_gain_db", abs(gain_error)), ("byp_iq_phase_deg", phase_error),
+        ("byp0_gain_db", min(large["gain_i_db"], large["gain_q_db"])),
+        ("byp_compression_db", compression),
+    ]
+
+
 def mismatch_figures(path, rf_hz=RF_HZ, if_hz=IF_HZ, lo_hz=LO_HZ, rf_vector=RF_VECTOR):
     """Signed I/Q imbalance of one mismatch sample and the image rejection that it gives."""
     figures = iq_figures(path, rf_hz, if_hz, rf_vector=rf_vector)
@@ -401,6 +425,13 @@ def main(argv=None):
     conv.add_argument("--if", dest="if_hz", type=float, default=IF_HZ)
     conv.add_argument("--lo", type=float, default=LO_HZ)
 
+    bypass = commands.add_parser(
+        "bypass", help="low gain against bypass, small and large, from DIR/lg.txt, byp.txt and byp0.txt")
+    bypass.add_argument("--dir", required=True, type=pathlib.Path)
+    bypass.add_argument("--rf", type=float, default=RF_HZ)
+    bypass.add_argument("--if", dest="if_hz", type=float, default=IF_HZ)
+    bypass.add_argument("--lo", type=float, default=LO_HZ)
+
     mismatch = commands.add_parser("mismatch", help="I/Q imbalance of one I/Q record")
     mismatch.add_argument("record", type=pathlib.Path)
     mismatch.add_argument("--rf", type=float, default=RF_HZ)
@@ -432,6 +463,8 @@ def main(argv=None):
     try:
         if arguments.command == "conv":
             figures = conv_figures(arguments.dir, arguments.rf, arguments.if_hz, arguments.lo)
+        elif arguments.command == "bypass":
+            figures = bypass_figures(arguments.dir, arguments.rf, arguments.if_hz, arguments.lo)
         elif arguments.command == "mismatch":
             figures = mismatch_figures(arguments.record, arguments.rf, arguments.if_hz, arguments.lo,
                                        arguments.rf_vector)

@@ -824,6 +824,170 @@ tones = [{ frequency = 10e6, amplitude = 2.0, phase = -1.1 }]
 offset = 0.0
 tones = [{ frequency = 10e6, amplitude = 1.8, phase = 0.5057029118 }]
 
+# Bypass bench records: RF 2.46 GHz against an LO of 2.44 GHz puts the IF at
+# 20 MHz, and 50 ns holds 123, 122 and 1 periods of them. The RF is 10 mV peak,
+# so an IF of 10 mV is 0 dB.
+
+# Low gain: I at 12.0 dB, Q at 11.9 dB
+[iq.byp_low]
+start = 30e-9
+span = 50e-9
+step = 8e-12
+jitter = 0.5
+seed = 21
+rf_hz = 2.46e9
+if_hz = 20e6
+gain_i_db = 12.0
+gain_q_db = 11.9
+phase_deg = 90.0
+tolerance_db = 0.01
+tolerance_deg = 0.05
+
+[iq.byp_low.rf]
+offset = 0.75
+tones = [{ frequency = 2.46e9, amplitude = 0.01, phase = 0.3 }]
+
+[iq.byp_low.i]
+offset = 0.0
+tones = [
+    { frequency = 20e6, amplitude = 0.0398107171, phase = 0.2 },
+    { frequency = 2.44e9, amplitude = 0.005, phase = 0.0 },
+]
+
+[iq.byp_low.q]
+offset = 0.0
+tones = [{ frequency = 20e6, amplitude = 0.0393550075, phase = 1.7707963268 }]
+
+# Bypass at -40 dBm: I at -1.8 dB, Q at -2.0 dB and 91 degrees ahead of I
+[iq.byp_small]
+start = 30e-9
+span = 50e-9
+step = 8e-12
+jitter = 0.5
+seed = 22
+rf_hz = 2.46e9
+if_hz = 20e6
+gain_i_db = -1.8
+gain_q_db = -2.0
+phase_deg = 91.0
+tolerance_db = 0.01
+tolerance_deg = 0.05
+
+[iq.byp_small.rf]
+offset = 0.75
+tones = [{ frequency = 2.46e9, amplitude = 0.01, phase = 0.3 }]
+
+[iq.byp_small.i]
+offset = 0.01
+tones = [
+    { frequency = 20e6, amplitude = 0.0081283052, phase = -1.1 },
+    { frequency = 40e6, amplitude = 0.0005, phase = 0.7 },
+]
+
+# -1.1 + 91 degrees
+[iq.byp_small.q]
+offset = -0.01
+tones = [{ frequency = 20e6, amplitude = 0.0079432823, phase = 0.4882496193 }]
+
+# Bypass at 0 dBm: I expands to -1.0 dB (+0.8 dB) and Q falls to -2.6 dB
+# (-0.6 dB), so Q is the more compressed although I moved further
+[iq.byp_large_q_worse]
+start = 30e-9
+span = 50e-9
+step = 8e-12
+jitter = 0.5
+seed = 23
+rf_hz = 2.46e9
+if_hz = 20e6
+gain_i_db = -1.0
+gain_q_db = -2.6
+phase_deg = 90.0
+tolerance_db = 0.01
+tolerance_deg = 0.05
+
+[iq.byp_large_q_worse.rf]
+offset = 0.75
+tones = [{ frequency = 2.46e9, amplitude = 0.01, phase = 0.3 }]
+
+[iq.byp_large_q_worse.i]
+offset = 0.0
+tones = [{ frequency = 20e6, amplitude = 0.0089125094, phase = 0.2 }]
+
+[iq.byp_large_q_worse.q]
+offset = 0.0
+tones = [{ frequency = 20e6, amplitude = 0.0074131024, phase = 1.7707963268 }]
+
+# Bypass at 0 dBm: I falls to -2.5 dB (-0.7 dB) and Q expands to -1.2 dB
+# (+0.8 dB), so I is the more compressed
+[iq.byp_large_i_worse]
+start = 30e-9
+span = 50e-9
+step = 8e-12
+jitter = 0.5
+seed = 24
+rf_hz = 2.46e9
+if_hz = 20e6
+gain_i_db = -2.5
+gain_q_db = -1.2
+phase_deg = 90.0
+tolerance_db = 0.01
+tolerance_deg = 0.05
+
+[iq.byp_large_i_worse.rf]
+offset = 0.75
+tones = [{ frequency = 2.46e9, amplitude = 0.01, phase = 0.3 }]
+
+[iq.byp_large_i_worse.i]
+offset = 0.0
+tones = [{ frequency = 20e6, amplitude = 0.0074989421, phase = 0.2 }]
+
+[iq.byp_large_i_worse.q]
+offset = 0.0
+tones = [{ frequency = 20e6, amplitude = 0.0087096359, phase = 1.7707963268 }]
+
+# 45 ns holds 0.9 of an IF period
+[iq.byp_truncated]
+start = 30e-9
+span = 45e-9
+step = 8e-12
+jitter = 0.5
+seed = 25
+rf_hz = 2.46e9
+if_hz = 20e6
+error = "PeriodError"
+
+[iq.byp_truncated.rf]
+offset = 0.75
+tones = [{ frequency = 2.46e9, amplitude = 0.01, phase = 0.3 }]
+
+[iq.byp_truncated.i]
+offset = 0.0
+tones = [{ frequency = 20e6, amplitude = 0.0081283052, phase = -1.1 }]
+
+[iq.byp_truncated.q]
+offset = 0.0
+tones = [{ frequency = 20e6, amplitude = 0.0079432823, phase = 0.4882496193 }]
+
+# No Q channel
+[iq.byp_missing_q]
+start = 30e-9
+span = 50e-9
+step = 8e-12
+jitter = 0.5
+seed = 26
+columns = ["rf", "i"]
+rf_hz = 2.46e9
+if_hz = 20e6
+error = "RecordError"
+
+[iq.byp_missing_q.rf]
+offset = 0.75
+tones = [{ frequency = 2.46e9, amplitude = 0.01, phase = 0.3 }]
+
+[iq.byp_missing_q.i]
+offset = 0.0
+tones = [{ frequency = 20e6, amplitude = 0.0081283052, phase = -1.1 }]
+
 # Image rejection of a gain imbalance (dB) and phase error (degrees)
 # 10 log10((1 + 2 g cos p + g^2) / (1 - 2 g cos p + g^2)) with g = 10^(dB / 20).
 # With no gain error it is cot^2(p / 2), 35.1616 dB at 2 degrees. The mismatch
@@ -932,3 +1096,74 @@ low = "low"
 high = "q_leading"
 low = "missing_q"
 large = "large_q_worse"
+
+# Bypass bench: the lesser channels are 11.9 dB in low gain and -2.0 dB in
+# bypass, 13.9 dB apart. The imbalance is -1.8 - (-2.0) = 0.2 dB and 91 - 90 = 1
+# degree. Compression is the lower of the two channels' change, here Q's
+# -2.6 - (-2.0) = -0.6 dB, not I's +0.8 dB of expansion.
+[cli.bypass]
+low = "byp_low"
+small = "byp_small"
+large = "byp_large_q_worse"
+rf_hz = 2.46e9
+if_hz = 20e6
+byp_gain_db = -2.0
+lg_gain_db = 11.9
+byp_gain_i_db = -1.8
+byp_gain_q_db = -2.0
+lg_gain_i_db = 12.0
+lg_gain_q_db = 11.9
+byp_below_lg_db = 13.9
+byp_iq_gain_db = 0.2
+byp_iq_phase_deg = 1.0
+byp0_gain_db = -2.6
+byp_compression_db = -0.6
+tolerance = 0.01
+
+# I the more compressed: -2.5 - (-1.8) = -0.7 dB, not Q's +0.8 dB
+[cli.bypass_reversed]
+low = "byp_low"
+small = "byp_small"
+large = "byp_large_i_worse"
+rf_hz = 2.46e9
+if_hz = 20e6
+byp_gain_db = -2.0
+lg_gain_db = 11.9
+byp_gain_i_db = -1.8
+byp_gain_q_db = -2.0
+lg_gain_i_db = 12.0
+lg_gain_q_db = 11.9
+byp_below_lg_db = 13.9
+byp_iq_gain_db = 0.2
+byp_iq_phase_deg = 1.0
+byp0_gain_db = -2.5
+byp_compression_db = -0.7
+tolerance = 0.01
+
+# Each of these must exit nonzero with one line on stderr and nothing on stdout.
+# The defaults plan a 10 MHz IF, of which a 50 ns record holds half a period.
+[cli.bypass_failure.missing_byp0]
+low = "byp_low"
+small = "byp_small"
+
+[cli.bypass_failure.truncated_byp]
+low = "byp_low"
+small = "byp_truncated"
+large = "byp_large_q_worse"
+
+[cli.bypass_failure.no_q_in_byp0]
+low = "byp_low"
+small = "byp_small"
+large = "byp_missing_q"
+
+[cli.bypass_failure.nan_lg]
+low = "byp_low"
+small = "byp_small"
+large = "byp_large_q_worse"
+corrupt_low = "nan"
+
+[cli.bypass_failure.default_plan]
+low = "byp_low"
+small = "byp_small"
+large = "byp_large_q_worse"
+default_plan = true
