@@ -167,7 +167,7 @@ def draw_s11(run):
     if "hg_max_db" not in read_printed(folder / "run.log"):
         raise run_failure(run, "s11 printed no figures")
     try:
-        frequency, (high, low) = read_columns(folder / "s11.txt", 2)
+        frequency, (high, low, bypass) = read_columns(folder / "s11.txt", 3)
     except measure.RecordError as error:
         raise PlotError(f"s11: {error}; run: {run['command']}") from None
 
@@ -175,6 +175,7 @@ def draw_s11(run):
     shade_band(axes)
     axes.plot(frequency / 1e9, high, color="C0", label="high gain")
     axes.plot(frequency / 1e9, low, color="C1", linestyle="--", label="low gain")
+    axes.plot(frequency / 1e9, bypass, color="C2", linestyle=":", label="bypass")
     axes.axhline(-8, color="C3", linewidth=0.8, label="limit, -8 dB")
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("S11 (dB), 50 ohm")
