@@ -200,7 +200,6 @@ reset
 alter vgr dc=0
 tran 2p 150n 0 5p
 let p_sup = -v(vsrc)*i(vsup)
-let p_lg_w = 0
 meas tran p_lg_w avg p_sup from=50n to=150n
 let p_lg_mw = p_lg_w*1e3
 print p_lg_mw
@@ -218,7 +217,6 @@ reset
 alter vgr dc=0
 alter @vrf[sin] = [ 0 0.2 2.45g ]
 tran 2p 150n 0 5p
-let lg10_id_m1_a = 0
 meas tran lg10_id_m1_a avg @l.xdut.xls.lcoil[i] from=50n to=150n
 
 * least headroom over the large record
