@@ -2,8 +2,9 @@
 
 Toubal is a 2.4 GHz direct-conversion receive front-end for a wearable Bluetooth-class radio on SKY130.
 It takes the antenna signal at rfin and delivers the baseband as two differential pairs, I and Q. A
-single-ended cascode LNA with two gain ranges drives the primary of an on-chip balun, and the balun's
-differential secondary drives the pseudo-differential transconductors of a quadrature four-phase mixer.
+single-ended cascode LNA with two gain ranges and a switched bypass path drives the primary of an on-chip
+balun, and the balun's differential secondary drives the pseudo-differential transconductors of a
+quadrature four-phase mixer.
 Each transconductor feeds four switches, one for each LO phase, so exactly one switch of each side conducts
 at a time and no current is shared between I and Q. Resistor-capacitor loads carry the IF into the baseband
 filter. The balun's turns ratio is set for the largest voltage gain, with the loaded tank resistances R1
@@ -15,7 +16,7 @@ and R2 fixed by dampers across each winding.
              |  Ls  +-- M2d (low gain, dump) |   )||(                   +-- loqp: ifqp   loqn: ifqn   |
              +-- Cc3 -- M3 -- Rdeg, M4 -----+   )||( s2 -- M6 --csn--+-- loip: ifin   loin: ifip   +-- ifip ifin
                                            C1, Rd1  C2, Rd2, ct = vbmix  +-- loqp: ifqn   loqn: ifqp       ifqp ifqn
- gr, en --> bias: constant-gm reference, start-up, enable, range gates --> vb, vb3, vbmix, vblo, vbp, hg, hgb
+ gr, byp, en --> bias: constant-gm reference, start-up, enable, range decode --> vb, vb3, vbs, vbmix, vblo, vbp, hg, hgb, bp
 ```
 
 ## Pins
@@ -27,11 +28,12 @@ and R2 fixed by dampers across each winding.
 | ifip, ifin | I output, differential, for a baseband input of 10 kohm differential and 0.5 pF each side |
 | ifqp, ifqn | Q output, differential, loaded like I; Q leads I by 90 degrees for an RF above the LO |
 | gr | gain range: high for high gain; a weak pull-down gives low gain when the pin floats |
+| byp | bypass range, CMOS: high selects the bypass path whatever gr says; a weak pull-down keeps it off when the pin floats |
 | en | enable: high is on; a weak pull-down keeps the IP off when the pin floats |
 | vdd | 1.62 to 1.98 V, through a bond wire of about 1 nH; the IP holds 21.6 pF of MIM decoupling, half of it damped by series poly resistors |
 | vss | ground, returned to the board through its own down-bonds (every bench puts 0.2 nH and 0.05 ohm in series) |
 
-Toubal has no clocked logic. gr and en drive static CMOS gates inside the bias cell, which every bench
+Toubal has no clocked logic. gr, byp and en drive static CMOS gates inside the bias cell, which every bench
 simulates as transistors, so the specification's clauses on logic benches, Icarus reset tests, the
 OpenROAD flow and logic faults have nothing to apply to.
 
@@ -105,9 +107,9 @@ the lesser of the two.
 | I/Q phase error over 30 mismatch samples, 3 sigma (degrees) | within 3 | -0.128 to 0.063 | | | | transistors |
 | IF offset over 50 mismatch samples, 3 sigma, worse channel (mV) | stretch, within 20 | -8.62 to 9.15 | | | | transistors |
 
-Supply power is a row at tt only, in high gain. The low-gain power of 20.74 mW at tt is over the 20 mW
-that the bypass range's plan sets for it, and it stays on signoff/pending until that work. The I/Q
-mismatch samples give an image rejection of 50.4 to 74.2 dB on a 20 MHz IF, and both mismatch
+Supply power is a row at tt only: at most 20 mW in high gain and in low gain, and at most 8 mW in
+bypass. The table's low-gain power at tt (20.74 mW) comes from the circuit before the bypass range.
+The I/Q mismatch samples give an image rejection of 50.4 to 74.2 dB on a 20 MHz IF, and both mismatch
 benches simulate the mixer alone (bias, mixer_io, the extracted core and the balun driven from the
 LNA's side).
 
@@ -158,11 +160,11 @@ CI runs `.ci/run`, which installs what it needs and calls `make test`.
 | folder | contents |
 |---|---|
 | cells/ | one leaf block a file, and toubal_rx.spice, the top level that the benches include |
-| benches/ | ngspice testbenches: conv, s11, noise, stab, startup, ringdown, replica, ratio, offset and iq_mismatch (the mixer alone over mismatch), twotone, gainsweep (for the plots) and mixer_core (the core alone), and in benches/model/ the model bench's block and model decks |
+| benches/ | ngspice testbenches: conv, bypass, s11, noise, stab, startup, ringdown, replica, ratio, offset and iq_mismatch (the mixer alone over mismatch), twotone, gainsweep (for the plots) and mixer_core (the core alone), and in benches/model/ the model bench's block and model decks |
 | model/ | toubal_fe.va, the Verilog-A model of the whole front-end |
 | layout/ | mixer_core.py, the gdstk script that draws the mixer core |
 | toubal/ | the FFT gain, I/Q and IIP3 measurement (measure.py), the extracted core's pair capacitances (capdiff.py), the model fit (fit.py) and model bench (modelbench.py), the gm/ID sweep (gmid.py), the two-tone, crossing and model check runs, and the datasheet's plots and tables |
-| tests/ | pytest, with its inputs in tests/cases/, and the planted faults in tests/faults/ that `signoff run` applies to a copy (one pair of switches on crossed LO phases in the schematic and layout alike, caught on the core's own gain row; loqp and loqn crossed in the core, caught on the signed I/Q phase; inverted gain-range decode, caught on the gain step and on the fitted model's own gain step; one switch unit's gate on the wrong LO phase in the layout only, caught by LVS) |
+| tests/ | pytest, with its inputs in tests/cases/, and the planted faults in tests/faults/ that `signoff run` applies to a copy (one pair of switches on crossed LO phases in the schematic and layout alike, caught on the core's own gain row; loqp and loqn crossed in the core, caught on the signed I/Q phase; inverted gain-range decode, caught on the gain step and on the fitted model's own gain step; bypass decode that ignores byp, caught on the bypass gain; one switch unit's gate on the wrong LO phase in the layout only, caught by LVS) |
 | signoff/ | toubal.toml, mixer_core.toml, the locked limits copy and the pending list |
 | doc/ | datasheet.rst (the user's datasheet, with generated tables and plots in plots/), design_review.rst (review findings and what answers them), notes.rst (design failures), model.rst (the Verilog-A model and its fit), noise.rst (the cascade noise estimate), twotone.rst and crossings.rst (generated records) and the layout picture |
 
