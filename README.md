@@ -43,8 +43,9 @@ OpenROAD flow and logic faults have nothing to apply to.
 |---|---|---|
 | SPICE schematic | cells/, one block a file, with cells/toubal_rx.spice as the top level | hand-written |
 | four-phase mixer core layout | layout/mixer_core.py (gdstk), drawn into build/gds/mixer_core.gds and doc/mixer_core_layout.png | `make layout` |
-| LNA core layout | layout/lna_core.py (gdstk), drawn into build/gds/lna_core.gds and doc/lna_core_layout.png, signed off alone by signoff/lna_core.toml; the benches of signoff/toubal.toml still simulate the LNA core's schematic | `make layout` |
-| extracted mixer core | the Magic extraction of that GDS (capacitance only), which every bench simulates in place of the core's schematic | `signoff run` |
+| LNA core layout | layout/lna_core.py (gdstk), drawn into build/gds/lna_core.gds and doc/lna_core_layout.png, signed off alone by signoff/lna_core.toml | `make layout` |
+| extracted cores | the Magic extractions of both GDS files (capacitance only), which every bench simulates in place of the cores' schematics | `signoff run` |
+| xschem symbol | xschem/toubal_rx.sym, with the testbench xschem/toubal_rx_tb.sch that pytest netlists in batch mode and simulates at tt (tests/test_symbol.py) | hand-written |
 | Verilog-A model | model/toubal_fe.va, compiled into build/model/toubal_fe.osdi, with its parameters fitted at each corner by the model bench | `make model`, then the model bench |
 | datasheet | doc/datasheet.rst, with tables and plots generated from the benches | `make datasheet`, `make plots` |
 
@@ -134,21 +135,23 @@ extracted capacitance between the two nets of a differential pair is 0.164 fF, o
 
 ## Using the checks
 
-You need ngspice 45, Magic, netgen and KLayout (with its Python module in `$PYTHON_EXE` or `python3`),
+You need ngspice 45, xschem, Magic, netgen and KLayout (with its Python module in `$PYTHON_EXE` or `python3`),
 the SKY130 kit under `PDK_ROOT` (sky130A), Python 3 with venv, GNU make, patch and the project's
 sign-off tool `signoff`, which must be on `PATH`. Only a run whose last line reads `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
 | command | what it does |
 |---|---|
-| `make test` | the test command: builds the Python environment, sweeps the gm/ID tables, draws the mixer core and the LNA core, compiles the model, runs pytest, prints signoff/pending and runs `signoff run` on every configuration in signoff/, four simulations at once; `.ci/run` prints its CPU and wall time and fails over 100 CPU-minutes |
-| `make layout` | draws the mixer core into build/gds/mixer_core.gds and doc/mixer_core_layout.png |
+| `make test` | the test command: builds the Python environment, sweeps the gm/ID tables, draws the mixer core and the LNA core, compiles the model, runs pytest, prints signoff/pending and runs `signoff run` on every configuration in signoff/, four simulations at once; `.ci/run` prints its CPU and wall time against a budget of 100 CPU-minutes, a benchmark figure that fails no run |
+| `make layout` | draws the mixer core and the LNA core into build/gds/ and their pictures into doc/ |
 | `make sim` | runs the conv bench at tt and prints the conversion gain in both ranges |
 | `make model` | compiles the Verilog-A model (model/toubal_fe.va) with OpenVAF into build/model/toubal_fe.osdi |
 | `make modelcheck` | runs the model's decks with known cards against the model's formulas (doc/model.rst, not part of CI) |
 | `make gmid` | sweeps nfet_01v8 and pfet_01v8 into build/gmid/ (gm/ID, ID/W, gm/gds and fT against VGS) |
 | `make pytest` | the measurement tests |
 | `make twotone` | the transistor two-tone at tt in both ranges and at the other corners in high gain, recorded in doc/twotone.rst (not part of CI) |
+| `make modes` | the IF gain against time after each range change under a -40 dBm tone at tt and ss_cold, recorded in doc/modes.rst (not part of CI) |
+| `make iip2` | the second-order intercept at rfin in high gain over 10 fixed-seed mismatch samples at tt, recorded in doc/iip2.rst (not part of CI) |
 | `make crossings` | the benches at the crossings, recorded in doc/crossings.rst (not part of CI) |
 | `make plots` | runs the benches at tt and draws the datasheet's plots into doc/plots/ (not part of CI) |
 | `make datasheet` | runs every bench at the four corners, and the mismatch benches with their samples at tt, and writes the datasheet's generated tables (not part of CI); `python -m toubal.datasheet --run FOLDER` writes them from an earlier run |
