@@ -4,7 +4,7 @@ Toubal LNA core transconductance, core alone, high gain
 .param lvss=0.2n rvss=0.05
 
 * bias of the top level at tt, which each corner's params replace
-.param vb=0.752 vb3=1.009 vbs=0.234
+.param vb=0.736 vb3=1.009 vbs=0.234
 
 * supply on the die, ground return through its own bond
 vsup vdd vss_chip {vdd}

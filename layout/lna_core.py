@@ -30,10 +30,11 @@ M1_SIDE_BAR = (0.2, 0.5)
 
 # M1 row below, the cascodes and switches above
 # M1 is centred under the gap between M2d and M2, so that d1 rises to both through the same met2.
+# The gap between the rows holds both gate bands and the tap strip halfway between them.
 M1_FINGER_W = 10.0
 UPPER_FINGER_W = 20.0
-UPPER_Y = 13.0
-TAP_STRIP_Y = 6.5
+ROW_GAP = 3.0
+UPPER_Y = M1_FINGER_W + ROW_GAP
 
 # devices of the upper row, left to right
 # name, fingers, finger width, length, gate, first and second column nets, lower and upper strip nets
@@ -232,11 +233,15 @@ def draw(gds_path):
     drawing.rect(MET2, row["xmpu3"].right, d3_bottom, row["xm4"].x, d3_top)
     drawing.rect(MET2, row["xm4"].right, d3_bottom, row["xm3"].x, d3_top)
 
-    # drop g1 from M1's gate hold onto M1's upper strap
+    # drop g1 from M1's gate hold to the height of M1's upper strap
     hold = row["xmshg"]
     drawing.rect(MET2, hold.x - STRIP_OVERHANG, m1.upper_contact - 0.2, hold.right + STRIP_OVERHANG,
                  hold.strips["g1"][1])
     drawing.via_row(hold.centre, m1.upper_contact, 2)
+
+    # run g1 on met1 to M1's side bar, since M1 is narrower than the upper row
+    drawing.rect(MET1, hold.centre, m1.upper_contact - STRAP_HALF, m1.x - M1_SIDE_BAR[0],
+                 m1.upper_contact + STRAP_HALF)
 
     # carry hgb4 from M4's strap to the source switch's on met2, under M3's strap
     contact = row["xm4"].lower_contact
@@ -251,16 +256,17 @@ def draw(gds_path):
     ring_right = box[1][0] + RING_GAP + RING_W
     ring_top = box[1][1] + RING_GAP + RING_W
     drawing.guard_ring(ring_left, ring_bottom, ring_right, ring_top)
-    tap_bottom = TAP_STRIP_Y - RING_W / 2
-    tap_top = TAP_STRIP_Y + RING_W / 2
+    tap_y = (m1.top + UPPER_Y) / 2
+    tap_bottom = tap_y - RING_W / 2
+    tap_top = tap_y + RING_W / 2
     drawing.rect(TAP, ring_left, tap_bottom, ring_right, tap_top)
     drawing.rect(PSDM, ring_left - 0.125, tap_bottom - 0.125, ring_right + 0.125, tap_top + 0.125)
     drawing.rect(LI, ring_left, tap_bottom, ring_right, tap_top)
     drawing.rect(MET1, ring_left, tap_bottom, ring_right, tap_top)
     for cx in cut_row(ring_left + RING_W + 0.12, ring_right - RING_W - 0.12, LICON_PITCH):
-        drawing.square(LICON, cx, TAP_STRIP_Y, CUT)
+        drawing.square(LICON, cx, tap_y, CUT)
     for cx in cut_row(ring_left + RING_W + 0.12, ring_right - RING_W - 0.12, MCON_PITCH):
-        drawing.square(MCON, cx, TAP_STRIP_Y, CUT)
+        drawing.square(MCON, cx, tap_y, CUT)
     drawing.label("vss", ring_left + RING_W / 2, (ring_bottom + ring_top) / 2)
 
     # take the shunts' and the source switch's vss strips to the ring sides
