@@ -50,6 +50,19 @@ xdut rfin loip loqp loin loqn ifip ifin ifqp ifqn gr byp en vdd_chip vss_chip to
 define mu(s11, s12, s21, s22) (1 - mag(s11)^2) / (mag(s22 - conj(s11)*(s11*s22 - s12*s21)) + mag(s12*s21))
 set bias_ok = 1
 
+* check the high-gain operating point
+* A dead reference loop would still give S-parameters, so mu is printed only when iref and M1 sit
+* within a factor of two of their design values (20 uA, 4 mA) in both ranges. M1's current is the
+* degeneration coil's, which reads right only after an operating point, not after a sweep.
+echo "stab: high gain operating point"
+op
+let iref_ua = @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]*1e6
+let id_m1_ma = @l.xdut.xls.lcoil[i]*1e3
+print iref_ua id_m1_ma
+if iref_ua < 10 or iref_ua > 40 or id_m1_ma < 2 or id_m1_ma > 8
+  set bias_ok = 0
+end
+
 * sweep high gain
 * The log sweep starts and ends exactly on 0.1 and 10 GHz, and 2.45 GHz gets its own one-point run.
 echo "stab: high gain S-parameters, 0.1 to 10 GHz"
@@ -61,25 +74,22 @@ let mu_high = mu_sweep[length(mu_sweep) - 1]
 let mu_least = vecmin(mu_sweep)
 let f_least_ghz = vecmax(real(frequency)*(mu_sweep eq mu_least))/1e9
 
-* check the high-gain operating point
-* The device queries read the operating point that the sweep itself solved. A dead reference loop
-* would still give S-parameters, so mu is printed only when iref and M1 sit within a factor of two
-* of their design values (20 uA, 4 mA) in both ranges.
-let iref_ua = @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]*1e6
-let id_m1_ma = @l.xdut.xls.lcoil[i]*1e3
-print iref_ua id_m1_ma
-if iref_ua < 10 or iref_ua > 40 or id_m1_ma < 2 or id_m1_ma > 8
-  set bias_ok = 0
-end
-
 * find mu at 2.45 GHz
 sp lin 1 2.45g 2.45g
 set hg_mid = $curplot
 let mu_mid = mu(s_1_1, s_1_2, s_2_1, s_2_2)
 
 * sweep low gain
-echo "stab: low gain S-parameters, 0.1 to 10 GHz"
 alter vgr dc=0
+echo "stab: low gain operating point"
+op
+let iref_lg_ua = @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]*1e6
+let id_m1_lg_ma = @l.xdut.xls.lcoil[i]*1e3
+print iref_lg_ua id_m1_lg_ma
+if iref_lg_ua < 10 or iref_lg_ua > 40 or id_m1_lg_ma < 2 or id_m1_lg_ma > 8
+  set bias_ok = 0
+end
+echo "stab: low gain S-parameters, 0.1 to 10 GHz"
 sp dec 100 0.1g 10g
 set lg_sweep = $curplot
 let mu_sweep = mu(s_1_1, s_1_2, s_2_1, s_2_2)
@@ -87,14 +97,6 @@ let mu_low = mu_sweep[0]
 let mu_high = mu_sweep[length(mu_sweep) - 1]
 let mu_least = vecmin(mu_sweep)
 let f_least_ghz = vecmax(real(frequency)*(mu_sweep eq mu_least))/1e9
-
-* check the low-gain operating point
-let iref_lg_ua = @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id]*1e6
-let id_m1_lg_ma = @l.xdut.xls.lcoil[i]*1e3
-print iref_lg_ua id_m1_lg_ma
-if iref_lg_ua < 10 or iref_lg_ua > 40 or id_m1_lg_ma < 2 or id_m1_lg_ma > 8
-  set bias_ok = 0
-end
 
 * find mu at 2.45 GHz
 sp lin 1 2.45g 2.45g
