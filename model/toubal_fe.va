@@ -3,9 +3,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module toubal_fe(rfin, loip, loqp, loin, loqn, gr, ifip, ifin, ifqp, ifqn, vdd, vss);
-    inout rfin, loip, loqp, loin, loqn, gr, ifip, ifin, ifqp, ifqn, vdd, vss;
-    electrical rfin, loip, loqp, loin, loqn, gr, ifip, ifin, ifqp, ifqn, vdd, vss;
+module toubal_fe(rfin, loip, loqp, loin, loqn, gr, byp, ifip, ifin, ifqp, ifqn, vdd, vss);
+    inout rfin, loip, loqp, loin, loqn, gr, byp, ifip, ifin, ifqp, ifqn, vdd, vss;
+    electrical rfin, loip, loqp, loin, loqn, gr, byp, ifip, ifin, ifqp, ifqn, vdd, vss;
     electrical inner, noisy, sec;
 
     // input network
@@ -18,12 +18,15 @@ module toubal_fe(rfin, loip, loqp, loin, loqn, gr, ifip, ifin, ifqp, ifqn, vdd, 
     // input noise, one a range
     parameter real en_hg = 0 from [0:1e-6];
     parameter real en_lg = 0 from [0:1e-6];
+    parameter real en_byp = 0 from [0:1e-6];
 
     // LNA, one gain and cubic term a range
     parameter real a_hg = 10 from (0:1e4];
     parameter real a3_hg = 0 from [-1e6:1e6];
     parameter real a_lg = 2 from (0:1e4];
     parameter real a3_lg = 0 from [-1e6:1e6];
+    parameter real a_byp = 0.3 from (0:1e4];
+    parameter real a3_byp = 0 from [-1e6:1e6];
 
     // mixer, switching and IF loads
     parameter real g_mix = 0.02 from (0:10];
@@ -35,7 +38,7 @@ module toubal_fe(rfin, loip, loqp, loin, loqn, gr, ifip, ifin, ifqp, ifqn, vdd, 
     parameter real cl = 4.5e-12 from [0:1e-9];
     parameter real in_if = 0 from [0:1e-6];
 
-    real x, sel, gain, cubic, en, v, i_rf, s_ip, s_qp, s_in, s_qn;
+    real x, sel, bypass, gain, cubic, en, v, i_rf, s_ip, s_qp, s_in, s_qn;
 
     analog begin
         // Load rfin, without noise
@@ -43,10 +46,12 @@ module toubal_fe(rfin, loip, loqp, loin, loqn, gr, ifip, ifin, ifqp, ifqn, vdd, 
         I(inner, vss) <+ V(inner, vss)/rin + cin*ddt(V(inner, vss));
 
         // Select the range
+        // byp high overrides gr, with the same smooth blend
         sel = 0.5*(1 + tanh((V(gr, vss) - 0.5*V(vdd, vss))/0.02));
-        gain = sel*a_hg + (1 - sel)*a_lg;
-        cubic = sel*a3_hg + (1 - sel)*a3_lg;
-        en = sel*en_hg + (1 - sel)*en_lg;
+        bypass = 0.5*(1 + tanh((V(byp, vss) - 0.5*V(vdd, vss))/0.02));
+        gain = bypass*a_byp + (1 - bypass)*(sel*a_hg + (1 - sel)*a_lg);
+        cubic = bypass*a3_byp + (1 - bypass)*(sel*a3_hg + (1 - sel)*a3_lg);
+        en = bypass*en_byp + (1 - bypass)*(sel*en_hg + (1 - sel)*en_lg);
 
         // Add the input noise to x
         V(noisy, vss) <+ V(rfin, vss) + white_noise(en*en, "en");

@@ -27,14 +27,18 @@ NOISE_FIGURE_DB = 2.4
 OUTPUT_NOISE_A = 1e-11
 
 # Known cards, one with each sign of input reactance
-BASE = {"en_hg": 0.0, "en_lg": 0.0, "a_hg": 10.0, "a3_hg": -2.0, "a_lg": 2.0, "a3_lg": -1.0,
-        "g_mix": 0.02, "b3": -0.8, "v_th": 0.4, "v_sw": 0.1, "i_dc": 5e-4, "rl": 860.0,
-        "cl": 4.5e-12, "in_if": 0.0}
+BASE = {"en_hg": 0.0, "en_lg": 0.0, "en_byp": 0.0, "a_hg": 10.0, "a3_hg": -2.0, "a_lg": 2.0,
+        "a3_lg": -1.0, "a_byp": 0.4, "a3_byp": -0.5, "g_mix": 0.02, "b3": -0.8, "v_th": 0.4,
+        "v_sw": 0.1, "i_dc": 5e-4, "rl": 860.0, "cl": 4.5e-12, "in_if": 0.0}
 CARDS = {
     "inductive": {**BASE, **fit.input_network(48.0, 12.0)},
     "capacitive": {**BASE, **fit.input_network(45.0, -20.0)},
 }
-CARDS["linear"] = {**CARDS["inductive"], "a3_hg": 0.0, "a3_lg": 0.0, "b3": 0.0}
+CARDS["linear"] = {**CARDS["inductive"], "a3_hg": 0.0, "a3_lg": 0.0, "a3_byp": 0.0, "b3": 0.0}
+
+# Control levels of each range; bypass is set with gr high, which it must override
+CONTROLS = {"hg": {"gain_range": 1, "bypass": 0}, "lg": {"gain_range": 0, "bypass": 0},
+            "byp": {"gain_range": 1, "bypass": 1}}
 
 # Header with only what the model decks read
 HEADER = ".option seed=1 reltol=1e-4\n.temp 27\n.param vdd=1.8\n"
@@ -55,6 +59,7 @@ NOISE_DECK = """Toubal front-end model, noise check
 
 vsup vdd 0 {vdd}
 vgr gr 0 {vdd*gain_range}
+vbyp byp 0 {vdd*bypass}
 
 * RF source, noiseless 50 ohm
 vrf rfs 0 dc 0 ac 1
@@ -75,7 +80,7 @@ rbbq ifqp ifqn 10k noisy=0
 cbbqp ifqp 0 0.5p
 cbbqn ifqn 0 0.5p
 
-nfe rfin loip loqp loin loqn gr ifip ifin ifqp ifqn vdd 0 toubal_fe_fit
+nfe rfin loip loqp loin loqn gr byp ifip ifin ifqp ifqn vdd 0 toubal_fe_fit
 
 .control
 noise v(ifip,ifin) vrf lin 1 {frequency} {frequency}
@@ -122,35 +127,35 @@ def run_deck(out, name, deck, card, parameters):
     return folder
 
 
-def check_tone(out, name, card_name, gain_range):
+def check_tone(out, name, card_name, range_name):
     """fe_tone's conversion gain in I and Q against the cascade of the model's own terms."""
     card = CARDS[card_name]
-    folder = run_deck(out, name, "fe_tone.sp", card, {"gain_range": gain_range})
+    folder = run_deck(out, name, "fe_tone.sp", card, CONTROLS[range_name])
     record = folder / "fe_tone.txt"
 
     # Predict from the amplitude that the record holds at rfin
     time, (rf,) = measure.read_record(record, [measure.RF_VECTOR])
     amplitude, = measure.amplitudes(time, rf, [TONE_RF_HZ])
     c1 = fit.lo_fundamental(card["v_sw"], card["v_th"], period=TONE_LO_PERIOD_S)
-    expected = fit.conversion_gain_db(card, gain_range, amplitude, c1)
+    expected = fit.conversion_gain_db(card, range_name, amplitude, c1)
     return [(name, f"gain_{channel}_db",
              fit.channel_gain_db(record, channel, TONE_RF_HZ, fit.IF_HZ), expected,
              GAIN_TOLERANCE_DB) for channel in CHANNELS]
 
 
-def two_tone(out, name, card_name, gain_range, pin_dbm):
+def two_tone(out, name, card_name, range_name, pin_dbm):
     folder = run_deck(out, name, "fe_twotone.sp", CARDS[card_name],
-                      {"gain_range": gain_range, "pin_dbm": pin_dbm})
+                      {**CONTROLS[range_name], "pin_dbm": pin_dbm})
     record = folder / "fe_twotone.txt"
     return {channel: fit.two_tone_levels(record, fit.F1_HZ, F2_HZ, LO_HZ, channel)
             for channel in CHANNELS}
 
 
-def check_two_tone(out, name, card_name, gain_range, pin_dbm):
+def check_two_tone(out, name, card_name, range_name, pin_dbm):
     """fe_twotone's IIP3 in I and Q against the cascade, and the IM3 floor of a linear card."""
-    channels = two_tone(out, name, card_name, gain_range, pin_dbm)
-    floors = two_tone(out, name + "_floor", "linear", gain_range, pin_dbm)
-    expected = fit.cascade_iip3_dbm(CARDS[card_name], gain_range)
+    channels = two_tone(out, name, card_name, range_name, pin_dbm)
+    floors = two_tone(out, name + "_floor", "linear", range_name, pin_dbm)
+    expected = fit.cascade_iip3_dbm(CARDS[card_name], range_name)
     products = ("2f1-f2", "2f2-f1")
     rows = []
     for channel, levels in channels.items():
@@ -166,12 +171,12 @@ def check_two_tone(out, name, card_name, gain_range, pin_dbm):
     return rows
 
 
-def check_noise(out, name, card_name, gain_range):
+def check_noise(out, name, card_name, range_name):
     """Noise figure of a card whose input noise is fitted to NOISE_FIGURE_DB, at 2.45 GHz."""
     card = dict(CARDS[card_name])
-    card["en_hg" if gain_range else "en_lg"] = fit.input_noise(NOISE_FIGURE_DB, card)
+    card[f"en_{range_name}"] = fit.input_noise(NOISE_FIGURE_DB, card)
     deck = NOISE_DECK.replace("{frequency}", "2.45g")
-    folder = run_deck(out, name, deck, card, {"gain_range": gain_range})
+    folder = run_deck(out, name, deck, card, CONTROLS[range_name])
     measured = fit.read_scalars(folder / "deck.log", ["nf"])["nf"]
     return [(name, "nf_db", measured, NOISE_FIGURE_DB, NOISE_TOLERANCE_DB)]
 
@@ -180,7 +185,7 @@ def check_output_noise(out, name, card_name):
     """IF density of in_if alone at 10 MHz against sqrt(2) in_if times one side's load."""
     card = {**CARDS[card_name], "in_if": OUTPUT_NOISE_A}
     deck = NOISE_DECK.replace("{frequency}", "10meg")
-    folder = run_deck(out, name, deck, card, {"gain_range": 1})
+    folder = run_deck(out, name, deck, card, CONTROLS["hg"])
     measured = fit.read_scalars(folder / "deck.log", ["out_nv"])["out_nv"]
     expected = 1e9 * math.sqrt(2) * OUTPUT_NOISE_A * abs(fit.side_impedance(card["rl"], card["cl"]))
     return [(name, "out_nv", measured, expected, 0.01 * expected)]
@@ -198,12 +203,15 @@ def main(argv=None):
     # Run every check, then judge
     try:
         rows = []
-        rows += check_tone(out, "tone_hg", "inductive", 1)
-        rows += check_tone(out, "tone_lg", "capacitive", 0)
-        rows += check_two_tone(out, "twotone_hg", "inductive", 1, -40)
-        rows += check_two_tone(out, "twotone_lg", "capacitive", 0, -30)
-        rows += check_noise(out, "noise_hg", "inductive", 1)
-        rows += check_noise(out, "noise_lg", "capacitive", 0)
+        rows += check_tone(out, "tone_hg", "inductive", "hg")
+        rows += check_tone(out, "tone_lg", "capacitive", "lg")
+        rows += check_tone(out, "tone_byp", "capacitive", "byp")
+        rows += check_two_tone(out, "twotone_hg", "inductive", "hg", -40)
+        rows += check_two_tone(out, "twotone_lg", "capacitive", "lg", -30)
+        rows += check_two_tone(out, "twotone_byp", "capacitive", "byp", -5)
+        rows += check_noise(out, "noise_hg", "inductive", "hg")
+        rows += check_noise(out, "noise_lg", "capacitive", "lg")
+        rows += check_noise(out, "noise_byp", "capacitive", "byp")
         rows += check_output_noise(out, "noise_out", "inductive")
     except (CheckError, measure.MeasureError, fit.FitError) as error:
         print(f"modelcheck: error: {error}", file=sys.stderr)

@@ -14,8 +14,9 @@ rbond vbond vdd_chip 0.2
 * transistor decks' ground bond inside them, so the model's vss is the bench ground.
 vgnd vss_chip 0 dc 0
 
-* gain range
+* gain range and bypass
 vgr gr 0 {vdd*gain_range}
+vbyp byp 0 {vdd*bypass}
 
 * RF tone at 2.45 GHz, -40 dBm available from 50 ohm
 vrf rfs 0 dc 0 sin(0 6.325m 2.45g)
@@ -40,7 +41,7 @@ rbbq ifqp ifqn 10k
 cbbqp ifqp vss_chip 0.5p
 cbbqn ifqn vss_chip 0.5p
 
-nfe rfin loip loqp loin loqn gr ifip ifin ifqp ifqn vdd_chip vss_chip toubal_fe_fit
+nfe rfin loip loqp loin loqn gr byp ifip ifin ifqp ifqn vdd_chip vss_chip toubal_fe_fit
 
 .control
 set wr_vecnames

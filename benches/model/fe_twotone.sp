@@ -18,8 +18,9 @@ rbond vbond vdd_chip 0.2
 * transistor decks' ground bond inside them, so the model's vss is the bench ground.
 vgnd vss_chip 0 dc 0
 
-* gain range
+* gain range and bypass
 vgr gr 0 {vdd*gain_range}
+vbyp byp 0 {vdd*bypass}
 
 * RF tones at 2.455 and 2.4575 GHz
 vrf1 rfs rfm dc 0 sin(0 {tone_emf} 2.455g)
@@ -46,7 +47,7 @@ rbbq ifqp ifqn 10k
 cbbqp ifqp vss_chip 0.5p
 cbbqn ifqn vss_chip 0.5p
 
-nfe rfin loip loqp loin loqn gr ifip ifin ifqp ifqn vdd_chip vss_chip toubal_fe_fit
+nfe rfin loip loqp loin loqn gr byp ifip ifin ifqp ifqn vdd_chip vss_chip toubal_fe_fit
 
 .control
 set wr_vecnames
