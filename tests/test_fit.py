@@ -113,22 +113,23 @@ def test_input_noise_of_matched_input():
 # Card and cascade
 
 def card_parameters(**changes):
-    parameters = {"rin": 50.0, "lin": 0.0, "cin": 0.0, "en_hg": 0.0, "en_lg": 0.0, "a_hg": 10.0,
-                  "a3_hg": 0.0, "a_lg": 2.0, "a3_lg": 0.0, "g_mix": 0.02, "b3": -0.01,
-                  "v_th": 0.4, "v_sw": 0.1, "i_dc": 1e-3, "rl": 860.0, "cl": 4.5e-12,
-                  "in_if": 1e-11}
+    parameters = {"rin": 50.0, "lin": 0.0, "cin": 0.0, "en_hg": 0.0, "en_lg": 0.0,
+                  "en_byp": 0.0, "a_hg": 10.0, "a3_hg": 0.0, "a_lg": 2.0, "a3_lg": 0.0,
+                  "a_byp": 0.3, "a3_byp": 0.0, "g_mix": 0.02, "b3": -0.01, "v_th": 0.4,
+                  "v_sw": 0.1, "i_dc": 1e-3, "rl": 860.0, "cl": 4.5e-12, "in_if": 1e-11}
     parameters.update(changes)
     return parameters
 
 
 def test_model_card():
-    card = fit.model_card(card_parameters(a3_hg=-2.0))
+    card = fit.model_card(card_parameters(a3_hg=-2.0, a3_byp=0.25))
     assert card.startswith(".model toubal_fe_fit toubal_fe (rin=50 ")
-    assert " a3_hg=-2 " in card and card.endswith(")\n")
+    assert " a3_hg=-2 " in card and " a_byp=0.3 a3_byp=0.25 " in card and card.endswith(")\n")
 
 
 @pytest.mark.parametrize("changes", [{"rl": 0.0}, {"cin": -1e-12}, {"g_mix": math.nan},
-                                     {"en_hg": 1.0}, {"in_if": -1e-12}])
+                                     {"en_hg": 1.0}, {"in_if": -1e-12}, {"a_byp": 0.0},
+                                     {"a3_byp": 2e6}, {"en_byp": -1e-9}])
 def test_model_card_rejects_range(changes):
     with pytest.raises(fit.FitError, match="outside"):
         fit.model_card(card_parameters(**changes))
@@ -144,9 +145,21 @@ def test_model_card_rejects_missing_and_unknown():
 def test_cascade_iip3():
     # c3 -1 on a 50 ohm match: X 1.1547 V, EMF 2.3094 V, 13.33 mW
     parameters = card_parameters(a3_hg=0.0, b3=-0.01)
-    assert fit.cascade_iip3_dbm(parameters, 1, pad=0.0) == pytest.approx(
+    assert fit.cascade_iip3_dbm(parameters, "hg", pad=0.0) == pytest.approx(
         10 * math.log10(4 / 3 * 4 / 400 / 1e-3), abs=1e-6)
-    assert fit.cascade_iip3_dbm(parameters, 1, pad=0.0) == pytest.approx(11.249, abs=1e-3)
+    assert fit.cascade_iip3_dbm(parameters, "hg", pad=0.0) == pytest.approx(11.249, abs=1e-3)
+
+
+def test_cascade_iip3_of_bypass():
+    # c3 -0.25 + -1 x 0.5^2 = -0.5 on a 50 ohm match: X 1.633 V, EMF 3.266 V, 26.67 mW
+    parameters = card_parameters(a_byp=0.5, a3_byp=-0.25, b3=-1.0)
+    assert fit.cascade_iip3_dbm(parameters, "byp", pad=0.0) == pytest.approx(
+        10 * math.log10(8 / 3 * 4 / 400 / 1e-3), abs=1e-6)
+
+
+def test_range_terms_reject_unknown_range():
+    with pytest.raises(fit.FitError, match="no range"):
+        fit.range_terms(card_parameters(), 1)
 
 
 # Two-tone block fits
@@ -250,6 +263,76 @@ def test_two_tone_fit_rejects_wrong_vector(tmp_path):
     path = two_tone_record(tmp_path / "lna.txt", 10.0, -5.0, 0.01)
     with pytest.raises(fit.FitError, match="no vector"):
         fit.fit_two_tone(path, "sec_diff", "if_diff", fit.F1_HZ, F2_HZ, shift_hz=LO_HZ)
+
+
+# Bypass range referred to the model's input network
+
+BYPASS_GAIN = 0.32
+BYPASS_ZIN = complex(80.0, -30.0)
+MODEL_ZIN = complex(36.0, 3.4)
+MIXER_CUBIC = -1.5
+
+
+def pin_transfer(impedance):
+    """V(rfin) over the EMF of the 50 ohm source, with the 150 fF pad across the pin."""
+    pad = 1 / (1j * 2 * np.pi * fit.F1_HZ * 150e-15)
+    shunt = impedance * pad / (impedance + pad)
+    return abs(shunt / (50 + shunt))
+
+
+@pytest.mark.parametrize("cubic", [-0.2, 0.2])
+def test_bypass_fit_refers_gain_and_cubic(tmp_path, cubic):
+    path = two_tone_record(tmp_path / "bypass.txt", BYPASS_GAIN, cubic, 0.15)
+    block = fit.fit_two_tone(path, "rf_pin", "sec_diff", fit.F1_HZ, F2_HZ)
+    network = fit.input_network(MODEL_ZIN.real, MODEL_ZIN.imag)
+    bypass = fit.refer_to_network(block.gain, block.ratio, complex(MIXER_CUBIC), MIXER_CUBIC,
+                                  BYPASS_ZIN.real, BYPASS_ZIN.imag, network)
+    rho = pin_transfer(BYPASS_ZIN) / pin_transfer(MODEL_ZIN)
+    print(f"bypass: block gain {block.gain:.5g}, cubic {block.cubic:.5g}; referred A "
+          f"{bypass.gain:.5g}, a3 {bypass.cubic:.5g}, rho {rho:.5f}")
+    assert block.gain == pytest.approx(BYPASS_GAIN, rel=1e-3)
+    assert block.cubic == pytest.approx(cubic, rel=0.02)
+    assert bypass.transfer_db == pytest.approx(20 * math.log10(rho), abs=1e-6)
+    assert bypass.gain == pytest.approx(BYPASS_GAIN * rho, rel=1e-3)
+    assert bypass.cubic == pytest.approx(cubic * rho**2, rel=0.02)
+
+    # The model's cascade IIP3 through its own network is the block's through its own input
+    third = block.cubic + MIXER_CUBIC * block.gain**2
+    emf = math.sqrt(4 / (3 * abs(third))) / pin_transfer(BYPASS_ZIN)
+    expected = 10 * math.log10(emf**2 / 400 / 1e-3)
+    card = card_parameters(**network, a_byp=bypass.gain, a3_byp=bypass.cubic, b3=MIXER_CUBIC)
+    print(f"bypass: model IIP3 {fit.cascade_iip3_dbm(card, 'byp'):.4f} dBm against {expected:.4f}")
+    assert fit.cascade_iip3_dbm(card, "byp") == pytest.approx(expected, abs=1e-3)
+
+
+def test_bypass_fit_keeps_matched_terms():
+    network = fit.input_network(MODEL_ZIN.real, MODEL_ZIN.imag)
+    bypass = fit.refer_to_network(BYPASS_GAIN, complex(-0.8), complex(MIXER_CUBIC), MIXER_CUBIC,
+                                  MODEL_ZIN.real, MODEL_ZIN.imag, network)
+    assert bypass.transfer_db == pytest.approx(0.0, abs=1e-9)
+    assert (bypass.gain, bypass.cubic) == pytest.approx((BYPASS_GAIN, -0.8))
+
+
+def test_bypass_fit_rejects_missing_record(tmp_path):
+    with pytest.raises(fit.FitError, match="can't read"):
+        fit.fit_two_tone(tmp_path / "bypass.txt", "rf_pin", "sec_diff", fit.F1_HZ, F2_HZ)
+
+
+def test_bypass_fit_rejects_garbled_record(tmp_path):
+    path = two_tone_record(tmp_path / "bypass.txt", BYPASS_GAIN, -0.8, 0.15)
+    lines = path.read_text().splitlines()
+    lines[1000] = lines[1000].split()[0] + " nan"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(fit.FitError):
+        fit.fit_two_tone(path, "rf_pin", "sec_diff", fit.F1_HZ, F2_HZ)
+
+
+@pytest.mark.parametrize("gain, zin_re", [(0.0, 80.0), (math.nan, 80.0), (0.32, -5.0)])
+def test_bypass_fit_rejects_bad_terms(gain, zin_re):
+    network = fit.input_network(MODEL_ZIN.real, MODEL_ZIN.imag)
+    with pytest.raises(fit.FitError):
+        fit.refer_to_network(gain, complex(-0.8), complex(MIXER_CUBIC), MIXER_CUBIC, zin_re,
+                             -30.0, network)
 
 
 # Drift removal

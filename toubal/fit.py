@@ -38,10 +38,13 @@ PARAMETERS = {
     "cin": (0.0, 1e-9, True),
     "en_hg": (0.0, 1e-6, True),
     "en_lg": (0.0, 1e-6, True),
+    "en_byp": (0.0, 1e-6, True),
     "a_hg": (0.0, 1e4, False),
     "a3_hg": (-1e6, 1e6, True),
     "a_lg": (0.0, 1e4, False),
     "a3_lg": (-1e6, 1e6, True),
+    "a_byp": (0.0, 1e4, False),
+    "a3_byp": (-1e6, 1e6, True),
     "g_mix": (0.0, 10.0, False),
     "b3": (-1e6, 1e6, True),
     "v_th": (0.0, 10.0, False),
@@ -51,6 +54,9 @@ PARAMETERS = {
     "cl": (0.0, 1e-9, True),
     "in_if": (0.0, 1e-6, True),
 }
+
+# Ranges in the card's parameter names: high gain, low gain and bypass
+RANGE_NAMES = ("hg", "lg", "byp")
 
 # Drift removal: bins that may hold products, then the quiet bins that give the drift
 DRIFT_LOW_BINS = 16
@@ -241,6 +247,37 @@ def cascade_cubic(lna_ratio, mixer_ratio, gain, mixer_cubic):
     return float(min(roots, key=lambda root: abs(root - lna_ratio.real)))
 
 
+@dataclasses.dataclass
+class ReferredRange:
+    """LNA terms of a range, referred to the model's input network."""
+
+    gain: float
+    cubic: float
+    transfer_db: float
+
+
+def refer_to_network(gain, lna_ratio, mixer_ratio, mixer_cubic, zin_re, zin_im, network,
+                     frequency=F1_HZ, pad=PAD_F):
+    """A and a3 of a range whose own input impedance the model's one network does not hold.
+
+    gain and lna_ratio are the range's LNA gain and complex IM3 ratio against V(rfin), and
+    zin_re + j zin_im its own input impedance. From the 50 ohm source the transistors put T_range
+    of the EMF on rfin, and the model's network puts T_model there. With rho = |T_range / T_model|,
+    A rho and the cascade cubic times rho^2 give the model the range's secondary voltage and its
+    cascade IM3 against the source's EMF, so gain from the source and IIP3 in available power hold,
+    while the model's gain over V(rfin) is off by rho.
+    """
+    if not (math.isfinite(gain) and gain > 0):
+        raise FitError(f"range gain {gain:g} can't be referred")
+    own = abs(source_transfer(input_network(zin_re, zin_im, frequency), frequency, pad))
+    model = abs(source_transfer(network, frequency, pad))
+    if not (own > 0 and model > 0):
+        raise FitError("input transfer of the range or of the model is zero")
+    rho = own / model
+    cubic = cascade_cubic(lna_ratio * rho**2, mixer_ratio, gain * rho, mixer_cubic)
+    return ReferredRange(float(gain * rho), cubic, float(20 * math.log10(rho)))
+
+
 def lo_fundamental(v_sw, v_th=LO_CROSSING_V, peak=LO_PEAK_V, edge=LO_EDGE_S, period=LO_PERIOD_S,
                    samples=1 << 16):
     """Fundamental amplitude of one channel's switching for the bench's four-phase LO.
@@ -345,10 +382,16 @@ def model_card(parameters, name="toubal_fe_fit"):
     return f".model {name} toubal_fe ({' '.join(fields)})\n"
 
 
-def conversion_gain_db(parameters, gain_range, amplitude, c1):
+def range_terms(parameters, name):
+    """A and a3 of one range of a card, by its name in RANGE_NAMES."""
+    if name not in RANGE_NAMES:
+        raise FitError(f"no range {name!r}, only {', '.join(RANGE_NAMES)}")
+    return parameters[f"a_{name}"], parameters[f"a3_{name}"]
+
+
+def conversion_gain_db(parameters, name, amplitude, c1):
     """Model's IF over V(rfin) at 10 MHz for a single tone of amplitude on x."""
-    suffix = "hg" if gain_range else "lg"
-    gain, cubic = parameters[f"a_{suffix}"], parameters[f"a3_{suffix}"]
+    gain, cubic = range_terms(parameters, name)
 
     # Cascade the LNA, the mixer and one side's load
     secondary = gain * amplitude * (1 + 0.75 * cubic * amplitude**2)
@@ -357,10 +400,9 @@ def conversion_gain_db(parameters, gain_range, amplitude, c1):
     return 20 * math.log10(secondary / amplitude * mixer)
 
 
-def cascade_iip3_dbm(parameters, gain_range, pad=PAD_F):
+def cascade_iip3_dbm(parameters, name, pad=PAD_F):
     """Available power a tone at the model's input IP3, from c3 = a3 + b3 A^2 on x."""
-    suffix = "hg" if gain_range else "lg"
-    gain, cubic = parameters[f"a_{suffix}"], parameters[f"a3_{suffix}"]
+    gain, cubic = range_terms(parameters, name)
     third = cubic + parameters["b3"] * gain**2
     if third == 0:
         raise FitError("no third-order term, so no IP3")

@@ -29,11 +29,19 @@ TONE_EMF_V = 6.325e-3
 CHANNELS = ("if_i", "if_q")
 
 # Two-tone power per tone, where IM3 still rises 3 dB/dB
-TWO_TONE_DBM = {"hg": -40.0, "lg": -30.0}
+TWO_TONE_DBM = {"hg": -40.0, "lg": -30.0, "byp": -5.0}
 
 # The LNA's own IM3 needs 10 dB more drive to stand clear of the transient's floor
-LNA_TWO_TONE_DBM = {"hg": -30.0, "lg": -20.0}
-RANGES = {"hg": 1, "lg": 0}
+# In bypass the switch path's own IM3 stands clear at the model's own drive.
+LNA_TWO_TONE_DBM = {"hg": -30.0, "lg": -20.0, "byp": -5.0}
+
+# Control levels of each range
+# Bypass is run with gr high, which byp must override.
+RANGES = {"hg": {"gain_range": 1, "bypass": 0}, "lg": {"gain_range": 0, "bypass": 0},
+          "byp": {"gain_range": 1, "bypass": 1}}
+
+# Ranges whose gains the model's single tones give
+TONE_RANGES = ("hg", "lg")
 
 # The LNA's small-signal gain from its two tones must match its .ac gain this closely
 AC_GAP = 0.05
@@ -147,17 +155,17 @@ def main():
     bias = ["iref_ua", "id_m1_ma"]
     figures = {}
 
-    # Run the LNA's small-signal blocks in both ranges
+    # Run the LNA's small-signal blocks in every range
     lna = {}
-    for name, level in RANGES.items():
-        work = runner.run("lna_small.sp", f"lna_small_{name}", {"gain_range": level})
+    for name, controls in RANGES.items():
+        work = runner.run("lna_small.sp", f"lna_small_{name}", controls)
         lna[name] = fit.read_scalars(work / "run.log",
                                      ["lna_gain", "zin_re", "zin_im", "nf_db"] + bias)
 
-    # Run the LNA's two-tones in both ranges
-    for name, level in RANGES.items():
+    # Run the LNA's two-tones in every range
+    for name, controls in RANGES.items():
         work = runner.run("lna_twotone.sp", f"lna_twotone_{name}",
-                          {"gain_range": level, "pin_dbm": LNA_TWO_TONE_DBM[name]})
+                          {**controls, "pin_dbm": LNA_TWO_TONE_DBM[name]})
         fit.read_scalars(work / "run.log", bias)
         tones = fit.fit_two_tone(work / "lna_twotone.txt", "rf_pin", "sec_diff", F1_HZ, F2_HZ)
         lna[name]["fit"] = tones
@@ -206,15 +214,26 @@ def main():
     # fundamental, which a real cubic can't hold, so each range's a3 is set so that the model's
     # cascade cubic has the magnitude of the blocks' complex sum.
     cubic = {name: fit.cascade_cubic(lna[name]["fit"].ratio, mixer.ratio, lna[name]["lna_gain"],
-                                     mixer.cubic) for name in RANGES}
+                                     mixer.cubic) for name in TONE_RANGES}
     network = fit.input_network(lna["hg"]["zin_re"], lna["hg"]["zin_im"])
+
+    # Refer the bypass terms to that network
+    # The bypass input is the attenuator, not the match, so its impedance differs. Its A and a3
+    # are scaled so that the model keeps its gain from the source and its IIP3.
+    bypass = fit.refer_to_network(lna["byp"]["lna_gain"], lna["byp"]["fit"].ratio, mixer.ratio,
+                                  mixer.cubic, lna["byp"]["zin_re"], lna["byp"]["zin_im"],
+                                  network)
+    print(f"model: bypass input transfer {bypass.transfer_db:+.3f} dB against the model's "
+          f"network", flush=True)
     c1 = fit.lo_fundamental(small["vsw_v"])
     parameters = {
         **network,
         "en_hg": fit.input_noise(noise["nf_lna_held_db"], network),
         "en_lg": fit.input_noise(lna["lg"]["nf_db"], network),
+        "en_byp": fit.input_noise(lna["byp"]["nf_db"], network),
         "a_hg": lna["hg"]["lna_gain"], "a3_hg": cubic["hg"],
         "a_lg": lna["lg"]["lna_gain"], "a3_lg": cubic["lg"],
+        "a_byp": bypass.gain, "a3_byp": bypass.cubic,
         "g_mix": fit.mixer_transconductance(mixer.gain, c1, rl, cl), "b3": mixer.cubic,
         "v_th": fit.LO_CROSSING_V, "v_sw": small["vsw_v"],
         "i_dc": fit.dc_sink(small["if_dc_v"], vdd, rl), "rl": rl, "cl": cl,
@@ -226,8 +245,8 @@ def main():
     # Run the model's single tones
     model_gain = {}
     model_pin = {}
-    for name, level in RANGES.items():
-        work = runner.run("fe_tone.sp", f"fe_tone_{name}", {"gain_range": level}, card)
+    for name in TONE_RANGES:
+        work = runner.run("fe_tone.sp", f"fe_tone_{name}", RANGES[name], card)
         gains = {channel: fit.channel_gain_db(work / "fe_tone.txt", channel, TONE_RF_HZ,
                                               TONE_IF_HZ) for channel in CHANNELS}
         model_gain[name] = gains
@@ -235,10 +254,10 @@ def main():
         model_pin[name], = measure.amplitudes(time, pin, [TONE_RF_HZ])
 
     # Run the model's two-tones, the lesser channel's IIP3
-    for name, level in RANGES.items():
+    for name, controls in RANGES.items():
         power = TWO_TONE_DBM[name]
         work = runner.run("fe_twotone.sp", f"fe_twotone_{name}",
-                          {"gain_range": level, "pin_dbm": power}, card)
+                          {**controls, "pin_dbm": power}, card)
         results = {}
         for channel in CHANNELS:
             levels = fit.two_tone_levels(work / "fe_twotone.txt", F1_HZ, F2_HZ, LO_HZ, channel)
@@ -275,8 +294,9 @@ def main():
     figures["nf_err_db"] = nf_db - noise["nf_cascade_db"]
     figures["iref_ua"] = chain["iref_ua"]
     figures["id_m1_ma"] = chain["id_m1_ma"]
-    figures["lna_hg_nf_db"] = lna["hg"]["nf_db"]
-    figures["lna_lg_nf_db"] = lna["lg"]["nf_db"]
+    for name in RANGES:
+        figures[f"lna_{name}_nf_db"] = lna[name]["nf_db"]
+    figures["byp_transfer_db"] = bypass.transfer_db
     for name in RANGES:
         figures[f"lna_{name}_im3_phase_deg"] = lna[name]["fit"].phase_deg
         figures[f"lna_{name}_cubic_own"] = lna[name]["fit"].cubic

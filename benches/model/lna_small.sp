@@ -15,7 +15,8 @@ rgnd vgnd 0 {rvss}
 * controls
 vgr gr 0 {vdd*gain_range}
 ven en 0 {vdd}
-vbyp byp 0 0
+vbyp byp 0 {vdd*bypass}
+.csparam bypass_on={bypass}
 
 * RF source, noiseless 50 ohm
 * vin is a zero-volt sense source past the pad, so i(vin) is the chip's own input current.
@@ -83,13 +84,15 @@ let s_out = noise1.onoise_spectrum^2
 let nf_db = 10*log10(1 + s_in/(4*1.380649e-23*290*50))
 
 * check bias and the noise run's gain
-* Each analysis reruns its own operating point, so its reference current must agree with the checked
-* one. The noise run's output over input must match the ac gain from the source, so the output is
-* really the secondary.
+* M1 must be off in bypass and inside its window otherwise. Each analysis reruns its own operating
+* point, so its reference current must agree with the checked one. The noise run's output over
+* input must match the ac gain from the source, so the output is really the secondary.
 let gain_err = abs(sqrt(s_out/s_in)/{$acplot}.gain_emf - 1)
 let iref_ua = {$opplot}.iref_ua
 let id_m1_ma = {$opplot}.id_m1_ma
-let bias_ok = (iref_ua gt 12) and (iref_ua lt 30) and (id_m1_ma gt 2) and (id_m1_ma lt 8)
+let m1_on = (id_m1_ma gt 2) and (id_m1_ma lt 8)
+let m1_off = abs(id_m1_ma) lt 0.01
+let bias_ok = (iref_ua gt 12) and (iref_ua lt 30) and ((bypass_on and m1_off) or ((not bypass_on) and m1_on))
 let bias_ok = bias_ok and (abs({$acplot}.iref_ac - iref_ua) lt 0.2) and (abs({$noiseplot}.iref_noise - iref_ua) lt 0.2)
 let lna_gain = {$acplot}.lna_gain
 let zin_re = {$acplot}.zin_re

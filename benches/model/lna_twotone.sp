@@ -19,7 +19,8 @@ rgnd vgnd 0 {rvss}
 * controls
 vgr gr 0 {vdd*gain_range}
 ven en 0 {vdd}
-vbyp byp 0 0
+vbyp byp 0 {vdd*bypass}
+.csparam bypass_on={bypass}
 
 * RF tones at 2.455 and 2.4575 GHz
 vrf1 rfs rfm dc 0 sin(0 {tone_emf} 2.455g)
@@ -60,13 +61,17 @@ echo "lna_twotone: transient, 50 ns settling and a 400 ns record"
 tran 2p 450n 0 10p
 
 * check the bias
+* A failed measure keeps these starting values, which fail every window, M1's off one too.
 let iref_a = 0
-let id_m1_a = 0
+let id_m1_a = 1
 meas tran iref_a avg @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] from=50n to=450n
 meas tran id_m1_a avg @l.xdut.xls.lcoil[i] from=50n to=450n
 let iref_ua = iref_a*1e6
 let id_m1_ma = id_m1_a*1e3
-let bias_ok = (iref_ua gt 12) and (iref_ua lt 30) and (id_m1_ma gt 2) and (id_m1_ma lt 8)
+* M1 must be off in bypass and inside its window otherwise
+let m1_on = (id_m1_ma gt 2) and (id_m1_ma lt 8)
+let m1_off = abs(id_m1_ma) lt 0.01
+let bias_ok = (iref_ua gt 12) and (iref_ua lt 30) and ((bypass_on and m1_off) or ((not bypass_on) and m1_on))
 echo "lna_twotone: iref (uA)" $&iref_ua "M1 (mA)" $&id_m1_ma
 
 * write the record on the 2 ps grid, 50 to 450 ns
