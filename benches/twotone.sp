@@ -1,7 +1,7 @@
 Toubal two-tone intermodulation
 .include ../cells/toubal_rx.spice
 .param vdd=1.8
-.param pin_dbm=-40 gain_range=1
+.param pin_dbm=-40 gain_range=1 bypass=0
 .param lvss=0.2n rvss=0.05
 
 * tone amplitude
@@ -22,7 +22,8 @@ rgnd vgnd 0 {rvss}
 * controls
 vgr gr 0 {vdd*gr_level}
 ven en 0 {vdd}
-vbyp byp 0 0
+vbyp byp 0 {vdd*bypass}
+.csparam bypass_on={bypass}
 
 * RF tones at 2.455 and 2.4575 GHz
 vrf1 rfs rfm dc 0 sin(0 {tone_emf} 2.455g)
@@ -73,11 +74,17 @@ echo "twotone: transient, 250 ns settling and a 400 ns record"
 tran 2p 650n 0 5p
 
 * check the bias
+* A failed measure keeps these starting values, which fail every window. M1 must be off in
+* bypass and inside its window otherwise.
+let iref_a = 0
+let id_m1_a = 1
 meas tran iref_a avg @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] from=250n to=650n
 meas tran id_m1_a avg @l.xdut.xls.lcoil[i] from=250n to=650n
 let iref_ua = iref_a*1e6
 let id_m1_ma = id_m1_a*1e3
-let bias_ok = (iref_ua gt 12) and (iref_ua lt 30) and (id_m1_ma gt 2) and (id_m1_ma lt 12)
+let m1_on = (id_m1_ma gt 2) and (id_m1_ma lt 12)
+let m1_off = abs(id_m1_ma) lt 0.01
+let bias_ok = (iref_ua gt 12) and (iref_ua lt 30) and ((bypass_on and m1_off) or ((not bypass_on) and m1_on))
 
 * write the record on the 2 ps grid, 250 to 650 ns
 * linearize starts at zero, so point 125000 is exactly 250 ns and the record holds whole periods.

@@ -29,15 +29,22 @@ deck = "benches/twotone.sp"
 post = "{POST}"
 '''
 
+# Control levels of each range
+# Bypass is run with gr high, which byp must override.
+RANGES = {
+    "high": {"gain_range": 1, "bypass": 0},
+    "low": {"gain_range": 0, "bypass": 0},
+    "bypass": {"gain_range": 1, "bypass": 1},
+}
+
 # Both powers of a range lie where IM3 rises 3 dB/dB, well under compression.
 SETS = [
-    {"name": "tt_high", "corners": ["tt"], "range": 1, "powers": [-40, -35]},
-    {"name": "tt_low", "corners": ["tt"], "range": 0, "powers": [-30, -25]},
-    {"name": "corners_high", "corners": ["ss_cold", "ss_hot", "ff_cold"], "range": 1,
+    {"name": "tt_high", "corners": ["tt"], "range": "high", "powers": [-40, -35]},
+    {"name": "tt_low", "corners": ["tt"], "range": "low", "powers": [-30, -25]},
+    {"name": "tt_bypass", "corners": ["tt"], "range": "bypass", "powers": [-10, -5]},
+    {"name": "corners_high", "corners": ["ss_cold", "ss_hot", "ff_cold"], "range": "high",
      "powers": [-40]},
 ]
-
-RANGES = {1: "high", 0: "low"}
 LEVELS = ["fund_f1_dbv", "fund_f2_dbv", "im3_2f1_f2_dbv", "im3_2f2_f1_dbv"]
 CHANNEL_FIGURES = [f"iip3_dbm_{channel}" for channel in CHANNELS]
 
@@ -54,11 +61,19 @@ def write_config():
 
 
 def command_for(config, run_set):
+    controls = [word for name, level in RANGES[run_set["range"]].items()
+                for word in ("--at", f"{name}={level}")]
     return ["signoff", "sim", str(config), "twotone",
             "--corner", ",".join(run_set["corners"]),
             "--at", "pin_dbm=" + ",".join(str(power) for power in run_set["powers"]),
-            "--at", f"gain_range={run_set['range']}",
-            "-j", "2", "--out", str(BUILD / run_set["name"])]
+            *controls, "-j", "2", "--out", str(BUILD / run_set["name"])]
+
+
+def run_folder(run_set, corner, power):
+    """signoff's folder of one run, named by the corner and its conditions in name order."""
+    conditions = {**RANGES[run_set["range"]], "pin_dbm": power}
+    label = "_".join([corner] + [f"{name}_{float(conditions[name])}" for name in sorted(conditions)])
+    return ROOT / BUILD / run_set["name"] / "spec" / "twotone" / label
 
 
 def read_figures(path):
@@ -89,10 +104,9 @@ def collect(run_set, command):
     results = []
     for corner in run_set["corners"]:
         for power in run_set["powers"]:
-            folder = (ROOT / BUILD / run_set["name"] / "spec" / "twotone"
-                      / f"{corner}_gain_range_{float(run_set['range'])}_pin_dbm_{float(power)}")
+            folder = run_folder(run_set, corner, power)
             figures = read_figures(folder / "post.log")
-            result = {"corner": corner, "range": RANGES[run_set["range"]], "power": power,
+            result = {"corner": corner, "range": run_set["range"], "power": power,
                       "command": shlex.join(command), "figures": figures, "failure": None}
             if not folder.is_dir():
                 result["failure"] = "no run folder"
@@ -107,7 +121,7 @@ def collect(run_set, command):
 def slope_rows(results):
     """IM3 and fundamental slopes between the two powers of each tt range."""
     rows = []
-    for range_name in RANGES.values():
+    for range_name in RANGES:
         pair = [result for result in results
                 if result["corner"] == "tt" and result["range"] == range_name]
         if len(pair) != 2:
@@ -182,6 +196,7 @@ def write_doc(results):
         "read. IIP3 is the power per tone plus half the",
         "distance from the fundamental to its neighbouring IM3 product. It is taken on the I and the",
         "Q channel, and the worse side of the worse channel is reported with that channel's levels.",
+        "The bypass range is run with byp and gr both high, since byp must override gr.",
         "",
         "Results",
         "-------",
@@ -226,7 +241,7 @@ def main(argv=None):
         found = collect(run_set, command)
         for result in found:
             state = result["failure"] or f"IIP3 {result['figures']['iip3_dbm']:.2f} dBm"
-            print(f"twotone: {result['corner']} {result['range']} gain "
+            print(f"twotone: {result['corner']} {result['range']} range "
                   f"{result['power']} dBm: {state}", flush=True)
         results += found
 
