@@ -22,10 +22,18 @@ in parallel with cl to vdd. The IF difference of a channel is therefore g_mix c1
 secondary amplitude times one output's load impedance, where c1 is the fundamental of that channel's
 switching. For ideal switching c1 is 2 sqrt(2) / pi (0.900).
 
-The gr pin selects the range against half of V(vdd, vss). A, a3 and en are blended between the two
-ranges by a tanh of 20 mV, so a slow gr ramp stays smooth. Each IF output also carries a white noise
-current in_if to vdd, uncorrelated between the outputs, which stands for the mixer's and the loads'
-noise (doc/noise.rst).
+The gr pin selects high or low gain against half of V(vdd, vss), and the byp pin selects the bypass
+range against the same level whatever gr is. Each of A, a3 and en is blended by a tanh of 20 mV on
+each pin, so a slow ramp of either stays smooth:
+
+.. code-block:: none
+
+   s_gr  = 0.5 (1 + tanh((V(gr) - V(vdd)/2) / 20 mV))
+   s_byp = 0.5 (1 + tanh((V(byp) - V(vdd)/2) / 20 mV))
+   A     = s_byp A_byp + (1 - s_byp) (s_gr A_hg + (1 - s_gr) A_lg)
+
+and the same for a3 and en. Each IF output also carries a white noise current in_if to vdd,
+uncorrelated between the outputs, which stands for the mixer's and the loads' noise (doc/noise.rst).
 
 .. list-table::
    :header-rows: 1
@@ -38,6 +46,8 @@ noise (doc/noise.rst).
      - the four LO phases, high impedance, each high for a quarter period in that order
    * - gr
      - gain range, high for high gain
+   * - byp
+     - bypass range when high, whatever gr is
    * - ifip, ifin, ifqp, ifqn
      - I and Q IF outputs
    * - vdd, vss
@@ -59,11 +69,11 @@ Every parameter has a range in the model, and an instance with a value outside i
      - ohm, H, F
      - lin in series ahead of rin parallel with cin
      - zin_re and zin_im of lna_small.sp at 2.455 GHz, high gain
-   * - en_hg, en_lg
+   * - en_hg, en_lg, en_byp
      - V/sqrt(Hz)
      - input noise voltage on x, one a range
      - the LNA part of the noise bench's cascade estimate (high gain) and nf_db of lna_small.sp
-       (low gain)
+       (low gain and bypass)
    * - a_hg, a3_hg
      - 1, 1/V^2
      - LNA gain and cubic term on x, high gain
@@ -72,6 +82,10 @@ Every parameter has a range in the model, and an instance with a value outside i
      - 1, 1/V^2
      - the same, low gain
      - the same runs, gain_range 0
+   * - a_byp, a3_byp
+     - 1, 1/V^2
+     - the same, bypass, referred to the high-gain input network
+     - the same runs with bypass 1 and gain_range 1, with zin_re and zin_im of both ranges
    * - g_mix, b3
      - S, 1/V^2
      - mixer transconductance and cubic term on v
@@ -120,6 +134,8 @@ toubal/fit.py turns the block runs into a card. The functions are:
      - one channel's conversion gain from the RF pin, drift taken out
    * - ``cascade_cubic(lna_ratio, mixer_ratio, gain, mixer_cubic)``
      - the real a3 that gives the model the blocks' cascade IM3
+   * - ``refer_to_network(gain, lna_ratio, mixer_ratio, mixer_cubic, zin_re, zin_im, network)``
+     - a_byp and a3_byp, referred to the model's one input network
    * - ``lo_fundamental(v_sw, v_th)``
      - c1 for the bench's four-phase LO
    * - ``mixer_transconductance(cg0, c1, rl, cl)``
@@ -127,7 +143,7 @@ toubal/fit.py turns the block runs into a card. The functions are:
    * - ``input_network(zin_re, zin_im)``
      - rin, lin and cin
    * - ``input_noise(nf_db, network)``
-     - en_hg or en_lg
+     - en_hg, en_lg or en_byp
    * - ``output_noise_current(mixer_nv, load_nv, rl, cl)``
      - in_if
    * - ``noise_figure_db(en, network, in_if, rl, cl, gain, kelvin)``
@@ -138,8 +154,8 @@ toubal/fit.py turns the block runs into a card. The functions are:
      - the ``.model toubal_fe_fit toubal_fe`` line of model_card.spice
 
 Each block is driven with two tones at 2.455 and 2.4575 GHz with the LO at exactly 2.445 GHz, and
-records 400 ns. The LNA is driven from rfin at -30 dBm a tone in high gain and -20 dBm in low gain,
-with the LO at rest, after 50 ns of settling. The mixer is driven by two currents into the balun
+records 400 ns. The LNA is driven from rfin at -30 dBm a tone in high gain, -20 dBm in low gain and
+-5 dBm in bypass, with the LO at rest, after 50 ns of settling. The mixer is driven by two currents into the balun
 primary that put about 40 mV a tone on the secondary, with the four LO phases running from their
 mean, after 100 ns of settling. The mixer's IF was still settling after 50 ns when the LO started
 from rest, and its IM3 read 9 to 14 dB above the settled level at tt, with its phase 60 degrees off.
@@ -166,6 +182,27 @@ with the mixer is the complex sum a3 + b3 A^2, so a3 is set to the real value th
 cascade the magnitude of that sum, taking the root nearest the LNA's own real part. Single-tone
 compression was tried first and missed the low-gain IM3 (doc/notes.rst, Model IIP3 from single-tone
 compression).
+
+The model has one input network, fitted to the high-gain input, and the bypass input is another
+circuit (the attenuator and its DC block at rfin, with M1's gate held), so its impedance differs. A
+fourth network would take three more parameters that no row reads, so the bypass terms are referred
+to the one network instead. With T the voltage at rfin over the source's EMF (pad included), rho is
+|T_bypass| / |T_model|, a_byp is A rho and a3_byp is the cascade's real term times rho^2. The model
+then gives the bypass range's secondary voltage and its IM3 against the source's EMF, so its gain
+from the source and its IIP3 in available power are the transistors', while its gain over V(rfin) is
+off by rho. en_byp is fitted through the same network as the others, so the noise figure holds too.
+The bench prints rho as byp_transfer_db.
+
+In bypass the mixer sets the cascade, and the switch path's own cubic term is about a fifth of
+b3 A^2 at tt. The path's own IM3 rises by only 2.25 dB/dB from -10 to -5 dBm a tone at tt, so its
+term falls with drive (-0.048 at -10 dBm, -0.032 at -5 dBm). Before the path's tap moved from lga to
+rfin the same held from -10 to 0 dBm (2.25 and 2.54 dB/dB), and the IM3 read within 0.1 dB with
+5 ps steps and with 250 ns of settling, so this is the path's own behaviour and not the transient's
+floor. The block run is therefore taken at -5 dBm, the model's own bypass drive, so that the fitted
+term belongs to the drive at which the model is read. Taken at -10 dBm it would lower the bypass
+IIP3 by about 0.3 dB. The whole chain's IM3 in bypass rises 2.9 dB/dB from -10 to -5 dBm
+(doc/twotone.rst), and its IIP3 at -5 dBm on transistors, 18.74 dBm at tt, lies 0.14 dB above the
+model's 18.60 dBm.
 
 c1 is the fundamental of 0.5 (tanh((V_ip - v_th) / v_sw) - tanh((V_in - v_th) / v_sw)), where
 each phase is a pulse from 0 to 0.8 V, a quarter period wide at its 50 % level, with 60 ps edges and
@@ -214,9 +251,13 @@ own bond (lvss 0.2 nH and rvss 0.05 ohm, deck parameters). The transistor decks 
      - the noise bench, with the switches held
      - the cascade estimate and the densities that give en_hg and in_if
 
-It then writes the card, runs the model's single tone in both ranges and its two-tone at -40 dBm a
-tone in high gain and -30 dBm in low gain, and prints the figures below. Gains and IIP3 are each the
-lesser of the I and Q channels.
+Bypass is run with byp and gr both high, since byp must override gr. M1 must carry under 10 uA there,
+and its usual window holds in the other ranges, or the deck prints no figures.
+
+It then writes the card, runs the model's single tone in high and low gain and its two-tone at
+-40 dBm a tone in high gain, -30 dBm in low gain and -5 dBm in bypass, and prints the figures below.
+Gains and IIP3 are each the lesser of the I and Q channels. The model's bypass IM3 stands about
+50 dB under its tones at -5 dBm and far over the model's floor.
 
 .. list-table::
    :header-rows: 1
@@ -224,7 +265,7 @@ lesser of the I and Q channels.
    * - figure
      - source
      - meaning
-   * - hg_iip3_dbm, lg_iip3_dbm
+   * - hg_iip3_dbm, lg_iip3_dbm, byp_iip3_dbm
      - model
      - IIP3 at the RF pin in each range, lesser channel
    * - gain_err_db
@@ -246,38 +287,59 @@ lesser of the I and Q channels.
    * - chain_hg_gain_db, iref_ua, id_m1_ma
      - transistors
      - the whole chain's conversion gain and bias
+   * - byp_transfer_db
+     - fit
+     - 20 log10(rho), the bypass input's transfer from the source against the model network's
    * - fit_*
      - fit
      - every parameter of the card
 
-Results at tt
--------------
+Results
+-------
 
-These figures are from ``signoff sim`` of the model bench at tt, with the blocks as their
-schematics (the mixer core too, until its four-phase layout is drawn). The run took 263 CPU-seconds,
-of which the mixer's settled two-tone is about 176 and the LNA's two-tones about 48.
+These figures are from ``signoff sim signoff/toubal.toml model --corner tt --out build/work/m1`` and
+the same command at ss_cold (``--out build/work/m1_ss_cold``), with the mixer core extracted and every
+other block as its schematic. The run at tt took 765 CPU-seconds, of which the mixer's settled
+two-tone is about 360, the LNA's three two-tones about 285 (99 of them in bypass) and the whole
+chain's single tone about 81. The bypass two-tones of the LNA and of the model and the bypass .ac add
+about 104 CPU-seconds a corner.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - value
-   * - hg_iip3_dbm (model, lesser channel)
-     - -7.67
-   * - lg_iip3_dbm (model, lesser channel)
-     - 2.65
+     - tt
+     - ss_cold
+   * - hg_iip3_dbm (model, lesser channel, dBm)
+     - -7.33
+     - -8.29
+   * - lg_iip3_dbm (model, lesser channel, dBm)
+     - 2.26
+     - -0.18
+   * - byp_iip3_dbm (model, lesser channel, dBm)
+     - 18.60
+     - 16.72
    * - hg_gain_db, model (dB)
-     - 27.71
+     - 27.27
+     - 26.99
    * - chain_hg_gain_db, transistors (dB)
-     - 27.80
+     - 27.28
+     - 27.00
    * - gain_err_db
-     - -0.097
+     - -0.010
+     - -0.009
    * - nf_db, model (dB)
+     - 4.95
+     - 5.09
+   * - nf_cascade_db, schematic with the core extracted (dB)
      - 4.67
-   * - nf_cascade_db, schematic (dB)
-     - 4.52
+     - 4.68
    * - step_db, model (dB)
-     - 13.87
+     - 14.15
+     - 13.45
+   * - byp_transfer_db (dB)
+     - 1.99
+     - 2.27
 
 .. list-table::
    :header-rows: 1
@@ -285,26 +347,31 @@ of which the mixer's settled two-tone is about 176 and the LNA's two-tones about
    * - parameter
      - fitted at tt
    * - rin, lin, cin
-     - 30.9 ohm, 0.573 nH, 0
-   * - en_hg, en_lg
-     - 0.321 and 1.040 nV/sqrt(Hz)
+     - 32.5 ohm, 0.220 nH, 0
+   * - en_hg, en_lg, en_byp
+     - 0.328, 1.079 and 2.366 nV/sqrt(Hz)
    * - a_hg, a3_hg
-     - 8.510, -12.59 1/V^2
+     - 8.402, -10.57 1/V^2
    * - a_lg, a3_lg
-     - 1.722, 15.87 1/V^2
+     - 1.646, 16.47 1/V^2
+   * - a_byp, a3_byp
+     - 0.4136, -0.0395 1/V^2 (the block's own 0.329 and -0.0315 at -34 degrees, referred by 1.99 dB)
    * - g_mix, b3
-     - 8.858 mS, -1.507 1/V^2
+     - 8.536 mS, -1.453 1/V^2
    * - v_th, v_sw
      - 0.4 V, 83.9 mV
    * - i_dc
-     - 0.340 mA
+     - 0.341 mA
    * - rl, cl
-     - 867.4 ohm, 4.60 pF
+     - 867.3 ohm, 4.60 pF
    * - in_if
-     - 12.6 pA/sqrt(Hz)
+     - 12.7 pA/sqrt(Hz)
 
-The mixer's IM3 lies within 7 degrees of its fundamental in both channels (cubic terms -1.52 and
--1.51 1/V^2 in I and Q), while the LNA's lies at -52 degrees in high gain and 55 degrees in low gain.
+The mixer's IM3 lies within 7 degrees of its fundamental in both channels at tt (cubic terms -1.47
+and -1.45 1/V^2 in I and Q), while the LNA's lies at -37 degrees in high gain, 60 degrees in low gain
+and -34 degrees in bypass. In bypass the mixer sets the IIP3: b3 A^2 is -0.157 1/V^2 on V(rfin) at
+tt, against the switch path's own 0.032. At ss_cold b3 grows to -2.16 1/V^2, which takes the bypass
+IIP3 down by about 1.9 dB.
 
 Model decks
 -----------
@@ -320,11 +387,11 @@ with ``linearize``.
      - parameters
      - record
    * - fe_tone.sp
-     - gain_range
+     - gain_range, bypass
      - fe_tone.txt, rf_pin, if_i and if_q, 50 to 150 ns, one tone at 2.45 GHz and -40 dBm, LO
        2.44 GHz
    * - fe_twotone.sp
-     - gain_range, pin_dbm
+     - gain_range, bypass, pin_dbm
      - fe_twotone.txt, rf_pin, if_i and if_q, 50 to 450 ns, two tones of pin_dbm each, LO
        2.445 GHz
 
@@ -333,13 +400,14 @@ Checking the decks
 
 ``make modelcheck`` runs both decks with cards of known parameters and compares them with the
 model's own formulas, in each channel. The cards have A 10 and a3 -2 in high gain, A 2 and a3 -1 in
-low gain, g_mix 20 mS, b3 -0.8, v_th 0.4 V, v_sw 0.1 V, rl 860 ohm and cl 4.5 pF, with 48 + 12j ohm
-at the input in high gain and 45 - 20j ohm in low gain. The IIP3 is compared with the cascade, where
-c3 = a3 + b3 A^2 on x and the intercept amplitude sqrt(4 / (3 |c3|)) is referred to the source
-through the input network. The floor is the same run with a3 and b3 set to zero. Two noise runs
-with loip's phase held ON check en_hg and en_lg against a 2.4 dB noise figure, and a third checks
-that in_if alone gives sqrt(2) in_if times one output's load across the I pair at 10 MHz. It is not
-part of CI. These figures are from the model (``make modelcheck``):
+low gain, A 0.4 and a3 -0.5 in bypass, g_mix 20 mS, b3 -0.8, v_th 0.4 V, v_sw 0.1 V, rl 860 ohm and
+cl 4.5 pF, with 48 + 12j ohm at the input in high gain and 45 - 20j ohm in low gain and bypass. The
+bypass runs hold gr high, so they also check that byp overrides it. The IIP3 is compared with the
+cascade, where c3 = a3 + b3 A^2 on x and the intercept amplitude sqrt(4 / (3 |c3|)) is referred to
+the source through the input network. The floor is the same run with a3 and b3 set to zero. Three
+noise runs with loip's phase held ON check en_hg, en_lg and en_byp against a 2.4 dB noise figure,
+and a fourth checks that in_if alone gives sqrt(2) in_if times one output's load across the I pair
+at 10 MHz. It is not part of CI. These figures are from the model (``make modelcheck``):
 
 .. list-table::
    :header-rows: 1
@@ -359,6 +427,11 @@ part of CI. These figures are from the model (``make modelcheck``):
      - 22.139
      - 22.143
      - 0.05
+   * - conversion gain, bypass, I and Q (dB)
+     - fe_tone.sp
+     - 8.160
+     - 8.163
+     - 0.05
    * - IIP3, high gain at -40 dBm, I and Q (dBm)
      - fe_twotone.sp
      - -8.009, -8.008
@@ -368,6 +441,11 @@ part of CI. These figures are from the model (``make modelcheck``):
      - fe_twotone.sp
      - 4.966, 4.968
      - 5.012
+     - 0.3
+   * - IIP3, bypass at -5 dBm, I and Q (dBm)
+     - fe_twotone.sp
+     - 13.252, 13.250
+     - 13.265
      - 0.3
    * - IM3 over floor, high gain, I and Q (dB)
      - fe_twotone.sp
@@ -379,9 +457,14 @@ part of CI. These figures are from the model (``make modelcheck``):
      - 65.7, 73.5
      - at least 40
      -
-   * - noise figure, high and low gain (dB)
+   * - IM3 over floor, bypass, I and Q (dB)
+     - fe_twotone.sp
+     - 98.8, 106.6
+     - at least 40
+     -
+   * - noise figure, high gain, low gain and bypass (dB)
      - noise run
-     - 2.400, 2.399
+     - 2.400, 2.399, 2.399
      - 2.400
      - 0.01
    * - I pair density of in_if = 10 pA/sqrt(Hz) at 10 MHz (nV/sqrt(Hz))

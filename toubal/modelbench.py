@@ -32,7 +32,7 @@ CHANNELS = ("if_i", "if_q")
 TWO_TONE_DBM = {"hg": -40.0, "lg": -30.0, "byp": -5.0}
 
 # The LNA's own IM3 needs 10 dB more drive to stand clear of the transient's floor
-# In bypass the switch path's own IM3 stands clear at the model's own drive.
+# In bypass the switch path's own IM3 rises under 3 dB/dB, so it is taken at the model's drive.
 LNA_TWO_TONE_DBM = {"hg": -30.0, "lg": -20.0, "byp": -5.0}
 
 # Control levels of each range
