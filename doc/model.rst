@@ -194,11 +194,11 @@ off by rho. en_byp is fitted through the same network as the others, so the nois
 The bench prints rho as byp_transfer_db.
 
 In bypass the mixer sets the cascade, and the switch path's own cubic term is about a fifth of
-b3 A^2 at tt. The path's own IM3 rises by only 2.25 dB/dB from -10 to -5 dBm a tone at tt, so its
-term falls with drive (-0.048 at -10 dBm, -0.032 at -5 dBm). Before the path's tap moved from lga to
-rfin the same held from -10 to 0 dBm (2.25 and 2.54 dB/dB), and the IM3 read within 0.1 dB with
-5 ps steps and with 250 ns of settling, so this is the path's own behaviour and not the transient's
-floor. The block run is therefore taken at -5 dBm, the model's own bypass drive, so that the fitted
+b3 A^2 at tt. The path's own IM3 rises by only 2.25 dB/dB from -10 to -5 dBm a tone at tt and
+2.51 dB/dB from -5 to 0 dBm, so its term falls with drive (-0.048, -0.032 and -0.024 1/V^2). Before
+the path's tap moved from lga to rfin the slopes were the same, and there the IM3 read within 0.1 dB
+with 5 ps steps and with 250 ns of settling, so this is the path's own behaviour and not the
+transient's floor. The block run is therefore taken at -5 dBm, the model's own bypass drive, so that the fitted
 term belongs to the drive at which the model is read. Taken at -10 dBm it would lower the bypass
 IIP3 by about 0.3 dB. The whole chain's IM3 in bypass rises 2.9 dB/dB from -10 to -5 dBm
 (doc/twotone.rst), and its IIP3 at -5 dBm on transistors, 18.74 dBm at tt, lies 0.14 dB above the
