@@ -129,6 +129,7 @@ def run():
     subprocess.run(command, cwd=ROOT, check=False)
     folders = sorted((ROOT / BUILD / "runs" / "spec" / "iip2").glob("*"))
     folders = [folder for folder in folders if folder.is_dir()]
+    folders.sort(key=lambda folder: int(folder.name.rpartition("_")[2]) if folder.name.rpartition("_")[2].isdigit() else 0)
     results = []
     for folder in folders:
         figures = read_figures(folder / "post.log")

@@ -30,6 +30,7 @@ BENCH = '''
 name = "modes_tone"
 deck = "benches/modes_tone.sp"
 post = ".venv/bin/python -m toubal.modes measure $SIGNOFF_DIR/record.txt"
+minutes = 120
 '''
 
 
