@@ -656,3 +656,37 @@ toubal_rx symbol is inout. A code block's value ends at the first double quote, 
 ``echo`` lines carry no quotes. In the same test, a scratch ngspice run needs ``set ngbehavior=hsa`` in
 a .spiceinit beside the netlist: set inside ``.control`` it comes after the kit is read, and the kit's
 parameters are then undefined.
+
+The stab bench read M1's current after its sweep
+------------------------------------------------
+
+Once M1's current was read as the degeneration coil's current, the stab bench printed -0.083 mA and
+no mu at tt, because an inductor's current queried after an S-parameter sweep is not its operating
+point. The bench now solves an operating point of its own in each range and reads the currents there
+before it sweeps.
+
+The LNA core's tap strip crossed M1
+-----------------------------------
+
+When M1 was redrawn as 40 fingers of 10 um, the tap strip between the LNA core's rows stayed where the
+5 um row had put it, inside M1. DRC flagged licon and implant overlaps and LVS shorted g1 and s to vss
+through the strip. The upper row and the strip are now placed from M1's finger width, and g1 runs on
+met1 from the gate hold to M1's side bar, since the narrower M1 no longer reaches under the hold.
+
+The bypass input lies outside the model's input network
+-------------------------------------------------------
+
+In bypass the input is the attenuator (46 + 14j ohm at tt against 32.5 + 2.2j ohm in high gain), so
+the pin takes a share of the source voltage 2 dB off the model's single input network. The bypass gain
+and cubic term are referred to that network by the ratio of the two transfers and its square, which
+keeps the gain from the source and the IIP3 in available power (doc/model.rst).
+
+The range-change record ran out of time
+---------------------------------------
+
+``make modes`` simulates 2.4 us of the whole chain. With both cores extracted it ran past signoff's
+default 30 minutes a run at tt and at ss_cold, and doc/modes.rst records every edge as failed. The
+generated bench now allows 120 minutes. The run before the LNA core was extracted (LNA as schematic,
+same commit otherwise) gave, at tt, a settled gain within 0.5 dB 70 ns after high to low gain (a
+1.0 dB hole) and 60 ns after low gain to bypass, and from bypass to high gain a hole of 66 dB that was
+still closing 600 ns later, because M1's gate returns from vss through its 20 kohm bias resistor.
