@@ -178,7 +178,7 @@ The signed-off two-channel design was reviewed again by reading its cells, bench
 model and fit, and by transistor runs of its own. The plan for the quadrature four-phase mixer, the
 bypass range and the drawn LNA core was reviewed before the four-phase core was built. The findings
 that belong to the four-phase mixer are answered below. U1, U4, V1 and V2 belong to the bypass range
-and the drawn LNA core, which are not built yet. Unless a line says otherwise, figures come from
+and the drawn LNA core and are answered in the next section. Unless a line says otherwise, figures come from
 ``signoff sim signoff/toubal.toml BENCH --corner C`` on the four-phase circuit, with the mixer core
 simulated as its extraction and every other block as its schematic with wire loads.
 
@@ -270,3 +270,62 @@ simulated as its extraction and every other block as its schematic with wire loa
        the other corners, low-gain 2.39 dBm at tt. The model bench gives -7.40, -8.39, -8.47 and
        -8.13 dBm in high gain and 2.31 dBm in low gain at tt (CI's run of ``signoff run
        signoff/toubal.toml``).
+
+Bypass range and drawn LNA core
+-------------------------------
+
+These findings are answered on the three-range circuit with both cores drawn. Unless a line says
+otherwise, figures come from ``signoff sim signoff/toubal.toml BENCH --corner C`` with both cores
+simulated as their extractions and every other block as its schematic with wire loads. The
+configuration's full four-corner run is CI's ``signoff run signoff/toubal.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 32
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and what it shows
+   * - U1
+     - A bypass switch biased at vdd/2 opens on the signal's peaks, and a DC block on one side only
+       leaves it with no gate drive.
+     - serious
+     - The attenuator's series arm and a switched shunt come ahead of the switch, so its channel sees
+       about a quarter of the pin voltage. DC blocks sit on both sides, the channel is held at vbs
+       (about 0.25 V) through 20 kohm, and the gate is driven through 20 kohm. The path taps rfin
+       through its own DC block (doc/notes.rst, "M1 came back slowly after the bypass").
+     - Rows bypass_gain, bypass_compression, power_bypass and s11_bypass (bypass bench, s11 bench),
+       and bypass_iip3 (model): model bypass IIP3 +18.60 dBm at tt and +16.72 dBm at ss_cold, the
+       transistor two-tone +18.74 dBm at tt (doc/twotone.rst). Bypass S11 -19.6 dB at ss_cold.
+   * - U4
+     - M1's gate recovers through 20 kohm, so 2 % of its current takes 0.5 to 0.6 us, and low gain
+       no longer sits near 15.5 dB.
+     - minor
+     - The 1 us row stands and the bypass is centred on the low gain as built.
+     - Row mode_change_settling (modes bench): 0.08 % at tt on the schematic LNA core.
+   * - V1
+     - Low gain drew 21.1 mW at tt.
+     - moderate
+     - M3 carries 3.6 mA at the same density over 180 um. Its gate bias stays on in every range.
+     - Row low_gain_power (at most 20 mW at tt): 19.65 mW at tt. conv prints the high- and low-gain
+       power and the bypass bench the bypass power at every corner.
+   * - V2
+     - vb3's step kicked g through Cc3 and left an 11 to 20 dB gain hole for about 100 ns after low to
+       high gain.
+     - moderate
+     - vb3 holds its value in every range, and M3 is switched at its source. A 1 um nfet lifts M3's
+       drain in high gain so that M3 has no channel on g. The decode opens one path before it closes
+       the other.
+     - Rows mode_change_settling, m3_off_high_gain and m1_off_bypass (modes bench). ``make modes``
+       (doc/modes.rst) records the IF gain against time. Its run with both cores extracted ran out of
+       time; the earlier run is given in doc/notes.rst, "The range-change record ran out of time".
+   * - W5
+     - .ci/run failed a run over 6000 CPU-seconds, so the machine's load decided a landing, and two
+       faults reran conv at every corner.
+     - moderate
+     - .ci/run prints its CPU and wall time against a 100-minute budget and fails on neither. The
+       inverted gain-range decode is caught on M3's current in high gain (modes bench) and the Q swap
+       on the core's own signed I/Q phase (signoff/mixer_core.toml).
+     - The CPU time that .ci/run prints, in each closing note.
