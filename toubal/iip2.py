@@ -9,6 +9,7 @@ import subprocess
 import sys
 
 from toubal import measure
+from toubal.records import read_figures, table
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONFIG = pathlib.Path("signoff/toubal.toml")
@@ -57,18 +58,6 @@ def measure_command(args):
     return 0
 
 
-def read_figures(path):
-    figures = {}
-    if not path.is_file():
-        return figures
-    for line in path.read_text().splitlines():
-        name, separator, value = line.partition(" = ")
-        if separator:
-            try:
-                figures[name.strip()] = float(value)
-            except ValueError:
-                continue
-    return figures
 
 
 def write_doc(command, results):
@@ -80,11 +69,6 @@ def write_doc(command, results):
         else:
             rows.append([name, f"{figures['iip2_dbm_if_i']:.1f}", f"{figures['iip2_dbm_if_q']:.1f}",
                          f"{figures['iip2_dbm']:.1f}", "measured"])
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = " ".join("=" * width for width in widths)
-    table = [rule, " ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    table += [" ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
-    table.append(rule)
     values = [figures["iip2_dbm"] for _, figures, state in results if not state]
     summary = (f"Over the {len(values)} measured samples the lesser channel's IIP2 is {min(values):.1f} dBm"
                f" at worst, with a median of {statistics.median(values):.1f} dBm."
@@ -103,7 +87,7 @@ def write_doc(command, results):
         "distance from the weaker fundamental to the product, for each of I and Q. A balanced circuit",
         "with no mismatch has no such product, so the figure is set by mismatch.",
         "",
-        "\n".join(table),
+        table(header, rows),
         "",
         summary,
         "",

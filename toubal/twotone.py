@@ -7,6 +7,8 @@ import subprocess
 import sys
 import tomllib
 
+from toubal.records import read_figures, table
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONFIG = pathlib.Path("signoff/toubal.toml")
 BUILD = pathlib.Path("build/twotone")
@@ -76,20 +78,6 @@ def run_folder(run_set, corner, power):
     return ROOT / BUILD / run_set["name"] / "spec" / "twotone" / label
 
 
-def read_figures(path):
-    """Return the 'name = number' lines of a log."""
-    figures = {}
-    if not path.is_file():
-        return figures
-    for line in path.read_text().splitlines():
-        name, separator, value = line.partition(" = ")
-        if not separator:
-            continue
-        try:
-            figures[name.strip()] = float(value)
-        except ValueError:
-            continue
-    return figures
 
 
 def last_line(path):
@@ -140,14 +128,6 @@ def slope_rows(results):
     return rows
 
 
-def table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = " ".join("=" * width for width in widths)
-    lines = [rule, " ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    lines += [" ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip()
-              for row in rows]
-    lines.append(rule)
-    return "\n".join(lines)
 
 
 def source():
