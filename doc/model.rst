@@ -153,8 +153,10 @@ toubal/fit.py turns the block runs into a card. The functions are:
    * - ``model_card(parameters)``
      - the ``.model toubal_fe_fit toubal_fe`` line of model_card.spice
 
-Each block is driven with two tones at 2.455 and 2.4575 GHz with the LO at exactly 2.445 GHz, and
-records 400 ns. The LNA is driven from rfin at -30 dBm a tone in high gain, -20 dBm in low gain and
+Each block is driven with two tones at 2.455 and 2.46 GHz and records 200 ns. The mixer's LO runs at
+exactly 2.44 GHz, so its IF tones fall at 15 and 20 MHz and its IM3 products at 10 and 25 MHz, clear of
+the tones' 5 MHz beat, and ``fit_two_tone`` refuses a plan whose IM3 meets DC, a fundamental or a
+second-order product. The model's own two-tone keeps 2.455 and 2.4575 GHz with the LO at 2.445 GHz. The LNA is driven from rfin at -30 dBm a tone in high gain, -20 dBm in low gain and
 -5 dBm in bypass, with the LO at rest, after 50 ns of settling. The mixer is driven by two currents into the balun
 primary that put about 40 mV a tone on the secondary, with the four LO phases running from their
 mean, after 100 ns of settling. The mixer's IF was still settling after 50 ns when the LO started

@@ -690,3 +690,40 @@ generated bench now allows 120 minutes. The run before the LNA core was extracte
 same commit otherwise) gave, at tt, a settled gain within 0.5 dB 70 ns after high to low gain (a
 1.0 dB hole) and 60 ns after low gain to bypass, and from bypass to high gain a hole of 66 dB that was
 still closing 600 ns later, because M1's gate returns from vss through its 20 kohm bias resistor.
+
+With 120 minutes a run, ``make modes`` finished at tt and ss_cold with both cores extracted
+(doc/modes.rst). High to low gain settles within 0.5 dB in 70 ns and low gain to bypass in 60 ns at
+both corners. From bypass to high gain the gain falls 38 dB at tt and 36 dB at ss_cold and is still
+about 1 dB under conv's high-gain figure 600 ns after the edge, so it never settles within the record.
+The cause is the same slow return of M1's gate, and no fix has been tried yet. The bias currents
+themselves settle within 2 % in 1 us (row mode_change_settling).
+
+The ratio bench refused a negative cascode output conductance
+-------------------------------------------------------------
+
+CI's run of the bypass range failed ratio_peak_inside and ratio_against_formula at ss_hot, with no
+figure printed. The bench's design-point check required a positive real part of the cascode's output
+admittance, and with the LNA core extracted it is -57 uS at ss_hot (a -17.5 kohm shunt on an R1 of
+100 ohm). The check now fails the point only when that conductance cancels more than a tenth of R1's.
+``signoff sim signoff/toubal.toml ratio --corner ss_hot`` then gave a gain peak at n1/n2 = 0.641 against
+0.684 from the formula (6.2 %, schematic with both cores extracted).
+
+CI's CPU time rose to 219 minutes with the LNA core extracted
+------------------------------------------------------------
+
+The same CI run took 219 CPU-minutes (69 minutes on 8 cores), against 88 measured on the quadrature
+mixer before the bypass range. A whole-chain transient now holds 92 transistors in the LNA core's
+extraction, 58 in the mixer core's and 82 in the bias, and 20 ns of the conv bench at tt took 18.8 s,
+two thirds of it in device evaluation. In an earlier fresh-clone run the model bench took about 24
+minutes a corner with four corners at once, the most of any bench, because its transistor block runs
+read two-tones over 400 ns.
+
+Its block runs now space the tones 5 MHz apart (2.455 and 2.46 GHz) and read 200 ns. The first cut
+kept the mixer's LO at 2.445 GHz, which put the lower IM3 product at 5 MHz on the tones' beat, and the
+fit took it without a word. The mixer's LO is now 2.44 GHz (IM3 at 10 and 25 MHz), and the fit refuses
+a plan whose IM3 meets DC, a fundamental or a second-order product. Every deck also uses the KLU solver
+(``options = "reltol=1e-4 klu"`` in signoff/toubal.toml), which ran the same 20 ns in 16.3 s with the
+same IF voltage to six digits. The mixer's gain is now read at 15 MHz, so ``mixer_transconductance``
+takes the IF at which its gain was read. ``signoff sim signoff/toubal.toml model --corner tt`` then
+took 11.5 CPU-minutes beside five other simulations, with the model 0.028 dB under the transistors
+(model_agreement) and a high-gain IIP3 of -6.02 dBm (the same as from the 400 ns records, model).

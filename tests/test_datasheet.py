@@ -3,6 +3,7 @@
 import pathlib
 import shutil
 
+import numpy as np
 import pytest
 
 from toubal import datasheet, measure, plots
@@ -145,3 +146,39 @@ def test_mismatch_run_without_table_fails(outputs, tmp_path):
     (folder / "spec" / "table.md").unlink()
     with pytest.raises(datasheet.DatasheetError, match="table.md is missing"):
         datasheet.write_rows(CASE, "corners", datasheet.CONFIG, (folder, "mismatch"))
+
+
+def test_peak_emf_for_available_power():
+    assert plots.peak_emf(-40) == pytest.approx(6.3246e-3, rel=1e-4)
+    assert plots.peak_emf(0) == pytest.approx(0.63246, rel=1e-4)
+    assert plots.peak_emf(6) / plots.peak_emf(0) == pytest.approx(10 ** 0.3, rel=1e-9)
+
+
+def test_compression_without_its_runs_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(plots, "ROOT", tmp_path)
+    run = {"command": "signoff sim (none)", "status": 1, "output": "no run"}
+    with pytest.raises(plots.PlotError, match="has no byp.txt"):
+        plots.draw_compression(run)
+
+
+def test_compression_reads_each_point(tmp_path, monkeypatch, capsys):
+    # Write a bypass sweep whose I gain falls 0.5 dB at 0 dBm and whose Q gain is half of I's
+    monkeypatch.setattr(plots, "ROOT", tmp_path)
+    time = np.linspace(0, 50e-9, 2001)
+    for dbm in plots.COMPRESSION_DBM:
+        emf = plots.peak_emf(dbm)
+        gain = 0.1 * (10 ** (-0.5 / 20) if dbm == 0 else 1)
+        folder = tmp_path / plots.BUILD / "compression" / "spec" / "bypass_sweep"
+        point = folder / f"tt_rf_peak_{float(f'{emf:.6g}')}"
+        point.mkdir(parents=True)
+        wave = np.sin(2 * np.pi * plots.COMPRESSION_IF_HZ * time)
+        columns = {"rf_pin": 0 * time, "if_i": gain * emf * wave, "if_q": 0.5 * gain * emf * wave}
+        np.savetxt(point / "byp.txt", np.column_stack([v for name in columns
+                                                        for v in (time, columns[name])]),
+                   fmt="% .10e", header=" ".join(f"time {name}" for name in columns), comments="")
+    run = {"command": "signoff sim (test)", "status": 0, "output": ""}
+    path = plots.draw_compression(run)
+    assert path.is_file()
+    printed = capsys.readouterr().out
+    assert "bypass at -40 dBm, gain from the EMF I -20.00 dB, Q -26.02 dB" in printed
+    assert "bypass at 0 dBm, gain from the EMF I -20.50 dB, Q -26.52 dB" in printed

@@ -80,6 +80,17 @@ def test_mixer_transconductance_round_trip():
         fit.mixer_transconductance(0.0, 1.2, 430.0, 9e-12)
 
 
+def test_mixer_transconductance_follows_the_if():
+    # A gain read at 15 MHz, lower on the load's slope, gives the same g_mix as at 10 MHz
+    at_10 = 1 / complex(1 / 860 + 2 / 10e3, 2 * math.pi * 10e6 * 5e-12)
+    at_15 = 1 / complex(1 / 860 + 2 / 10e3, 2 * math.pi * 15e6 * 5e-12)
+    low = fit.mixer_transconductance(2.0, 0.9, 860.0, 4.5e-12)
+    high = fit.mixer_transconductance(2.0 * abs(at_15 / at_10), 0.9, 860.0, 4.5e-12, 15e6)
+    assert high == pytest.approx(low, rel=1e-9)
+    with pytest.raises(fit.FitError):
+        fit.mixer_transconductance(2.0, 0.9, 860.0, 4.5e-12, 0.0)
+
+
 def test_dc_sink():
     assert fit.dc_sink(1.37, 1.8, 430.0) == pytest.approx(0.43 / 430.0)
     with pytest.raises(fit.FitError):
@@ -168,20 +179,21 @@ F2_HZ = 2.4575e9
 LO_HZ = 2.445e9
 
 
-def two_tone_record(path, gain, cubic, amplitude, mixer=False, delay=37e-12):
+def two_tone_record(path, gain, cubic, amplitude, mixer=False, delay=37e-12, f2_hz=F2_HZ,
+                    lo_hz=LO_HZ, span=400e-9):
     """A block y = gain (x + cubic x^3) driven by two tones, after a delay, mixed down if asked."""
-    count = 200000
-    time = 50e-9 + 400e-9 * np.arange(count + 1) / count
+    count = round(span / 2e-12)
+    time = 50e-9 + span * np.arange(count + 1) / count
     def tones(moment):
         return (amplitude * np.cos(2 * np.pi * fit.F1_HZ * moment + 0.3)
-                + 0.9 * amplitude * np.cos(2 * np.pi * F2_HZ * moment - 1.1))
+                + 0.9 * amplitude * np.cos(2 * np.pi * f2_hz * moment - 1.1))
 
     source = tones(time)
     late = tones(time - delay)
     output = gain * (late + cubic * late**3)
     names = ("rf_pin", "sec_diff")
     if mixer:
-        output = output * 4 / np.pi * np.cos(2 * np.pi * LO_HZ * time + 0.5)
+        output = output * 4 / np.pi * np.cos(2 * np.pi * lo_hz * time + 0.5)
         names = ("sec_diff", "if_diff")
     return write_record(path, time, {names[0]: source, names[1]: output})
 
@@ -203,6 +215,23 @@ def test_two_tone_fit_recovers_mixer_cubic(tmp_path, cubic):
     print(f"mixer: gain {result.gain:.6g}, cubic {result.cubic:.6g}, side {result.side}")
     assert result.gain == pytest.approx(2 / np.pi, rel=1e-3)
     assert result.cubic == pytest.approx(cubic, rel=0.02)
+
+
+def test_two_tone_fit_recovers_mixer_cubic_on_the_block_plan(tmp_path):
+    # Tones 5 MHz apart with the LO at 2.44 GHz over 200 ns, as the model bench's block runs
+    path = two_tone_record(tmp_path / "mixer.txt", 1.0, -1.4, 0.04, mixer=True, f2_hz=2.46e9,
+                           lo_hz=2.44e9, span=200e-9)
+    result = fit.fit_two_tone(path, "sec_diff", "if_diff", fit.F1_HZ, 2.46e9, shift_hz=2.44e9)
+    assert result.gain == pytest.approx(2 / np.pi, rel=1e-3)
+    assert result.cubic == pytest.approx(-1.4, rel=0.02)
+
+
+def test_two_tone_fit_refuses_im3_on_the_beat(tmp_path):
+    # With the LO at 2.445 GHz the lower IM3 falls at 5 MHz, on the tones' 5 MHz beat
+    path = two_tone_record(tmp_path / "mixer.txt", 1.0, -1.4, 0.04, mixer=True, f2_hz=2.46e9,
+                           lo_hz=LO_HZ, span=200e-9)
+    with pytest.raises(fit.FitError, match="meets f2-f1"):
+        fit.fit_two_tone(path, "sec_diff", "if_diff", fit.F1_HZ, 2.46e9, shift_hz=LO_HZ)
 
 
 def test_two_tone_fit_takes_load_back_out(tmp_path):

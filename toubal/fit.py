@@ -198,6 +198,9 @@ def fit_two_tone(path, input_vector, output_vector, f1_hz, f2_hz, shift_hz=0.0, 
     try:
         time, (source, output) = measure.read_record(path, [input_vector, output_vector])
         measure.check_periods(time, sorted(set(inputs + outputs)), str(path))
+        if shift_hz > 0:
+            measure.check_plan(measure.tone_plan(f1_hz, f2_hz, shift_hz),
+                               0.5 / (time[-1] - time[0]))
         x1, x2 = measure.phasors(time, source, inputs)
         y1, y2, y_lower, y_upper = drift_free_phasors(time, output, outputs)
     except measure.MeasureError as error:
@@ -309,15 +312,16 @@ def side_impedance(rl, cl, frequency=IF_HZ):
     return 1 / (1 / rl + 2 / BASEBAND_OHM + 1j * omega * (cl + BASEBAND_F))
 
 
-def mixer_transconductance(cg0, c1, rl, cl):
-    """g_mix from the IF over secondary conversion gain.
+def mixer_transconductance(cg0, c1, rl, cl, if_hz=IF_HZ):
+    """g_mix from the IF over secondary conversion gain, cg0 read at the IF if_hz.
 
     The model sinks half its mixer current from each side, so the IF difference is
     g_mix c1 / 2 times the secondary amplitude times one side's load.
     """
-    if not (cg0 > 0 and c1 > 0 and rl > 0 and cl >= 0):
-        raise FitError(f"cg0 {cg0:g}, c1 {c1:g}, rl {rl:g}, cl {cl:g} give no g_mix")
-    return 2 * cg0 / (c1 * abs(side_impedance(rl, cl)))
+    if not (cg0 > 0 and c1 > 0 and rl > 0 and cl >= 0 and if_hz > 0):
+        raise FitError(f"cg0 {cg0:g}, c1 {c1:g}, rl {rl:g}, cl {cl:g} at {if_hz:g} Hz "
+                       "give no g_mix")
+    return 2 * cg0 / (c1 * abs(side_impedance(rl, cl, if_hz)))
 
 
 def input_network(zin_re, zin_im, frequency=F1_HZ):

@@ -19,7 +19,14 @@ NOISE_DECK = pathlib.Path("benches/noise.sp")
 # Two-tone plan, LO exactly 1/2.445 GHz
 F1_HZ = 2.455e9
 F2_HZ = 2.4575e9
+
 LO_HZ = 2.445e9
+
+# The transistor block runs space their tones 5 MHz apart, so a 200 ns record holds whole periods
+# of every tone and product and each run is 200 ns shorter than at the model's 2.5 MHz spacing.
+# Their LO sits at 2.44 GHz, because at 2.445 GHz the mixer's lower IM3 would fall on the beat.
+BLOCK_F2_HZ = 2.46e9
+BLOCK_LO_HZ = 2.44e9
 
 # Single-tone plan, -40 dBm available
 TONE_RF_HZ = 2.45e9
@@ -167,7 +174,7 @@ def main():
         work = runner.run("lna_twotone.sp", f"lna_twotone_{name}",
                           {**controls, "pin_dbm": LNA_TWO_TONE_DBM[name]})
         fit.read_scalars(work / "run.log", bias)
-        tones = fit.fit_two_tone(work / "lna_twotone.txt", "rf_pin", "sec_diff", F1_HZ, F2_HZ)
+        tones = fit.fit_two_tone(work / "lna_twotone.txt", "rf_pin", "sec_diff", F1_HZ, BLOCK_F2_HZ)
         lna[name]["fit"] = tones
 
         # Hold the two-tone gain to the .ac gain
@@ -188,7 +195,8 @@ def main():
     channels = {}
     for channel in CHANNELS:
         channels[channel] = fit.fit_two_tone(
-            work / "mixer_twotone.txt", "sec_diff", channel, F1_HZ, F2_HZ, shift_hz=LO_HZ,
+            work / "mixer_twotone.txt", "sec_diff", channel, F1_HZ, BLOCK_F2_HZ,
+            shift_hz=BLOCK_LO_HZ,
             load=lambda hz: fit.side_impedance(rl, cl, hz))
         result = channels[channel]
         print(f"model: mixer {channel} gain {result.gain:.4g}, cubic {result.cubic:.4g} on "
@@ -234,7 +242,8 @@ def main():
         "a_hg": lna["hg"]["lna_gain"], "a3_hg": cubic["hg"],
         "a_lg": lna["lg"]["lna_gain"], "a3_lg": cubic["lg"],
         "a_byp": bypass.gain, "a3_byp": bypass.cubic,
-        "g_mix": fit.mixer_transconductance(mixer.gain, c1, rl, cl), "b3": mixer.cubic,
+        "g_mix": fit.mixer_transconductance(mixer.gain, c1, rl, cl, F1_HZ - BLOCK_LO_HZ),
+        "b3": mixer.cubic,
         "v_th": fit.LO_CROSSING_V, "v_sw": small["vsw_v"],
         "i_dc": fit.dc_sink(small["if_dc_v"], vdd, rl), "rl": rl, "cl": cl,
         "in_if": fit.output_noise_current(noise["mix_out_nv"], noise["load_out_nv"], rl, cl),

@@ -22,9 +22,9 @@ ven en 0 {vdd}
 vbyp byp 0 {vdd*bypass}
 .csparam bypass_on={bypass}
 
-* RF tones at 2.455 and 2.4575 GHz
+* RF tones at 2.455 and 2.46 GHz
 vrf1 rfs rfm dc 0 sin(0 {tone_emf} 2.455g)
-vrf2 rfm 0 dc 0 sin(0 {tone_emf} 2.4575g)
+vrf2 rfm 0 dc 0 sin(0 {tone_emf} 2.46g)
 rrf rfs rfin 50
 cpad rfin vss_chip 150f
 
@@ -57,15 +57,15 @@ set wr_vecnames
 * run the transient
 * Steps of up to 10 ps halve the run against 5 ps and move the LNA's gain by 0.6 % and its cubic
 * term by 0.8 % at tt, with the LO at rest.
-echo "lna_twotone: transient, 50 ns settling and a 400 ns record"
-tran 2p 450n 0 10p
+echo "lna_twotone: transient, 50 ns settling and a 200 ns record"
+tran 2p 250n 0 10p
 
 * check the bias
 * A failed measure keeps these starting values, which fail every window, M1's off one too.
 let iref_a = 0
 let id_m1_a = 1
-meas tran iref_a avg @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] from=50n to=450n
-meas tran id_m1_a avg @l.xdut.xls.lcoil[i] from=50n to=450n
+meas tran iref_a avg @m.xdut.xbias.xmref.msky130_fd_pr__nfet_01v8[id] from=50n to=250n
+meas tran id_m1_a avg @l.xdut.xls.lcoil[i] from=50n to=250n
 let iref_ua = iref_a*1e6
 let id_m1_ma = id_m1_a*1e3
 * M1 must be off in bypass and inside its window otherwise
@@ -74,15 +74,15 @@ let m1_off = abs(id_m1_ma) lt 0.01
 let bias_ok = (iref_ua gt 12) and (iref_ua lt 30) and ((bypass_on and m1_off) or ((not bypass_on) and m1_on))
 echo "lna_twotone: iref (uA)" $&iref_ua "M1 (mA)" $&id_m1_ma
 
-* write the record on the 2 ps grid, 50 to 450 ns
+* write the record on the 2 ps grid, 50 to 250 ns
 * linearize starts at zero, so point 25000 is exactly 50 ns and the record holds whole periods
 * of both tones and both IM3 products.
 if bias_ok
   print iref_ua id_m1_ma
   linearize v(rfin) v(xdut.s1) v(xdut.s2)
-  let record_time = time[25000,225000]
-  let rf_pin = v(rfin)[25000,225000]
-  let sec_diff = v(xdut.s1)[25000,225000] - v(xdut.s2)[25000,225000]
+  let record_time = time[25000,125000]
+  let rf_pin = v(rfin)[25000,125000]
+  let sec_diff = v(xdut.s1)[25000,125000] - v(xdut.s2)[25000,125000]
   setscale record_time
   wrdata lna_twotone.txt rf_pin sec_diff
 else
