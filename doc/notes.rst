@@ -727,3 +727,11 @@ same IF voltage to six digits. The mixer's gain is now read at 15 MHz, so ``mixe
 takes the IF at which its gain was read. ``signoff sim signoff/toubal.toml model --corner tt`` then
 took 11.5 CPU-minutes beside five other simulations, with the model 0.028 dB under the transistors
 (model_agreement) and a high-gain IIP3 of -6.02 dBm (the same as from the 400 ns records, model).
+
+CI's run of that commit (db02aa1, ``.ci/run`` in a fresh clone) took 169 CPU-minutes and 52 minutes on
+8 cores, still over the budget of 100. From the run folders' file times, the model bench took about 49
+CPU-minutes over its four corners, conv 26, the 51 offset runs 19, the 31 iq_mismatch runs 16, the
+bypass bench 12 and every other bench under 5, with the planted faults about 11 minutes of wall time on
+top. A make twotone run shared the machine for the first 10 minutes. The levers left are one mismatch
+run for the offset and the I/Q imbalance, a cheaper bias cell in whole-chain runs, and fewer
+transient cases a corner.

@@ -9,7 +9,7 @@ def read_figures(path):
     figures = {}
     if not path.is_file():
         return figures
-    for line in path.read_text().splitlines():
+    for line in path.read_text(errors="replace").splitlines():
         name, separator, value = line.partition(" = ")
         if not separator:
             continue

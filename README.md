@@ -56,82 +56,100 @@ that the benches read:
 
 ```
 make venv            # the Python environment in .venv, from requirements.txt
-make layout model    # the mixer core's GDS and the compiled Verilog-A model
+make layout model    # both cores' GDS and the compiled Verilog-A model
 ```
 
 ## Results
 
-Every figure in this table comes from CI's own run of the last tested commit (9d7244d): `.ci/run`
-in a fresh clone, whose `make test` ran `signoff run -j 4 signoff/toubal.toml` in ngspice 45 and ended
-with SIGNOFF PASS. `make datasheet` turned the same run into doc/datasheet_rows.rst.
+Every figure in this table comes from CI's own run of commit db02aa1: `.ci/run` in a fresh clone,
+whose `make test` ran `signoff run -j 4` on signoff/lna_core.toml, signoff/mixer_core.toml and
+signoff/toubal.toml in ngspice 45, each ending with SIGNOFF PASS. `python -m toubal.datasheet --run`
+turned the same run into doc/datasheet_rows.rst.
 
 Every block is simulated as its hand-written SPICE schematic with junction areas and estimated wire
-loads, except the four-phase mixer core, which is drawn (doc/mixer_core_layout.png) and simulated as its
-Magic extraction. Rows marked model come from the Verilog-A model, fitted at each corner to that
-corner's own block runs (doc/model.rst). A gain of I and Q is given as I / Q, and the locked rows read
-the lesser of the two.
+loads, except the LNA core and the four-phase mixer core, which are drawn (doc/lna_core_layout.png and
+doc/mixer_core_layout.png) and simulated as their Magic extractions in every bench. The source column
+follows signoff's words: schematic and transistors both mean that whole circuit, and extracted core
+marks a row read on the mixer core's own devices. Rows marked model come from the Verilog-A model,
+fitted at each corner to that corner's own block runs (doc/model.rst). A gain of I and Q is given as
+I / Q, and the locked rows read the lesser of the two.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|---|
-| high-gain conversion gain, I / Q (dB) | at least 20 | 27.43 / 27.41 | 27.10 / 27.08 | 27.56 / 27.54 | 27.84 / 27.82 | transistors |
-| low-gain conversion gain, I / Q (dB) | | 13.54 / 13.52 | 14.10 / 14.08 | 14.11 / 14.09 | 12.54 / 12.52 | transistors |
-| gain step (dB) | 14 plus or minus 3 | 13.89 | 13.00 | 13.45 | 15.30 | transistors |
-| I/Q gain imbalance, high gain (dB) | at most 0.2 | 0.019 | 0.019 | 0.019 | 0.021 | transistors |
-| I/Q phase error, high gain (degrees) | within 2 | -0.011 | 0.002 | -0.008 | -0.026 | transistors |
-| LO leakage into the source at rfin (dBm) | at most -60 | -128.2 | -130.3 | -131.7 | -135.4 | transistors |
-| supply power, high gain (mW) | at most 20 at tt | 13.42 | 8.39 | 10.94 | 17.45 | transistors |
-| supply power, low gain (mW) | | 20.74 | 12.91 | 16.89 | 26.84 | transistors |
-| headroom of M5 and M6, high gain (mV) | at least 50 | 308.7 | 307.4 | 308.7 | 305.2 | transistors |
-| headroom of the ON switches, high gain (mV) | at least 50 | 561.9 | 533.0 | 341.9 | 731.9 | transistors |
-| low-gain compression at -10 dBm (dB) | within 1 | -0.07 | -0.02 | 0.12 | -0.25 | transistors |
-| mixer headroom, low gain at -10 dBm (mV) | at least 50 | 200.0 | 182.5 | 185.5 | 217.1 | transistors |
-| high-gain IIP3, lesser channel (dBm) | at least -20 (stretch -15) | -7.40 | -8.39 | -8.47 | -8.13 | model |
-| low-gain IIP3, lesser channel (dBm) | at least -8 | 2.31 | -0.16 | 2.69 | 3.17 | model |
-| model less transistors, high-gain conversion gain (dB) | within 1 | -0.019 | -0.017 | -0.014 | -0.011 | model |
-| model noise figure less the cascade estimate (dB) | within 1 at tt | 0.28 | | | | model |
-| model's own gain step (dB) | 14 plus or minus 3 at tt | 13.87 | | | | model |
-| S11 high gain, worst in band (dB) | at most -8 | -12.41 | -11.96 | -12.27 | -13.31 | schematic |
-| S11 low gain, worst in band (dB) | at most -8 | -13.92 | -12.94 | -13.31 | -15.38 | schematic |
-| LNA gain peak (GHz) | one peak, 2.3 to 2.6 | 2.42 | 2.38 | 2.39 | 2.43 | schematic |
-| LNA in-band droop (dB) | at most 2 | 0.03 | 0.15 | 0.14 | 0.02 | schematic |
-| LNA noise figure (dB) | at most 5 | 2.61 | 2.62 | 3.34 | 1.88 | schematic |
-| cascade noise estimate, one channel, DSB (dB) | stretch, printed | 4.56 | 4.56 | 5.46 | 3.35 | schematic |
+| high-gain conversion gain, I / Q (dB) | at least 20 | 25.88 / 25.86 | 25.47 / 25.45 | 26.14 / 26.12 | 26.39 / 26.37 | transistors |
+| low-gain conversion gain, I / Q (dB) |  | 12.94 / 12.93 | 13.29 / 13.27 | 13.03 / 13.01 | 12.84 / 12.82 | transistors |
+| gain step (dB) | 14 plus or minus 3 | 12.93 | 12.18 | 13.11 | 13.55 | transistors |
+| bypass below low gain, lesser channel (dB) | 14 plus or minus 3 | 13.66 | 14.03 | 13.88 | 13.73 | transistors |
+| I/Q gain imbalance, high gain (dB) | at most 0.2 | 0.020 | 0.020 | 0.019 | 0.021 | transistors |
+| I/Q phase error, high gain (degrees) | within 2 | -0.013 | -0.003 | -0.014 | -0.023 | transistors |
+| LO leakage into the source at rfin (dBm) | at most -60 | -126.3 | -124.7 | -124.4 | -126.3 | transistors |
+| supply power, high gain (mW) | at most 20 at tt | 13.84 | 8.59 | 11.20 | 18.06 | transistors |
+| supply power, low gain (mW) | at most 20 at tt | 19.65 | 12.10 | 15.65 | 25.78 | transistors |
+| supply power, bypass (mW) | at most 8 at tt | 7.19 | 4.60 | 5.78 | 9.70 | transistors |
+| headroom of M5 and M6, high gain (mV) | at least 50 | 312.0 / 312.3 | 311.2 / 311.1 | 311.8 / 312.1 | 308.0 / 309.1 | transistors |
+| headroom of the ON switches, high gain (mV) | at least 50 | 565.2 | 536.2 | 344.6 | 735.6 | transistors |
+| low-gain compression at -10 dBm (dB) | within 1 | -0.19 | -0.17 | -0.12 | -0.34 | transistors |
+| bypass compression at 0 dBm (dB) | within 1 | -0.08 | -0.13 | -0.11 | -0.05 | transistors |
+| mixer headroom, low gain at -10 dBm (mV) | at least 50 | 205.3 | 191.2 | 200.7 | 214.9 | transistors |
+| high-gain IIP3, lesser channel (dBm) | at least -20 (stretch -15) | -6.02 | -6.81 | -7.58 | -6.15 | model |
+| low-gain IIP3, lesser channel (dBm) | at least -8 | 4.47 | 1.91 | 5.90 | 3.84 | model |
+| bypass IIP3, lesser channel (dBm) | at least 10 | 18.76 | 16.81 | 17.32 | 20.49 | model |
+| model less transistors, high-gain conversion gain (dB) | within 1 | -0.028 | -0.023 | -0.021 | -0.021 | model |
+| model noise figure less the cascade estimate (dB) | within 1 at tt | 0.32 |  |  |  | model |
+| model's own gain step (dB) | 14 plus or minus 3 at tt | 12.92 |  |  |  | model |
+| S11 high gain, worst in band (dB) | at most -8 | -12.90 | -12.90 | -13.15 | -13.61 | schematic |
+| S11 low gain, worst in band (dB) | at most -8 | -14.13 | -13.48 | -13.89 | -15.16 | schematic |
+| S11 bypass, worst in band (dB) | at most -8 | -21.27 | -19.61 | -20.38 | -23.17 | schematic |
+| LNA gain peak (GHz) | one peak, 2.3 to 2.6 | 2.43 | 2.39 | 2.39 | 2.43 | schematic |
+| LNA in-band droop (dB) | at most 2 | 0.02 | 0.12 | 0.11 | 0.02 | schematic |
+| LNA noise figure (dB) | at most 5 | 3.01 | 3.01 | 3.76 | 2.20 | schematic |
+| cascade noise estimate, one channel, DSB (dB) | stretch, printed | 5.29 | 5.31 | 6.15 | 3.97 | schematic |
 | least mu, 0.1 to 10 GHz | at least 1 | 1.094 | 1.094 | 1.094 | 1.094 | schematic |
-| ring-down, envelope after 10 ns over peak | at most 0.01 | 2e-4 | 2e-4 | 2e-4 | 3e-4 | schematic |
-| vb replica loop, swing back over undershoot | at most 0.2 | 0.044 | 0.047 | 0.076 | 0.039 | schematic |
-| bias settling (us) | at most 5 | 0.94 | 0.95 | 0.96 | 0.94 | transistors |
-| M1 against its replica (%) | within 10 | -5.7 | -3.7 | -4.1 | -5.6 | schematic |
-| M5 and M6 against their replica, held crossing (%) | within 10 | 1.1 | 2.7 | -0.3 | 5.3 | extracted core |
-| each switch against its replica, held crossing (%) | within 10 | 0.2 to 0.9 | 7.2 to 8.0 | -0.4 to 0.2 | 6.4 to 7.6 | extracted core |
-| balun ratio, peak against formula (%) | within 15 | 0.69 | 0.47 | 1.00 | 0.72 | schematic |
+| ring-down, envelope after 10 ns over peak | at most 0.01 | 2.1e-04 | 1.7e-04 | 1.8e-04 | 3.1e-04 | schematic |
+| vb replica loop, swing back over undershoot | at most 0.2 | 0.042 | 0.045 | 0.074 | 0.035 | schematic |
+| bias settling (us) | at most 5 | 0.94 | 0.94 | 0.95 | 0.93 | transistors |
+| bias currents 1 us after a range change, from final (%) | at most 2 | 0.07 | 0.58 | 0.59 | 0.01 | transistors |
+| M1 against its replica (%) | within 10 | -4.7 | -5.0 | -4.9 | -3.5 | schematic |
+| M5 and M6 against their replica, held crossing (%) | within 10 | 1.1 / 1.0 | 2.6 / 2.5 | -0.2 / -0.3 | 5.3 / 5.0 | extracted core |
+| each switch against its replica, held crossing (%) | within 10 | 0.3 to 0.9 | 7.2 to 7.9 | -0.4 to 0.1 | 6.5 to 7.6 | extracted core |
+| balun ratio, peak against formula (%) | within 15 | 5.85 | 5.04 | 6.17 | 6.87 | schematic |
 | largest pair capacitance difference in the core (fF) | at most 1 | 0.164 | | | | extracted core |
-| I/Q gain imbalance over 30 mismatch samples, 3 sigma (dB) | within 0.3 | -0.023 to 0.062 | | | | transistors |
-| I/Q phase error over 30 mismatch samples, 3 sigma (degrees) | within 3 | -0.128 to 0.063 | | | | transistors |
-| IF offset over 50 mismatch samples, 3 sigma, worse channel (mV) | stretch, within 20 | -8.62 to 9.15 | | | | transistors |
+| I/Q gain imbalance over 30 mismatch samples, 3 sigma (dB) | within 0.3 | -0.022 to 0.061 | | | | transistors |
+| I/Q phase error over 30 mismatch samples, 3 sigma (degrees) | within 3 | -0.127 to 0.060 | | | | transistors |
+| IF offset over 50 mismatch samples, 3 sigma, worse channel (mV) | stretch, within 20 | -8.67 to 9.08 | | | | transistors |
 
 Supply power is a row at tt only: at most 20 mW in high gain and in low gain, and at most 8 mW in
-bypass. The table's low-gain power at tt (20.74 mW) comes from the circuit before the bypass range.
-The I/Q mismatch samples give an image rejection of 50.4 to 74.2 dB on a 20 MHz IF, and both mismatch
-benches simulate the mixer alone (bias, mixer_io, the extracted core and the balun driven from the
-LNA's side).
+bypass. The I/Q mismatch samples give an image rejection of 50.5 to 69.1 dB on a 20 MHz IF, and both
+mismatch benches simulate the mixer alone (bias, mixer_io, the extracted core and the balun driven from
+the LNA's side). The bypass path's compression against input power at tt is drawn in
+doc/plots/bypass_compression.png (-0.12 dB at 0 dBm, -0.45 dB at +6 dBm, `make plots`).
 
-The transistor two-tone (`make twotone`, doc/twotone.rst, mixer core extracted) settles 250 ns and starts
-every LO phase at its mean. It gives a high-gain IIP3 of -7.34 dBm at tt and -8.20, -8.27 and -8.11 dBm
-at ss_cold, ss_hot and ff_cold, and a low-gain IIP3 of 2.39 dBm at tt. The model lies 0.06 dB below it
-in high gain and 0.08 dB below it in low gain at tt, and 0.19, 0.20 and 0.02 dB below it in high gain
-at the other three corners. `make crossings` runs the benches once at crossings of
-supply, temperature and passives that the four corners leave out, at two bond wires and at a 0.5 nH
-ground return (doc/crossings.rst). Every row holds there except the switch replica rows with fast
-transistors and high passives (10.2 to 11.3 % against 10 %), which signoff/pending lists. With the
-0.5 nH return, S11 is -10.56 dB in high gain at tt. signoff/pending lists every row, cell and planted
-fault that is not built or not met yet, with its reason.
+The transistor two-tone (`make twotone`, doc/twotone.rst, both cores extracted) settles 250 ns and starts
+every LO phase at its mean. It gives a high-gain IIP3 of -5.88 dBm at tt and -6.57, -7.40 and -6.22 dBm
+at ss_cold, ss_hot and ff_cold, a low-gain IIP3 of 4.53 dBm and a bypass IIP3 of 18.73 dBm at tt. The
+model of the CI run lies 0.14 dB below it in high gain, 0.06 dB below it in low gain and 0.03 dB above
+it in bypass at tt. In high gain it lies 0.24 and 0.18 dB below it at ss_cold and ss_hot and 0.07 dB
+above it at ff_cold.
+`make modes` (doc/modes.rst) records the IF gain through the range changes: the gain settles within
+0.5 dB 70 ns after high to low gain and 60 ns after low gain to bypass, but from bypass to high gain it
+is still about 1 dB low 600 ns after the edge at tt and ss_cold (doc/notes.rst). `make crossings` runs
+the benches once at crossings of supply, temperature and passives that the four corners leave out, at
+two bond wires and at a 0.5 nH ground return (doc/crossings.rst, run before the bypass range and the
+drawn LNA core). There every row held except the switch replica rows with fast transistors and high
+passives (10.2 to 11.3 % against 10 %), which signoff/pending lists. signoff/pending lists every row,
+cell and planted fault that is not built or not met yet, with its reason.
 
-The four-phase mixer core alone (signoff/mixer_core.toml) passes DRC in KLayout's and Magic's decks and
-LVS in netgen (58 devices in the extraction, 14 of them dummies). Its extraction gives a conversion gain
-of 8.95 to 9.07 dB from the secondary's EMF, through the loaded R2 of 190 ohm, to each IF pair over the
-four corners, the lesser of I and Q (`signoff run signoff/mixer_core.toml`). The largest difference of
-extracted capacitance between the two nets of a differential pair is 0.164 fF, on csp and csn
-(capdiff bench).
+The LNA core alone (signoff/lna_core.toml) passes DRC in KLayout's and Magic's decks and LVS in netgen,
+and its extraction's transconductance reads 31.98 to 54.43 mS over the four corners (row 27.7 to
+55.3 mS). The four-phase mixer core alone (signoff/mixer_core.toml) passes the same checks (58 devices
+in the extraction, 14 of them dummies). Its conversion gain from the secondary's EMF to each IF pair is
+8.95 to 9.07 dB, the lesser of I and Q, and Q sits 89.97 to 89.99 degrees ahead of I. The
+largest difference of extracted capacitance between the two nets of a differential pair is 0.164 fF,
+on csp and csn (capdiff bench).
+
+CI's CPU time is a benchmark figure that fails no run. The run of commit db02aa1 took 169 CPU-minutes
+(52 minutes on 8 cores) against a budget of 100. The earlier run of the bypass range took 219
+CPU-minutes, and doc/notes.rst says where the time went and what was cut.
 
 ## Using the checks
 
@@ -164,7 +182,7 @@ CI runs `.ci/run`, which installs what it needs and calls `make test`.
 | folder | contents |
 |---|---|
 | cells/ | one leaf block a file, and toubal_rx.spice, the top level that the benches include |
-| benches/ | ngspice testbenches: conv, bypass, modes, s11, noise, stab, startup, ringdown, replica, ratio, offset and iq_mismatch (the mixer alone over mismatch), twotone, modes_tone and iip2 (records outside CI), gainsweep (for the plots), mixer_core (the core alone) and lna_core (the LNA core alone), and in benches/model/ the model bench's block and model decks |
+| benches/ | ngspice testbenches: conv, bypass, modes, s11, noise, stab, startup, ringdown, replica, ratio, offset and iq_mismatch (the mixer alone over mismatch), twotone, modes_tone and iip2 (records outside CI), gainsweep and bypass_sweep (for the plots), mixer_core (the core alone) and lna_core (the LNA core alone), and in benches/model/ the model bench's block and model decks |
 | model/ | toubal_fe.va, the Verilog-A model of the whole front-end |
 | layout/ | the gdstk scripts that draw the mixer core (mixer_core.py) and the LNA core (lna_core.py), and the layers, sizes, guard ring and picture that both use (devices.py) |
 | toubal/ | the FFT gain, I/Q and IIP3 measurement (measure.py), the extracted core's pair capacitances (capdiff.py), the model fit (fit.py) and model bench (modelbench.py), the gm/ID sweep (gmid.py), the two-tone, crossing and model check runs, and the datasheet's plots and tables |
