@@ -319,8 +319,11 @@ configuration's full four-corner run is CI's ``signoff run signoff/toubal.toml``
        drain in high gain so that M3 has no channel on g. The decode opens one path before it closes
        the other.
      - Rows mode_change_settling, m3_off_high_gain and m1_off_bypass (modes bench). ``make modes``
-       (doc/modes.rst) records the IF gain against time. Its run with both cores extracted ran out of
-       time; the earlier run is given in doc/notes.rst, "The range-change record ran out of time".
+       (doc/modes.rst) records the IF gain against time with both cores extracted at tt and ss_cold.
+       High to low gain settles within 0.5 dB in 70 ns. The sequence (high, low, bypass, high) holds
+       no low to high gain edge, so the case of this finding itself is not recorded. Bypass to high
+       gain is still about 1 dB low after 600 ns because M1's gate returns from vss through 20 kohm
+       (doc/notes.rst), with no fix tried yet.
    * - W5
      - .ci/run failed a run over 6000 CPU-seconds, so the machine's load decided a landing, and two
        faults reran conv at every corner.
