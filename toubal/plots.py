@@ -13,7 +13,7 @@ import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from toubal import measure, twotone
+from toubal import measure, records, twotone
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONFIG = pathlib.Path("signoff/toubal.toml")
@@ -58,18 +58,7 @@ class PlotError(Exception):
 
 def read_printed(path):
     """Return the 'name = number' lines of a run log, with any ngspice plot prefix dropped."""
-    figures = {}
-    if not path.is_file():
-        return figures
-    for line in path.read_text(errors="replace").splitlines():
-        name, separator, value = line.partition(" = ")
-        if not separator:
-            continue
-        try:
-            figures[name.strip().rsplit(".", 1)[-1]] = float(value)
-        except ValueError:
-            continue
-    return figures
+    return {name.rsplit(".", 1)[-1]: value for name, value in records.read_figures(path).items()}
 
 
 def last_lines(text, count=3):
