@@ -732,6 +732,8 @@ CI's run of that commit (db02aa1, ``.ci/run`` in a fresh clone) took 169 CPU-min
 8 cores, still over the budget of 100. From the run folders' file times, the model bench took about 49
 CPU-minutes over its four corners, conv 26, the 51 offset runs 19, the 31 iq_mismatch runs 16, the
 bypass bench 12 and every other bench under 5, with the planted faults about 11 minutes of wall time on
-top. A make twotone run shared the machine for the first 10 minutes. The levers left are one mismatch
+top. A make twotone run shared the machine for the first 10 minutes. A second fresh-clone run of a
+later commit, with no bench changed and nothing else running, took 200 CPU-minutes (62 minutes), every
+bench about 15 % slower. The levers left are one mismatch
 run for the offset and the I/Q imbalance, a cheaper bias cell in whole-chain runs, and fewer
 transient cases a corner.

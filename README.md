@@ -148,7 +148,9 @@ largest difference of extracted capacitance between the two nets of a differenti
 on csp and csn (capdiff bench).
 
 CI's CPU time is a benchmark figure that fails no run. The run of commit db02aa1 took 169 CPU-minutes
-(52 minutes on 8 cores) against a budget of 100. The earlier run of the bypass range took 219
+(52 minutes on 8 cores) against a budget of 100. A second fresh-clone run, of commit 6ba3c22, which
+changed only documents, tests and the plot and datasheet writers, took 200 CPU-minutes (62 minutes)
+with every bench about 15 % slower, so the figure moves by that much between runs. The earlier run of the bypass range took 219
 CPU-minutes, and doc/notes.rst says where the time went and what was cut.
 
 ## Using the checks
