@@ -723,8 +723,9 @@ kept the mixer's LO at 2.445 GHz, which put the lower IM3 product at 5 MHz on th
 fit took it without a word. The mixer's LO is now 2.44 GHz (IM3 at 10 and 25 MHz), and the fit refuses
 a plan whose IM3 meets DC, a fundamental or a second-order product. Every deck also uses the KLU solver
 (``options = "reltol=1e-4 klu"`` in signoff/toubal.toml), which ran the same 20 ns in 16.3 s with the
-same IF voltage to six digits. The mixer's gain is now read at 15 MHz, so ``mixer_transconductance``
-takes the IF at which its gain was read. ``signoff sim signoff/toubal.toml model --corner tt`` then
+same IF voltage to six digits. With the mixer's gain now read at 15 MHz, the first model run still
+turned it into g_mix through the IF load at 10 MHz, so the model stood 0.31 dB under the transistors
+(model_agreement) at tt. ``mixer_transconductance`` now takes the IF at which its gain was read. ``signoff sim signoff/toubal.toml model --corner tt`` then
 took 11.5 CPU-minutes beside five other simulations, with the model 0.028 dB under the transistors
 (model_agreement) and a high-gain IIP3 of -6.02 dBm (the same as from the 400 ns records, model).
 
@@ -737,3 +738,10 @@ later commit, with no bench changed and nothing else running, took 200 CPU-minut
 bench about 15 % slower. The levers left are one mismatch
 run for the offset and the I/Q imbalance, a cheaper bias cell in whole-chain runs, and fewer
 transient cases a corner.
+
+The IM3 plot stopped at the bypass range
+-----------------------------------------
+
+Once ``make twotone`` recorded the bypass range, ``make plots`` stopped with a KeyError, because its
+IM3 plot held places for the high and low gain ranges only. The plot now draws all three ranges, each
+with the model's lines and the transistor points.

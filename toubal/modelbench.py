@@ -16,10 +16,9 @@ OSDI = pathlib.Path("build/model/toubal_fe.osdi")
 
 NOISE_DECK = pathlib.Path("benches/noise.sp")
 
-# Two-tone plan, LO exactly 1/2.445 GHz
+# Two-tone plan of the model runs, LO exactly 1/2.445 GHz
 F1_HZ = 2.455e9
 F2_HZ = 2.4575e9
-
 LO_HZ = 2.445e9
 
 # The transistor block runs space their tones 5 MHz apart, so a 200 ns record holds whole periods

@@ -39,7 +39,6 @@ PICTURE_DPI = 100
 COMPRESSION_DBM = [-40.0, -20.0, -10.0, -5.0, 0.0, 3.0, 6.0]
 COMPRESSION_RF_HZ = 2.46e9
 COMPRESSION_IF_HZ = 20e6
-SOURCE_OHMS = 50.0
 
 GAINSWEEP_BENCH = '''
 [[bench]]
@@ -237,7 +236,7 @@ def draw_noise(run):
 
 def peak_emf(dbm):
     """Peak EMF behind 50 ohm for an available power in dBm: sqrt(8 R P)."""
-    return (8 * SOURCE_OHMS * 1e-3 * 10 ** (dbm / 10)) ** 0.5
+    return (8 * measure.SOURCE_OHMS * 1e-3 * 10 ** (dbm / 10)) ** 0.5
 
 
 def draw_compression(run):
@@ -274,7 +273,8 @@ def draw_compression(run):
         axes.plot(powers, change, marker, color=color, label=f"bypass, {channel}")
     axes.axhline(-1, color="C3", linewidth=0.8, label="1 dB compression")
     axes.axvline(0, color="0.5", linewidth=0.8, linestyle=":", label="0 dBm, the row's point")
-    axes.set_xlabel("available input power (dBm), 2.46 GHz, LO 20 MHz below")
+    axes.set_xlabel(f"available input power (dBm), {COMPRESSION_RF_HZ / 1e9:g} GHz, LO "
+                    f"{COMPRESSION_IF_HZ / 1e6:g} MHz below")
     axes.set_ylabel(f"gain change from {powers[0]:g} dBm (dB)")
     axes.set_title("Bypass range compression, I and Q, tt (transistors, both cores extracted)",
                    fontsize=9)
