@@ -735,7 +735,7 @@ CPU-minutes over its four corners, conv 26, the 51 offset runs 19, the 31 iq_mis
 bypass bench 12 and every other bench under 5, with the planted faults about 11 minutes of wall time on
 top. A make twotone run shared the machine for the first 10 minutes. A second fresh-clone run of a
 later commit, with no bench changed and nothing else running, took 200 CPU-minutes (62 minutes), every
-bench about 15 % slower. The levers left are one mismatch
+bench about 15 % slower, and a third took 215 CPU-minutes (65 minutes). The levers left are one mismatch
 run for the offset and the I/Q imbalance, a cheaper bias cell in whole-chain runs, and fewer
 transient cases a corner.
 

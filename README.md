@@ -150,7 +150,8 @@ on csp and csn (capdiff bench).
 CI's CPU time is a benchmark figure that fails no run. The run of commit db02aa1 took 169 CPU-minutes
 (52 minutes on 8 cores) against a budget of 100. A second fresh-clone run, of commit 6ba3c22, which
 changed only documents, tests and the plot and datasheet writers, took 200 CPU-minutes (62 minutes)
-with every bench about 15 % slower, so the figure moves by that much between runs. The earlier run of the bypass range took 219
+with every bench about 15 % slower, and a third, of commit ec6707f, took 215 CPU-minutes (65 minutes),
+so the figure moves by up to a quarter between runs of the same benches. The earlier run of the bypass range took 219
 CPU-minutes, and doc/notes.rst says where the time went and what was cut.
 
 ## Using the checks
