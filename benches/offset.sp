@@ -59,7 +59,7 @@ cbbqn ifqn vss 0.5p
 xcore s1 s2 loip_g loqp_g loin_g loqn_g ifip_c ifin_c ifqp_c ifqn_c csp csn vss mixer_core
 xio s1 s2 loip loqp loin loqn loip_g loqp_g loin_g loqn_g ifip ifin ifqp ifqn
 + ifip_c ifin_c ifqp_c ifqn_c csp csn vblo vbp vdd vss mixer_io
-xbias en gr byp vb vb3 vbs vbmix vblo vbp hg hgb bp vdd vss bias
+xbias en gr byp vb vb3 vbs vbmix vblo vbp ilo hg hgb bp vdd vss bias
 cw_s1 s1 vss 15f
 cw_s2 s2 vss 15f
 cw_vbmix vbmix vss 20f

@@ -745,3 +745,33 @@ The IM3 plot stopped at the bypass range
 Once ``make twotone`` recorded the bypass range, ``make plots`` stopped with a KeyError, because its
 IM3 plot held places for the high and low gain ranges only. The plot now draws all three ranges, each
 with the model's lines and the transistor points.
+
+Reference spread over mismatch
+------------------------------
+
+Over 30 fixed-seed mismatch samples at tt (bias_mc bench, operating point of the whole front-end),
+the beta multiplier's 4 um by 1 um devices gave iref from 18.12 to 22.10 uA (sigma 0.99 uA) and M1
+3.14 to 4.29 mA. Scaling the NMOS pair alone to 16 by 4 left the sigma at 0.95 uA, and scaling the
+PMOS pair alone cut it to 0.66 uA, so most of the spread was in the PMOS mirror. A wider reference
+resistor (w 4) changed nothing. Every device of the multiplier and every mirror of pg and nref is now
+L 2 at twice its old width, with the reference resistor cut from 12.5 to 11.8 um to hold iref at
+20.0 uA. The run then gave 19.04 to 21.19 uA (sigma 0.54 uA) at tt and 13.25 to 15.03 uA at ss_cold,
+inside the 12 to 30 uA window at every sample (row iref_mismatch).
+
+The first cut of that change moved the switch replica rows from 0.9 to 4.0 % at tt and from 7.9 to
+12.0 % at ss_cold (replica bench). At L 2 the vbmix mirror (xmfmx) sat 2.6 % nearer its width ratio
+than at L 1, so M5 and the switches carried more current than their replicas. Its width is cut from
+200 to 195 um, and the switch rows then read -0.3 % at tt, 7.4 % at ss_cold, 0.1 % at ss_hot and 5.7 %
+at ff_cold.
+
+Switch crossing above the replica at fast, cold, high RC
+--------------------------------------------------------
+
+At the crossing of fast transistors, 1.98 V, -20 C and high passives (ff_cold_high_rc in toubal/crossings.py),
+the replica bench read the switch rows at 10.4 to 11.4 % against the 10 % limit, with the gates
+crossing 38 mV above vlx. vblo's shift is iref times poly, which shrinks with high passives and cold
+(148 mV there against 185 mV at tt), while the bench's LO swing does not. The shift resistor is
+lengthened from 26.8 to 28.2 um, 5 % more shift. The replica bench then read the switch rows at 8.9 to
+9.9 % at that crossing, and at -1.8 to -1.2 % at tt, 6.1 to 6.7 % at ss_cold, -1.2 to -0.7 % at ss_hot
+and 3.2 to 4.2 % at ff_cold (switch gates 10 mV under vlx at tt). That was the first attempt on the
+row, and it meets, with 0.1 % to spare at the crossing. doc/crossings.rst was not regenerated after it.
