@@ -10,13 +10,26 @@ at a time and no current is shared between I and Q. Resistor-capacitor loads car
 filter. The balun's turns ratio is set for the largest voltage gain, with the loaded tank resistances R1
 and R2 fixed by dampers across each winding.
 
+The IP comes at two top levels. toubal_rx (cells/toubal_rx.spice) is the front-end alone, for a
+system that makes its own four 25 % LO phases. toubal (cells/toubal.spice) is the whole receiver IP:
+the same front-end with an LO generator, lo_gen, that takes one differential tone at twice the LO,
+divides it by two in a master-slave CML divider, and drives the four switch gates through CMOS
+drivers on their own supply, vddlo. A duty loop holds each phase at a quarter period, and the
+drivers' swing comes from the front-end's reference current, so the switches cross where the
+front-end's replica expects them at every corner.
+
 ```
                                                  balun                four-phase mixer core (drawn)              mixer_io
  rfin -- Lg -- M1 --+-- M2  (high gain) --+-- pri )||( s1 -- M5 --csp--+-- loip: ifip   loin: ifin --+-- RL || CL x4
              |  Ls  +-- M2d (low gain, dump) |   )||(                   +-- loqp: ifqp   loqn: ifqn   |
              +-- Cc3 -- M3 -- Rdeg, M4 -----+   )||( s2 -- M6 --csn--+-- loip: ifin   loin: ifip   +-- ifip ifin
                                            C1, Rd1  C2, Rd2, ct = vbmix  +-- loqp: ifqn   loqn: ifqp       ifqp ifqn
- gr, byp, en --> bias: constant-gm reference, start-up, enable, range decode --> vb, vb3, vbs, vbmix, vblo, vbp, hg, hgb, bp
+ gr, byp, en --> bias: constant-gm reference, start-up, enable, range decode --> vb, vb3, vbs, vbmix, vblo, vbp, hg, hgb, bp, ilo
+
+ toubal only:
+ lo2p, lo2n --Cin-- 100 ohm -- CML buffer -- latch A (I, Ib) -- CML to CMOS -- 25 % gates -- drivers --> loip loqp loin loqn
+ 4.80-4.96 GHz                         +-- latch B (Q, Qb) --+     duty loop (all four)    vddlo .. vddlo - Vs
+ lo_en, ilo (from the bias cell) --> tails, Vs = iref x poly, enable and park
 ```
 
 ## Pins
@@ -32,6 +45,15 @@ and R2 fixed by dampers across each winding.
 | en | enable: high is on; a weak pull-down keeps the IP off when the pin floats |
 | vdd | 1.62 to 1.98 V, through a bond wire of about 1 nH; the IP holds 21.6 pF of MIM decoupling, half of it damped by series poly resistors |
 | vss | ground, returned to the board through its own down-bonds (every bench puts 0.2 nH and 0.05 ohm in series) |
+
+The receiver IP, `toubal rfin lo2p lo2n ifip ifin ifqp ifqn gr byp en lo_en vdd vddlo vss`, has the
+front-end's pins except the four LO phases, which lo_gen drives inside, and these:
+
+| pin | function |
+|---|---|
+| lo2p, lo2n | LO at twice the carrier (4.80 to 4.96 GHz, 4.88 GHz for a 2.44 GHz LO), differential, AC-coupled and terminated inside in 100 ohm differential; 0.3 V peak a side nominal, 0.15 V at the sensitivity limit |
+| lo_en | LO generator enable, CMOS: high runs the divider and drivers; low turns the tails off and parks the drivers, so the switch gates rest at vblo; a weak pull-down keeps it low when the pin floats |
+| vddlo | LO generator supply, 1.62 to 1.98 V, through its own bond wire of about 1 nH; the IP holds 21.6 pF of MIM on it, half of it damped |
 
 Toubal has no clocked logic. gr, byp and en drive static CMOS gates inside the bias cell, which every bench
 simulates as transistors, so the specification's clauses on logic benches, Icarus reset tests, the
