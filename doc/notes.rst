@@ -745,3 +745,12 @@ The IM3 plot stopped at the bypass range
 Once ``make twotone`` recorded the bypass range, ``make plots`` stopped with a KeyError, because its
 IM3 plot held places for the high and low gain ranges only. The plot now draws all three ranges, each
 with the model's lines and the transistor points.
+
+M1's bypass current read as a missing unit prefix
+-------------------------------------------------
+
+The first decode bench printed M1's current in bypass as 1.4e-4 uA at ss_hot, and signoff left row
+decode_m1_bypass unmeasured, because a figure that far under its 40 uA limit looked as if it lacked
+its prefix. The current really is that small with M1 off, so the bench now gives
+``as_printed = ["m3_share_hg_pct", "m1_bypass_ua"]``, and the row was met at all four corners
+(``signoff sim signoff/toubal.toml decode --corner C``).
