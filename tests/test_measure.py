@@ -279,6 +279,17 @@ def test_image_rejection_has_a_ceiling():
         measure.IMAGE_REJECTION_CEILING_DB)
 
 
+@pytest.mark.parametrize("case", IMAGE["floor_cases"])
+def test_image_rejection_has_a_floor(case):
+    value = measure.image_rejection_db(case["gain_db"], case["phase_deg"])
+    assert value == pytest.approx(measure.IMAGE_REJECTION_FLOOR_DB)
+
+
+def test_image_rejection_refuses_nan():
+    with pytest.raises(measure.MeasureError):
+        measure.image_rejection_db(float("nan"), 0.0)
+
+
 @pytest.mark.parametrize("first, second, worse", [(0.8, 0.2, 0.8), (0.2, 0.8, 0.8),
                                                   (-0.9, 0.3, -0.9), (0.3, -0.9, -0.9)])
 def test_worse_signed(first, second, worse):
@@ -322,6 +333,18 @@ def test_cli_mismatch(tmp_path):
     assert set(figures) == set(names)
     for name in names:
         assert figures[name] == pytest.approx(setup[name], abs=setup["tolerance"]), name
+
+
+def test_cli_mismatch_q_swapped(tmp_path):
+    setup = CLI["mismatch_swapped"]
+    record = render(IQ[setup["record"]], "iq", tmp_path / "iq.txt")
+    result = run_cli("mismatch", record)
+    assert result.returncode == 0, result.stderr
+    figures = parse_figures(result.stdout)
+    for name in ["gain_imbalance_db", "phase_error_deg"]:
+        assert figures[name] == pytest.approx(setup[name], abs=setup["tolerance"]), name
+    assert measure.IMAGE_REJECTION_FLOOR_DB <= figures["image_rejection_db"]
+    assert figures["image_rejection_db"] < setup["image_rejection_below_db"]
 
 
 def test_cli_mismatch_missing_record(tmp_path):

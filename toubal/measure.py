@@ -21,8 +21,10 @@ Q_VECTOR = "if_q"
 # The RF source's own resistance, which takes the LO leakage at rfin
 SOURCE_OHMS = 50.0
 
-# Ceiling of the image rejection, reached only by a record with no imbalance at all
+# Ceiling of the image rejection, reached only by a record with no imbalance at all, and its
+# floor, reached only by a pair with no wanted sideband (equal gains and 180 degrees of error)
 IMAGE_REJECTION_CEILING_DB = 200.0
+IMAGE_REJECTION_FLOOR_DB = -IMAGE_REJECTION_CEILING_DB
 
 # A tone may miss a whole number of periods by this fraction of its own period.
 # Records interpolated on the tstep grid (.options interp) miss by rounding only,
@@ -218,11 +220,20 @@ def wrap_degrees(angle):
 
 
 def image_rejection_db(gain_imbalance_db, phase_error_deg):
-    """Image rejection of a quadrature pair with this gain imbalance and phase error."""
+    """Image rejection of a quadrature pair with this gain imbalance and phase error.
+
+    The figure lies between IMAGE_REJECTION_FLOOR_DB and IMAGE_REJECTION_CEILING_DB, so a
+    pair with no image or no wanted sideband still gives a number."""
+    if not (math.isfinite(gain_imbalance_db) and math.isfinite(phase_error_deg)):
+        raise MeasureError(f"gain imbalance {gain_imbalance_db} dB and phase error "
+                           f"{phase_error_deg} degrees give no image rejection")
     ratio = 10 ** (gain_imbalance_db / 20)
     cross = 2 * ratio * math.cos(math.radians(phase_error_deg))
-    wanted = 1 + cross + ratio ** 2
-    image = max(1 - cross + ratio ** 2, wanted * 10 ** (-IMAGE_REJECTION_CEILING_DB / 10))
+
+    # Hold each sideband to the least share of their sum
+    least = 2 * (1 + ratio ** 2) * 10 ** (-IMAGE_REJECTION_CEILING_DB / 10)
+    wanted = max(1 + cross + ratio ** 2, least)
+    image = max(1 - cross + ratio ** 2, least)
     return 10 * math.log10(wanted / image)
 
 

@@ -632,6 +632,34 @@ tones = [{ frequency = 10e6, amplitude = 1.8, phase = 0.5057029118 }]
 
 # q_leading with the channels' signals exchanged: the gains trade places and
 # I now leads Q by 92 degrees
+# Q swapped with equal gains, so Q lags I by exactly 90 degrees
+[iq.q_swapped]
+start = 50e-9
+span = 100e-9
+step = 8e-12
+jitter = 0.5
+seed = 12
+rf_hz = 2.45e9
+if_hz = 10e6
+lo_hz = 2.44e9
+gain_i_db = 26.0206
+gain_q_db = 26.0206
+phase_deg = -90.0
+tolerance_db = 0.01
+tolerance_deg = 0.05
+
+[iq.q_swapped.rf]
+offset = 0.9
+tones = [{ frequency = 2.45e9, amplitude = 0.1, phase = 0.3 }]
+
+[iq.q_swapped.i]
+offset = 0.02
+tones = [{ frequency = 10e6, amplitude = 2.0, phase = -1.1 }]
+
+[iq.q_swapped.q]
+offset = -0.01
+tones = [{ frequency = 10e6, amplitude = 2.0, phase = -2.6707963268 }]
+
 [iq.channels_swapped]
 start = 50e-9
 span = 100e-9
@@ -1001,6 +1029,12 @@ cases = [
 ]
 tolerance_db = 0.001
 
+# A pair with no wanted sideband, as a Q-swapped sample gives, reads the floor
+floor_cases = [
+    { gain_db = 0.0, phase_deg = 180.0 },
+    { gain_db = 0.0, phase_deg = -180.0 },
+]
+
 # Edited records
 
 # The bad-record and name tests damage a copy of this gain case, at this row
@@ -1062,6 +1096,14 @@ gain_q_db = 25.1055
 gain_imbalance_db = 0.9151
 phase_error_deg = 2.0
 image_rejection_db = 25.1219
+tolerance = 0.01
+
+# A Q-swapped sample has no wanted sideband left, so its image rejection lies far under zero
+[cli.mismatch_swapped]
+record = "q_swapped"
+gain_imbalance_db = 0.0
+phase_error_deg = -180.0
+image_rejection_below_db = -80.0
 tolerance = 0.01
 
 # Expected figures are those of the named case
