@@ -256,10 +256,27 @@ own bond (lvss 0.2 nH and rvss 0.05 ohm, deck parameters). The transistor decks 
 Bypass is run with byp and gr both high, since byp must override gr. M1 must carry under 10 uA there,
 and its usual window holds in the other ranges, or the deck prints no figures.
 
-It then writes the card, runs the model's single tone in high and low gain and its two-tone at
--40 dBm a tone in high gain, -30 dBm in low gain and -5 dBm in bypass, and prints the figures below.
-Gains and IIP3 are each the lesser of the I and Q channels. The model's bypass IM3 stands about
-50 dB under its tones at -5 dBm and far over the model's floor.
+It then writes the card, runs the model's single tone in high and low gain, its two-tone at
+-40 dBm a tone in high gain, -30 dBm in low gain and -5 dBm in bypass, and the model's noise in high
+gain (fe_noise.sp), and prints the figures below. Gains and IIP3 are each the lesser of the I and Q
+channels. The model's bypass IM3 stands about 50 dB under its tones at -5 dBm and far over the
+model's floor. The model's own decks include the header's options, temperature and supply but not the
+kit or the cells, which they never use.
+
+fe_noise.sp runs .noise on the compiled model from the noiseless 50 ohm source to the I pair. With
+loip held at 0.8 V and the other phases at 0 V, it reads the input-referred density at 2.45 GHz.
+With every phase at 0 V no RF reaches the IF, and it reads the pair's own density at 2.45 GHz and at
+10 MHz against a test current across the pair. The 2.45 GHz part of the pair's own density, referred
+through the held gain, is taken out of the input-referred density, which leaves s_lna. nf_db is then
+
+.. math::
+
+   F = 1 + \frac{S_{lna}}{S_{src}} + \frac{S_{if}}{2 G_c^2 S_{src}}
+
+with S_src = 4 k 290 K 50 ohm, S_if the pair's own density at 10 MHz and G_c the model's high-gain
+conversion gain from the source's EMF, as in the cascade estimate (doc/noise.rst). nf_card_db is the
+same figure worked out from the card's en_hg and in_if, and the two agree only while the model's noise
+statements do what the card says.
 
 .. list-table::
    :header-rows: 1
@@ -275,8 +292,14 @@ Gains and IIP3 are each the lesser of the I and Q channels. The model's bypass I
      - model less transistors, high-gain conversion gain, lesser channel against lesser channel
    * - nf_db
      - model
-     - DSB noise figure of one channel in high gain, from en_hg and in_if through the model's own
-       conversion gain from the source's EMF (doc/noise.rst)
+     - DSB noise figure of one channel in high gain, from the densities of fe_noise.sp through the
+       model's own conversion gain from the source's EMF (doc/noise.rst)
+   * - nf_card_db
+     - fit
+     - the same figure from the card's en_hg and in_if, printed beside it
+   * - noise_lna_nv, noise_if_nv
+     - model
+     - square roots of s_lna and of the pair's own density at 10 MHz, in nV/sqrt(Hz)
    * - nf_cascade_db
      - schematic or extraction
      - the noise bench's cascade estimate in the same run, for comparison

@@ -754,3 +754,13 @@ decode_m1_bypass unmeasured, because a figure that far under its 40 uA limit loo
 its prefix. The current really is that small with M1 off, so the bench now gives
 ``as_printed = ["m3_share_hg_pct", "m1_bypass_ua"]``, and the row was met at all four corners
 (``signoff sim signoff/toubal.toml decode --corner C``).
+
+The model's noise deck refused the KLU solver
+---------------------------------------------
+
+The first run of benches/model/fe_noise.sp stopped each .noise with "Noise simulation is not (yet)
+supported with 'option KLU'", which the header sets for every deck, and ngspice still exited with 0.
+The deck now sets ``.options sparse`` as benches/noise.sp does, and the model bench refuses a log
+that lacks any of the deck's densities. At tt it then read s_lna 7.926e-19 V^2/Hz against
+7.923e-19 from the card's en_hg, and the IF pair's own density to seven digits of the card's
+in_if and the baseband resistor (``signoff sim signoff/toubal.toml model --corner tt``).

@@ -34,6 +34,12 @@ TONE_EMF_V = 6.325e-3
 
 CHANNELS = ("if_i", "if_q")
 
+# Densities that the model's noise deck prints
+NOISE_DENSITIES = ["s_in_held", "s_lna", "s_out_rest_rf", "s_out_if", "h_held"]
+
+# The held run's output part may exceed its whole input noise by rounding alone
+NOISE_ROUNDING = 1e-6
+
 # Two-tone power per tone, where IM3 still rises 3 dB/dB
 TWO_TONE_DBM = {"hg": -40.0, "lg": -30.0, "byp": -5.0}
 
@@ -104,8 +110,13 @@ class Runner:
         work.mkdir(parents=True)
 
         # Write the setup, the start-up file and the deck
-        setup = [f"* setup for {deck} ({label}), written by toubal.modelbench",
-                 f".include {self.header}", f".include {self.netlist}", self.top]
+        # A deck of the model alone takes the header's options, temperature and supply without the
+        # kit and the cells, which it never uses and which take seconds to load.
+        setup = [f"* setup for {deck} ({label}), written by toubal.modelbench"]
+        if card is None:
+            setup += [f".include {self.header}", f".include {self.netlist}", self.top]
+        else:
+            setup += self.settings()
         setup += [f".param {name}={value}" for name, value in (params or {}).items()]
         (work / "setup.spice").write_text("\n".join(setup) + "\n")
         init = list(SPICEINIT)
@@ -127,6 +138,15 @@ class Runner:
             raise BenchError(f"{label}: ngspice {deck} exited with {result.returncode}, see {work}")
         return work
 
+    def settings(self):
+        """The header's own lines, without the kit's includes."""
+        lines = self.header.read_text().splitlines()
+        kept = [line for line in lines if line.strip() and not line.startswith("*")
+                and not line.lower().startswith((".include", ".lib"))]
+        if not any(line.lower().startswith(".temp") for line in kept):
+            raise BenchError(f"{self.header} sets no .temp")
+        return kept
+
     @staticmethod
     def adopt(path, work):
         """Copy a bench deck, with the setup in place of its own top level and supply."""
@@ -139,6 +159,21 @@ class Runner:
         kept += [line for line in lines[1:] if line not in dropped]
         (work / path.name).write_text("\n".join(kept) + "\n")
         return path.name
+
+
+def simulated_noise_figure_db(lna_density, output_density, conversion_gain):
+    """DSB noise figure of one channel from the model's simulated densities.
+
+    lna_density is the input noise referred to the source's EMF with the LO held, and
+    output_density the IF pair's own density with no RF path, both in V^2/Hz. The source's noise
+    is counted in both sidebands, as in the cascade estimate.
+    """
+    if not (conversion_gain > 0 and output_density >= 0 and math.isfinite(lna_density)):
+        raise BenchError(f"model noise: densities {lna_density:g} and {output_density:g} V^2/Hz "
+                         f"with gain {conversion_gain:g} give no noise figure")
+    source = 4 * fit.BOLTZMANN * fit.NOISE_KELVIN * fit.SOURCE_OHM
+    factor = 1 + lna_density / source + output_density / (2 * conversion_gain**2 * source)
+    return 10 * math.log10(factor)
 
 
 def lesser(values):
@@ -280,13 +315,21 @@ def main():
         figures[f"{name}_fund_dbv"] = levels[fundamental]
         figures[f"{name}_im3_dbv"] = levels[side]
 
+    # Run the model's noise in high gain
+    work = runner.run("fe_noise.sp", "fe_noise", RANGES["hg"], card)
+    densities = fit.read_scalars(work / "run.log", NOISE_DENSITIES)
+    if densities["s_lna"] < -NOISE_ROUNDING * densities["s_in_held"]:
+        raise BenchError(f"model noise: the output's part {densities['s_out_rest_rf']:g} V^2/Hz "
+                         f"exceeds the held run's whole input noise")
+
     # Work out the model's noise figure
     # The model's high-gain conversion gain from the source's EMF refers its output noise, as the
     # cascade estimate does with the transistors' (doc/noise.rst).
     _, model_hg = lesser(model_gain["hg"])
     model_emf_gain = 10 ** (model_hg / 20) * model_pin["hg"] / TONE_EMF_V
-    nf_db = fit.noise_figure_db(parameters["en_hg"], network, parameters["in_if"], rl, cl,
-                                model_emf_gain, temp + 273.15)
+    nf_db = simulated_noise_figure_db(densities["s_lna"], densities["s_out_if"], model_emf_gain)
+    nf_card_db = fit.noise_figure_db(parameters["en_hg"], network, parameters["in_if"], rl, cl,
+                                     model_emf_gain, temp + 273.15)
 
     # Collect the figures
     _, chain_hg = lesser(chain_gain)
@@ -298,6 +341,9 @@ def main():
     figures["chain_q_less_i_db"] = chain_gain["if_q"] - chain_gain["if_i"]
     figures["gain_err_db"] = model_hg - chain_hg
     figures["nf_db"] = nf_db
+    figures["nf_card_db"] = nf_card_db
+    figures["noise_lna_nv"] = 1e9 * math.sqrt(max(densities["s_lna"], 0.0))
+    figures["noise_if_nv"] = 1e9 * math.sqrt(densities["s_out_if"])
     figures["nf_cascade_db"] = noise["nf_cascade_db"]
     figures["nf_err_db"] = nf_db - noise["nf_cascade_db"]
     figures["iref_ua"] = chain["iref_ua"]
