@@ -1,4 +1,4 @@
-Toubal IF offset, mixer alone, LO only
+Toubal IF offset and I/Q imbalance, mixer alone
 .include ../cells/balun.spice
 .include ../cells/mixer_core.spice
 .include ../cells/mixer_io.spice
@@ -21,15 +21,18 @@ vgr gr 0 {vdd}
 ven en 0 {vdd}
 vbyp byp 0 0
 
-* secondary, no RF
-* The LNA adds no DC at the IF through the balun, so the mixer runs alone. The balun is loaded on
-* its primary as in the LNA (C1, Rd1, its wire and 2.1 kohm for M2's drain), so the LO that leaks
-* onto the secondary sees its own impedance and self-mixes as in the whole front-end.
+* secondary source, off until the offset is read
+* The LNA adds no DC at the IF through the balun, so the mixer runs alone, driven from the LNA's
+* side so that it sees the loaded secondary's own impedance at the RF and at every LO harmonic. The
+* primary carries C1, Rd1 and its wire as in the LNA, and M2's drain stands as 2.1 kohm. The LO that
+* leaks onto the secondary then self-mixes as in the whole front-end. At 60 ns a 2.46 GHz current of
+* 0.1 mA peak starts in M2's place, about 30 mV across the secondary.
 xbal pri vdd s1 s2 vbmix balun
 xc1 pri vdd sky130_fd_pr__cap_mim_m3_1 w=14.35 l=14.35
 xrd1 pri vdd vss sky130_fd_pr__res_high_po w=10 l=2.7
 cw_pri pri vss 20f
 rdrain pri vdd 2.1k
+irf pri vss dc 0 sin(0 0.1m 2.46g 60n)
 
 * four-phase LO at 2.44 GHz, one 50 ohm source a phase
 * Each phase starts at its 0.2 V mean and steps to the pulse at 1 ps, so the coupling MIMs
@@ -94,14 +97,16 @@ xrdmp10 dmp10 vss vss sky130_fd_pr__res_high_po w=8 l=1
 xrdmp11 dmp11 vss vss sky130_fd_pr__res_high_po w=8 l=1
 xrdmp12 dmp12 vss vss sky130_fd_pr__res_high_po w=8 l=1
 
-.save v(ifip) v(ifin) v(ifqp) v(ifqn) v(csp) v(csn) v(vsrc) i(vsup)
+.save v(s1) v(s2) v(ifip) v(ifin) v(ifqp) v(ifqn) v(csp) v(csn) v(vsrc) i(vsup)
 .save @m.xbias.xmref.msky130_fd_pr__nfet_01v8[id]
 
 .control
-echo "offset: LO-only transient"
-tran 5p 60n 0 10p
+set wr_vecnames
 
-* average over the last 73 LO periods
+echo "offset: transient, LO only to 60 ns, then the RF tone and a 50 ns record from 90 ns"
+tran 2p 140n 0 5p
+
+* average the offset over the last 73 LO periods before the RF starts
 * The window starts near 30 ns, about seven IF time constants and three LO coupling time constants in.
 let window_start = 60e-9 - 73/2.44e9
 let vif_i = v(ifip) - v(ifin)
@@ -125,11 +130,21 @@ let i_mixer_ma = -isup_a*1e3
 let cs_mv = 500*(csp_v + csn_v)
 print iref_ua i_mixer_ma cs_mv
 
-* print the offset only from a working bias
+* print the offset and write the I/Q record only from a working bias
+* linearize starts at zero, so point 45000 is exactly 90 ns, 30 ns after the RF starts. The RF sits
+* 20 MHz above the LO, so the 50 ns record holds whole periods of the RF (123), the LO (122) and the
+* IF (1). A sample in a wrong bias state writes no record, so its measurement fails.
 if (iref_ua gt 12) and (iref_ua lt 30) and (cs_mv gt 300) and (cs_mv lt 1000)
   print vos_mv vos_i_mv vos_q_mv
+  linearize v(s1) v(s2) v(ifip) v(ifin) v(ifqp) v(ifqn)
+  let record_time = time[45000,70000]
+  let rf_sec = v(s1)[45000,70000] - v(s2)[45000,70000]
+  let if_i = v(ifip)[45000,70000] - v(ifin)[45000,70000]
+  let if_q = v(ifqp)[45000,70000] - v(ifqn)[45000,70000]
+  setscale record_time
+  wrdata iq.txt rf_sec if_i if_q
 else
-  echo "offset: error, bias state wrong, no offset printed"
+  echo "offset: error, bias state wrong, no offset printed and no record written"
 end
 echo "offset: done"
 .endc

@@ -764,3 +764,18 @@ The deck now sets ``.options sparse`` as benches/noise.sp does, and the model be
 that lacks any of the deck's densities. At tt it then read s_lna 7.926e-19 V^2/Hz against
 7.923e-19 from the card's en_hg, and the IF pair's own density to seven digits of the card's
 in_if and the baseband resistor (``signoff sim signoff/toubal.toml model --corner tt``).
+
+I/Q phase off after the RF tone was switched on
+-----------------------------------------------
+
+The first cut of the merged offset bench switched its 2.46 GHz tone on at 60 ns, after the offset
+window, and read the I/Q record from 80 to 130 ns. At tt its phase error was -0.061 degrees against
+-0.035 from the old iq_mismatch bench, whose tone ran from the start, and every sample read about
+0.025 degrees low. Records of one run from 80, 90 and 100 ns gave -0.068, -0.042 and -0.044 degrees,
+so 20 ns after the tone starts the record is not yet settled. It now starts at 90 ns, and the
+nominal run and two samples came within 0.0003 dB and 0.002 degrees of the old bench's
+(``signoff sim signoff/toubal.toml offset --corner tt --samples 2 -j 1``).
+
+A run of the merged bench took 44.9 CPU-seconds at tt, against 18.3 for an offset run and 27.2 for an
+iq_mismatch run. Every sample now carries the I/Q record, so 51 runs take about 38 CPU-minutes where
+the old 51 offset and 31 iq_mismatch runs took about 30.

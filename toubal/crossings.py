@@ -123,7 +123,7 @@ def main():
         "copy of signoff/toubal.toml (build/crossings/toubal.toml). Every figure is from the schematic,",
         "except the mixer core, which is its extraction wherever signoff/toubal.toml gives it a layout.",
         "The status column is the one that `signoff sim` wrote for the row at that case. The offset",
-        "and iq_mismatch benches are left out, because without mismatch samples they measure nothing.",
+        "bench is left out, because without mismatch samples it measures nothing.",
         "",
     ]
     names = row_names(CONFIG)

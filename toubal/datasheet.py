@@ -24,7 +24,7 @@ GENERATOR = "make datasheet (toubal/datasheet.py)"
 NOT_MEASURED = "not measured"
 
 # Benches whose rows draw mismatch samples at tt
-MISMATCH_BENCHES = ["offset", "iq_mismatch"]
+MISMATCH_BENCHES = ["offset"]
 
 # Figures of the model bench, in the order the table gives them
 MODEL_FIGURES = [

@@ -119,9 +119,11 @@ I / Q, and the locked rows read the lesser of the two.
 | IF offset over 50 mismatch samples, 3 sigma, worse channel (mV) | stretch, within 20 | -8.67 to 9.08 | | | | transistors |
 
 Supply power is a row at tt only: at most 20 mW in high gain and in low gain, and at most 8 mW in
-bypass. The I/Q mismatch samples give an image rejection of 50.5 to 69.1 dB on a 20 MHz IF, and both
-mismatch benches simulate the mixer alone (bias, mixer_io, the extracted core and the balun driven from
-the LNA's side). The bypass path's compression against input power at tt is drawn in
+bypass. The I/Q mismatch samples give an image rejection of 50.5 to 69.1 dB on a 20 MHz IF. The mismatch
+figures of this run came from two benches, offset and iq_mismatch, which are now one: the offset
+bench simulates the mixer alone (bias, mixer_io, the extracted core and the balun driven from the
+LNA's side) over 50 fixed-seed samples, and each sample reads its IF offset with the LO running and
+no RF, then its I/Q imbalance once a 2.46 GHz tone has run 30 ns. The bypass path's compression against input power at tt is drawn in
 doc/plots/bypass_compression.png (-0.12 dB at 0 dBm, -0.45 dB at +6 dBm, `make plots`).
 
 The transistor two-tone (`make twotone`, doc/twotone.rst, both cores extracted) settles 250 ns and starts
@@ -185,11 +187,11 @@ CI runs `.ci/run`, which installs what it needs and calls `make test`.
 | folder | contents |
 |---|---|
 | cells/ | one leaf block a file, and toubal_rx.spice, the top level that the benches include |
-| benches/ | ngspice testbenches: conv, bypass, modes, decode (each range's operating point), s11, noise, stab, startup, ringdown, replica, ratio, offset and iq_mismatch (the mixer alone over mismatch), twotone, modes_tone and iip2 (records outside CI), gainsweep and bypass_sweep (for the plots), mixer_core (the core alone) and lna_core (the LNA core alone), and in benches/model/ the model bench's block and model decks |
+| benches/ | ngspice testbenches: conv, bypass, modes, decode (each range's operating point), s11, noise, stab, startup, ringdown, replica, ratio, offset (the mixer alone over mismatch, its IF offset and I/Q imbalance), twotone, modes_tone and iip2 (records outside CI), gainsweep and bypass_sweep (for the plots), mixer_core (the core alone) and lna_core (the LNA core alone), and in benches/model/ the model bench's block and model decks |
 | model/ | toubal_fe.va, the Verilog-A model of the whole front-end |
 | layout/ | the gdstk scripts that draw the mixer core (mixer_core.py) and the LNA core (lna_core.py), and the layers, sizes, guard ring and picture that both use (devices.py) |
 | toubal/ | the FFT gain, I/Q and IIP3 measurement (measure.py), the extracted core's pair capacitances (capdiff.py), the model fit (fit.py) and model bench (modelbench.py), the gm/ID sweep (gmid.py), the two-tone, crossing and model check runs, and the datasheet's plots and tables |
-| tests/ | pytest, with its inputs in tests/cases/, and the planted faults in tests/faults/ that `signoff run` applies to a copy (one pair of switches on crossed LO phases in the schematic and layout alike, caught on the core's own gain row; loqp and loqn crossed in the core, caught on the core's own signed I/Q phase; inverted gain-range decode, caught on M3's share of the LNA's current in high gain in the decode bench and on the fitted model's own gain step; bypass decode that ignores byp, caught on M1's current in bypass in the decode bench; one switch unit's gate on the wrong LO phase in the layout only, caught by LVS; M1's gate tied to its source in the LNA core's layout only, caught by LVS) |
+| tests/ | pytest, with its inputs in tests/cases/, and the planted faults in tests/faults/ that `signoff run` applies to a copy (one pair of switches on crossed LO phases in the schematic and layout alike, caught on the core's own gain row; loqp and loqn crossed in the core, caught on the core's own signed I/Q phase; inverted gain-range decode, caught on M3's share of the LNA's current in high gain in the decode bench and on the fitted model's own gain step; bypass decode that ignores byp, caught on M1's current in bypass in the decode bench; the model's noise sources removed, caught on the model's noise figure; one switch unit's gate on the wrong LO phase in the layout only, caught by LVS; M1's gate tied to its source in the LNA core's layout only, caught by LVS) |
 | signoff/ | toubal.toml, mixer_core.toml, lna_core.toml, the locked limits copy and the pending list |
 | doc/ | datasheet.rst (the user's datasheet, with generated tables and plots in plots/), design_review.rst (review findings and what answers them), notes.rst (design failures), model.rst (the Verilog-A model and its fit), noise.rst (the cascade noise estimate), twotone.rst and crossings.rst (generated records) and the layout pictures |
 
