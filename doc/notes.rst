@@ -779,3 +779,15 @@ nominal run and two samples came within 0.0003 dB and 0.002 degrees of the old b
 A run of the merged bench took 44.9 CPU-seconds at tt, against 18.3 for an offset run and 27.2 for an
 iq_mismatch run. Every sample now carries the I/Q record, so 51 runs take about 38 CPU-minutes where
 the old 51 offset and 31 iq_mismatch runs took about 30.
+
+Two-tone drift fit biased by a higher-degree polynomial
+-------------------------------------------------------
+
+The two-tone drift fit of toubal/measure.py was first extended to every product up to fifth order
+beside a Legendre polynomial of degree 5. On the settled record of known IM3 in tests/cases/ (IIP3
+-10 dBm) it read -10.051 dBm, because the polynomial and the lowest bins grow so alike that the
+cubic spline's small error is amplified, while at degree 3 an exponential drift of 30 ns still moved
+IIP3 by 2 dB. The drift is now a straight line and one exponential whose time constant is searched.
+On records with third harmonics 9.5 dB under IM3, every fifth-order product and a 150 ns or 30 ns
+settling drift it reads within 0.002 dB, where the fit before this change missed by 0.07 to 2 dB
+(``make pytest``).

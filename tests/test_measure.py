@@ -131,6 +131,20 @@ def test_iip3_drift_is_fitted_out(tmp_path):
     assert abs(plain[0] - case["iip3_dbm"]) > 1.0
 
 
+@pytest.mark.parametrize("name", ["harmonics_drift", "harmonics_fast_drift",
+                                  "large_third_harmonic"])
+def test_iip3_products_and_drift_are_fitted_out(tmp_path, name):
+    case = IIP3[name]
+    record = render(case, "iip3", tmp_path / "tt.txt")
+    fitted = measure.iip3_dbm(record, case["f1"], case["f2"], case["lo"], case["pin_dbm"])
+    plain = measure.iip3_dbm(record, case["f1"], case["f2"], case["lo"], case["pin_dbm"],
+                             detrend=False)
+    print(f"iip3 {name}: fitted {fitted[0]:.4f} dBm, whole-record DFT {plain[0]:.4f} dBm, "
+          f"expected {case['iip3_dbm']:.4f} dBm")
+    assert list(fitted) == pytest.approx(iip3_figures(case), abs=case["tolerance_db"])
+    assert abs(plain[0] - case["iip3_dbm"]) > case["plain_error_db"]
+
+
 def test_iip3_channels_worst_first(tmp_path):
     good = IIP3["equal"]
     worse = IIP3["worse_lower"]

@@ -31,8 +31,17 @@ IMAGE_REJECTION_FLOOR_DB = -IMAGE_REJECTION_CEILING_DB
 # and a 1e-3 misfit leaks under -60 dBc into the next bin and costs under 1e-5 dB.
 PERIOD_TOLERANCE = 1e-3
 
-# Degree of the polynomial drift fitted out of a two-tone record together with its tones
-DRIFT_DEGREE = 3
+# Drift fitted out of a two-tone record together with its tones: a straight line and one settling
+# exponential, whose time constant is searched between these fractions of the record. A product
+# left out of the fit projects onto the drift and from there into the tones' bins, so every product
+# up to PRODUCT_ORDER is fitted too. Keep the polynomial at degree 1, because higher degrees grow
+# alike to the lowest bins: degree 5 moved IIP3 by 0.05 dB on a settled record of known IM3, and
+# degree 2 beside the exponential by 0.03 dB on a drifting one.
+DRIFT_DEGREE = 1
+SETTLING_RANGE = (0.01, 1.0)
+SETTLING_STEPS = 25
+SETTLING_REFINEMENTS = 40
+PRODUCT_ORDER = 5
 
 # The largest time step must be at most this fraction of the highest tone's period.
 # At ten points a period the cubic spline is within 0.02 dB on the fundamental.
@@ -172,10 +181,11 @@ def phasors(time, values, frequencies):
 
 
 def detrended_phasors(time, values, frequencies, degree=DRIFT_DEGREE):
-    """Complex peak amplitude of each tone, fitted jointly with a polynomial drift.
+    """Complex peak amplitude of each tone, fitted jointly with a drift.
 
-    A record that is still settling carries a slow drift whose spectrum reaches low bins. Each tone
-    and a polynomial of the given degree are fitted together by least squares, so the drift is
+    A record that is still settling carries a slow drift whose spectrum reaches low bins. Each tone,
+    a polynomial of the given degree and one exponential exp(-t / tau) are fitted together by least
+    squares, with tau the one of SETTLING_RANGE that leaves the least residual, so the drift is
     taken out without biasing the tones."""
     span = time[-1] - time[0]
 
@@ -184,19 +194,67 @@ def detrended_phasors(time, values, frequencies, degree=DRIFT_DEGREE):
     grid = time[0] + span * np.arange(count) / count
     samples = CubicSpline(time, values)(grid)
 
-    # Fit the drift and every tone together
+    # Build the polynomial and every tone
     phase = 2 * np.pi * (grid - time[0])
-    position = 2 * (grid - time[0]) / span - 1
-    columns = [np.polynomial.legendre.legval(position, [0] * order + [1])
+    position = (grid - time[0]) / span
+    columns = [np.polynomial.legendre.legval(2 * position - 1, [0] * order + [1])
                for order in range(degree + 1)]
     for frequency in frequencies:
         columns += [np.cos(frequency * phase), np.sin(frequency * phase)]
-    design = np.column_stack(columns)
-    if np.linalg.matrix_rank(design) < design.shape[1]:
+    fixed = np.column_stack(columns)
+    if np.linalg.matrix_rank(fixed) < fixed.shape[1]:
         raise PlanError("two fitted tones or a tone and the drift can't be told apart")
+    basis, _ = np.linalg.qr(fixed)
+    rest = samples - basis @ (basis.T @ samples)
+
+    # Search the settling time constant on the residual left by each
+    def residual(log_fraction):
+        settling = np.exp(-position / math.exp(log_fraction))
+        settling -= basis @ (basis.T @ settling)
+        weight = float(settling @ settling)
+        return -float(settling @ rest) ** 2 / weight if weight > 0 else 0.0
+
+    low, high = (math.log(fraction) for fraction in SETTLING_RANGE)
+    steps = np.linspace(low, high, SETTLING_STEPS)
+    best = int(np.argmin([residual(step) for step in steps]))
+    low, high = steps[max(best - 1, 0)], steps[min(best + 1, SETTLING_STEPS - 1)]
+    golden = (math.sqrt(5) - 1) / 2
+    for _ in range(SETTLING_REFINEMENTS):
+        inner, outer = high - golden * (high - low), low + golden * (high - low)
+        if residual(inner) < residual(outer):
+            high = outer
+        else:
+            low = inner
+    settling = np.exp(-position / math.exp((low + high) / 2))
+
+    # Fit the drift and every tone together
+    design = np.column_stack([settling, fixed])
+    if np.linalg.matrix_rank(design) < design.shape[1]:
+        raise PlanError("the settling drift and a tone can't be told apart")
     coefficients, *_ = np.linalg.lstsq(design, samples, rcond=None)
-    tones = coefficients[degree + 1:]
+    tones = coefficients[degree + 2:]
     return [complex(tones[2 * index], -tones[2 * index + 1]) for index in range(len(frequencies))]
+
+
+def product_frequencies(f1_hz, f2_hz, lo_hz, resolution_hz, order=PRODUCT_ORDER):
+    """IF frequencies of every product of two tones up to the given order, DC left out.
+
+    Each product m f1 + n f2 with |m| + |n| at most order lands at |m (f1 - lo) + n (f2 - lo)| at
+    the IF, whether it forms ahead of the mixer (m + n = 1) or after it (harmonics and
+    intermodulation of the IF tones). Products within resolution_hz of DC or of one already listed
+    are merged, since no fit can tell them apart."""
+    first, second = f1_hz - lo_hz, f2_hz - lo_hz
+    found = []
+    for m in range(-order, order + 1):
+        for n in range(-order, order + 1):
+            if not 0 < abs(m) + abs(n) <= order:
+                continue
+            frequency = abs(m * first + n * second)
+            if frequency < resolution_hz:
+                continue
+            if all(abs(frequency - other) >= resolution_hz for other in found):
+                found.append(frequency)
+    return sorted(found)
 
 
 def decibels(amplitude, label):
@@ -367,8 +425,8 @@ def check_plan(plan, resolution_hz):
 def two_tone_levels(path, f1_hz, f2_hz, lo_hz, vector=IF_VECTOR, detrend=True):
     """Output levels in dBV of the IF fundamentals and IM3 products of a two-tone record.
 
-    With detrend, the tones, the second-order products and a polynomial drift are fitted together,
-    so a record that is still settling reads as a settled one."""
+    With detrend, every product up to PRODUCT_ORDER and the drift are fitted together, so a record
+    that is still settling reads as a settled one."""
     if f1_hz == f2_hz:
         raise PlanError("the two tones are at one frequency")
 
@@ -384,7 +442,10 @@ def two_tone_levels(path, f1_hz, f2_hz, lo_hz, vector=IF_VECTOR, detrend=True):
 
     # Measure the IF tones and IM3 products
     if detrend:
-        fitted = list(tones.values()) + list(plan["second_order"].values())
+        resolution = 0.5 / (time[-1] - time[0])
+        products = [frequency for frequency in product_frequencies(f1_hz, f2_hz, lo_hz, resolution)
+                    if all(abs(frequency - tone) >= resolution for tone in tones.values())]
+        fitted = list(tones.values()) + products
         found = [abs(phasor) for phasor in detrended_phasors(time, output, fitted)][:len(tones)]
     else:
         found = amplitudes(time, output, list(tones.values()))

@@ -426,6 +426,137 @@ tones = [
     { frequency = 15e6, amplitude = 1.5e-3, phase = -0.7 },
 ]
 
+# Third harmonics of the IF tones 9.5 dB under the lower IM3 product (2e-3), every fifth-order
+# product at 1e-4 and an exponential settling drift of 50 mV and 150 ns: the products up to fifth
+# order and the drift are fitted together, where a whole-record DFT misses by over 0.5 dB.
+[iip3.harmonics_drift]
+start = 50e-9
+span = 400e-9
+step = 0.5e-9
+jitter = 0.5
+seed = 21
+f1 = 2.455e9
+f2 = 2.4575e9
+lo = 2.445e9
+pin_dbm = -30.0
+iip3_dbm = -13.0103
+iip3_dbm_2f1_f2 = -13.0103
+iip3_dbm_2f2_f1 = -8.7506
+tolerance_db = 0.01
+plain_error_db = 0.5
+
+[iip3.harmonics_drift.if]
+offset = 0.05
+drift = { amplitude = 0.05, time_constant = 150e-9 }
+tones = [
+    { frequency = 10e6, amplitude = 0.1, phase = 0.2 },
+    { frequency = 12.5e6, amplitude = 0.2, phase = 1.0 },
+    { frequency = 7.5e6, amplitude = 2e-3, phase = 2.1 },
+    { frequency = 15e6, amplitude = 1.5e-3, phase = -0.7 },
+    { frequency = 2.5e6, amplitude = 1e-2, phase = 0.5 },
+    { frequency = 20e6, amplitude = 1e-2, phase = -1.3 },
+    { frequency = 22.5e6, amplitude = 1e-2, phase = 0.9 },
+    { frequency = 25e6, amplitude = 1e-2, phase = 2.7 },
+    { frequency = 30e6, amplitude = 6.7e-4, phase = 0.4 },
+    { frequency = 37.5e6, amplitude = 6.7e-4, phase = 1.4 },
+    { frequency = 5e6, amplitude = 1e-4, phase = -0.5 },
+    { frequency = 17.5e6, amplitude = 1e-4, phase = 1.7 },
+    { frequency = 27.5e6, amplitude = 1e-4, phase = 0.6 },
+    { frequency = 40e6, amplitude = 1e-4, phase = -2.2 },
+    { frequency = 50e6, amplitude = 1e-4, phase = 1.1 },
+    { frequency = 52.5e6, amplitude = 1e-4, phase = -0.3 },
+    { frequency = 55e6, amplitude = 1e-4, phase = 2.4 },
+    { frequency = 57.5e6, amplitude = 1e-4, phase = -1.6 },
+    { frequency = 60e6, amplitude = 1e-4, phase = 0.8 },
+    { frequency = 62.5e6, amplitude = 1e-4, phase = -2.9 },
+]
+
+# The same record settling with a 30 ns time constant
+[iip3.harmonics_fast_drift]
+start = 50e-9
+span = 400e-9
+step = 0.5e-9
+jitter = 0.5
+seed = 21
+f1 = 2.455e9
+f2 = 2.4575e9
+lo = 2.445e9
+pin_dbm = -30.0
+iip3_dbm = -13.0103
+iip3_dbm_2f1_f2 = -13.0103
+iip3_dbm_2f2_f1 = -8.7506
+tolerance_db = 0.01
+plain_error_db = 0.5
+
+[iip3.harmonics_fast_drift.if]
+offset = 0.05
+drift = { amplitude = 0.05, time_constant = 30e-9 }
+tones = [
+    { frequency = 10e6, amplitude = 0.1, phase = 0.2 },
+    { frequency = 12.5e6, amplitude = 0.2, phase = 1.0 },
+    { frequency = 7.5e6, amplitude = 2e-3, phase = 2.1 },
+    { frequency = 15e6, amplitude = 1.5e-3, phase = -0.7 },
+    { frequency = 2.5e6, amplitude = 1e-2, phase = 0.5 },
+    { frequency = 20e6, amplitude = 1e-2, phase = -1.3 },
+    { frequency = 22.5e6, amplitude = 1e-2, phase = 0.9 },
+    { frequency = 25e6, amplitude = 1e-2, phase = 2.7 },
+    { frequency = 30e6, amplitude = 6.7e-4, phase = 0.4 },
+    { frequency = 37.5e6, amplitude = 6.7e-4, phase = 1.4 },
+    { frequency = 5e6, amplitude = 1e-4, phase = -0.5 },
+    { frequency = 17.5e6, amplitude = 1e-4, phase = 1.7 },
+    { frequency = 27.5e6, amplitude = 1e-4, phase = 0.6 },
+    { frequency = 40e6, amplitude = 1e-4, phase = -2.2 },
+    { frequency = 50e6, amplitude = 1e-4, phase = 1.1 },
+    { frequency = 52.5e6, amplitude = 1e-4, phase = -0.3 },
+    { frequency = 55e6, amplitude = 1e-4, phase = 2.4 },
+    { frequency = 57.5e6, amplitude = 1e-4, phase = -1.6 },
+    { frequency = 60e6, amplitude = 1e-4, phase = 0.8 },
+    { frequency = 62.5e6, amplitude = 1e-4, phase = -2.9 },
+]
+
+# Third harmonics 16 dB under their fundamentals, with the slow drift
+[iip3.large_third_harmonic]
+start = 50e-9
+span = 400e-9
+step = 0.5e-9
+jitter = 0.5
+seed = 21
+f1 = 2.455e9
+f2 = 2.4575e9
+lo = 2.445e9
+pin_dbm = -30.0
+iip3_dbm = -13.0103
+iip3_dbm_2f1_f2 = -13.0103
+iip3_dbm_2f2_f1 = -8.7506
+tolerance_db = 0.01
+plain_error_db = 0.5
+
+[iip3.large_third_harmonic.if]
+offset = 0.05
+drift = { amplitude = 0.05, time_constant = 150e-9 }
+tones = [
+    { frequency = 10e6, amplitude = 0.1, phase = 0.2 },
+    { frequency = 12.5e6, amplitude = 0.2, phase = 1.0 },
+    { frequency = 7.5e6, amplitude = 2e-3, phase = 2.1 },
+    { frequency = 15e6, amplitude = 1.5e-3, phase = -0.7 },
+    { frequency = 2.5e6, amplitude = 1e-2, phase = 0.5 },
+    { frequency = 20e6, amplitude = 1e-2, phase = -1.3 },
+    { frequency = 22.5e6, amplitude = 1e-2, phase = 0.9 },
+    { frequency = 25e6, amplitude = 1e-2, phase = 2.7 },
+    { frequency = 30e6, amplitude = 1.585e-2, phase = 0.4 },
+    { frequency = 37.5e6, amplitude = 3.17e-2, phase = 1.4 },
+    { frequency = 5e6, amplitude = 1e-4, phase = -0.5 },
+    { frequency = 17.5e6, amplitude = 1e-4, phase = 1.7 },
+    { frequency = 27.5e6, amplitude = 1e-4, phase = 0.6 },
+    { frequency = 40e6, amplitude = 1e-4, phase = -2.2 },
+    { frequency = 50e6, amplitude = 1e-4, phase = 1.1 },
+    { frequency = 52.5e6, amplitude = 1e-4, phase = -0.3 },
+    { frequency = 55e6, amplitude = 1e-4, phase = 2.4 },
+    { frequency = 57.5e6, amplitude = 1e-4, phase = -1.6 },
+    { frequency = 60e6, amplitude = 1e-4, phase = 0.8 },
+    { frequency = 62.5e6, amplitude = 1e-4, phase = -2.9 },
+]
+
 # 390 ns holds 7.5e6 * 390e-9 = 2.925 periods of the 7.5 MHz product
 [iip3.truncated]
 start = 50e-9
