@@ -324,11 +324,46 @@ configuration's full four-corner run is CI's ``signoff run signoff/toubal.toml``
        no low to high gain edge, so the case of this finding itself is not recorded. Bypass to high
        gain is still about 1 dB low after 600 ns because M1's gate returns from vss through 20 kohm
        (doc/notes.rst), with no fix tried yet.
+   * - W1
+     - The model's noise figure was worked out in Python from the card, so row model_noise held with
+       the Verilog-A noise statements deleted.
+     - serious
+     - The model bench runs .noise on the compiled model (benches/model/fe_noise.sp) and builds nf_db
+       from the simulated densities (doc/model.rst). Fault model_noise_removed deletes the model's
+       noise sources.
+     - Row model_noise: 0.321 dB at tt, with the card's own figure 5.6146 dB beside the simulated
+       5.6150 dB. With the fault applied to a copy and the model compiled again, nf_db is 0.14 dB and
+       the row reads -5.15 dB, missed. The bench took 394 CPU-seconds at tt against 456 before,
+       because the model's decks no longer load the kit (``signoff sim signoff/toubal.toml model
+       --corner tt``).
+   * - W2
+     - The two-tone drift fit of toubal/measure.py left the IF tones' harmonics and the fifth-order
+       products out, and they leaked through its cubic drift into the IM3 bins.
+     - moderate
+     - Every product up to fifth order is fitted with a drift of a straight line and one settling
+       exponential (doc/notes.rst, "Two-tone drift fit biased by a higher-degree polynomial").
+     - tests/test_measure.py on records of known IM3 with third harmonics 9.5 dB under IM3, every
+       fifth-order product and 150 ns or 30 ns of settling: within 0.002 dB against a 0.01 dB
+       tolerance, where the earlier fit missed by 0.07 to 2 dB.
    * - W5
      - .ci/run failed a run over 6000 CPU-seconds, so the machine's load decided a landing, and two
        faults reran conv at every corner.
      - moderate
      - .ci/run prints its CPU and wall time against a 100-minute budget and fails on neither. The
-       inverted gain-range decode is caught on M3's current in high gain (modes bench) and the Q swap
-       on the core's own signed I/Q phase (signoff/mixer_core.toml).
-     - The CPU time that .ci/run prints, in each closing note.
+       decode faults are caught on the decode bench's operating points (M3's share of the LNA's
+       current in high gain, M1's current in bypass), and the Q swap on the core's own signed I/Q
+       phase (signoff/mixer_core.toml). The offset bench reads each sample's IF offset with no RF
+       and then its I/Q imbalance, in place of the offset and iq_mismatch benches.
+     - Rows decode_m3_high_gain and decode_m1_bypass: the decode bench took 3.9 CPU-seconds at tt,
+       and in a patched copy each fault missed its row (47.2 % against at most 1 %, 3679 uA against
+       at most 40 uA). A run of the offset bench took 44.9 CPU-seconds at tt against 18.3 and 27.2
+       for the two benches it replaces (doc/notes.rst). The CPU time that .ci/run prints, in each
+       closing note.
+   * - W6
+     - image_rejection_db raised a math domain error for equal gains and 180 degrees of phase error,
+       which a Q-swapped sample gives.
+     - minor
+     - It holds each sideband to a least share of their sum, so such a pair reads the floor of
+       -200 dB.
+     - tests/test_measure.py: the floor at plus and minus 180 degrees, and a Q-swapped record through
+       ``python -m toubal.measure mismatch``.
