@@ -7,7 +7,7 @@ import tomllib
 import numpy as np
 import pytest
 
-from toubal import fit, measure
+from toubal import fit, measure, modelbench
 
 CASE_FILE = pathlib.Path(__file__).resolve().parent / "cases" / "fit_cases.toml"
 
@@ -499,3 +499,21 @@ def test_noise_figure_of_output_noise_alone():
 def test_noise_figure_rejects_no_gain():
     with pytest.raises(fit.FitError):
         fit.noise_figure_db(1e-10, MATCHED, 1e-11, 860.0, 4.5e-12, 0.0, 300.0)
+
+
+def test_simulated_noise_figure_matches_the_card():
+    # Densities that the card's en_hg and in_if give must yield the card's own noise figure
+    network = fit.input_network(48.0, 12.0)
+    en, current, rl, cl, gain, kelvin = 4e-10, 1.2e-11, 860.0, 4.5e-12, 2.4, 300.15
+    lna = en**2 / abs(fit.source_transfer(network))**2
+    output = (2 * current**2 * abs(fit.side_impedance(rl, cl))**2
+              + fit.baseband_noise(rl, cl, kelvin))
+    expected = fit.noise_figure_db(en, network, current, rl, cl, gain, kelvin)
+    print(f"noise figure from densities against the card's: {expected:.4f} dB")
+    assert modelbench.simulated_noise_figure_db(lna, output, gain) == pytest.approx(expected,
+                                                                                   abs=1e-9)
+
+
+def test_simulated_noise_figure_rejects_no_gain():
+    with pytest.raises(modelbench.BenchError):
+        modelbench.simulated_noise_figure_db(1e-18, 1e-16, 0.0)
