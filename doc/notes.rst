@@ -775,3 +775,49 @@ lengthened from 26.8 to 28.2 um, 5 % more shift. The replica bench then read the
 9.9 % at that crossing, and at -1.8 to -1.2 % at tt, 6.1 to 6.7 % at ss_cold, -1.2 to -0.7 % at ss_hot
 and 3.2 to 4.2 % at ff_cold (switch gates 10 mV under vlx at tt). That was the first attempt on the
 row, and it meets, with 0.1 % to spare at the crossing. doc/crossings.rst was not regenerated after it.
+
+M1's bypass current read as a missing unit prefix
+-------------------------------------------------
+
+The first decode bench printed M1's current in bypass as 1.4e-4 uA at ss_hot, and signoff left row
+decode_m1_bypass unmeasured, because a figure that far under its 40 uA limit looked as if it lacked
+its prefix. The current really is that small with M1 off, so the bench now gives
+``as_printed = ["m3_share_hg_pct", "m1_bypass_ua"]``, and the row was met at all four corners
+(``signoff sim signoff/toubal.toml decode --corner C``).
+
+The model's noise deck refused the KLU solver
+---------------------------------------------
+
+The first run of benches/model/fe_noise.sp stopped each .noise with "Noise simulation is not (yet)
+supported with 'option KLU'", which the header sets for every deck, and ngspice still exited with 0.
+The deck now sets ``.options sparse`` as benches/noise.sp does, and the model bench refuses a log
+that lacks any of the deck's densities. At tt it then read s_lna 7.926e-19 V^2/Hz against
+7.923e-19 from the card's en_hg, and the IF pair's own density to seven digits of the card's
+in_if and the baseband resistor (``signoff sim signoff/toubal.toml model --corner tt``).
+
+I/Q phase off after the RF tone was switched on
+-----------------------------------------------
+
+The first cut of the merged offset bench switched its 2.46 GHz tone on at 60 ns, after the offset
+window, and read the I/Q record from 80 to 130 ns. At tt its phase error was -0.061 degrees against
+-0.035 from the old iq_mismatch bench, whose tone ran from the start, and every sample read about
+0.025 degrees low. Records of one run from 80, 90 and 100 ns gave -0.068, -0.042 and -0.044 degrees,
+so 20 ns after the tone starts the record is not yet settled. It now starts at 90 ns, and the
+nominal run and two samples came within 0.0003 dB and 0.002 degrees of the old bench's
+(``signoff sim signoff/toubal.toml offset --corner tt --samples 2 -j 1``).
+
+A run of the merged bench took 44.9 CPU-seconds at tt, against 18.3 for an offset run and 27.2 for an
+iq_mismatch run. Every sample now carries the I/Q record, so 51 runs take about 38 CPU-minutes where
+the old 51 offset and 31 iq_mismatch runs took about 30.
+
+Two-tone drift fit biased by a higher-degree polynomial
+-------------------------------------------------------
+
+The two-tone drift fit of toubal/measure.py was first extended to every product up to fifth order
+beside a Legendre polynomial of degree 5. On the settled record of known IM3 in tests/cases/ (IIP3
+-10 dBm) it read -10.051 dBm, because the polynomial and the lowest bins grow so alike that the
+cubic spline's small error is amplified, while at degree 3 an exponential drift of 30 ns still moved
+IIP3 by 2 dB. The drift is now a straight line and one exponential whose time constant is searched.
+On records with third harmonics 9.5 dB under IM3, every fifth-order product and a 150 ns or 30 ns
+settling drift it reads within 0.002 dB, where the fit before this change missed by 0.07 to 2 dB
+(``make pytest``).

@@ -131,6 +131,20 @@ def test_iip3_drift_is_fitted_out(tmp_path):
     assert abs(plain[0] - case["iip3_dbm"]) > 1.0
 
 
+@pytest.mark.parametrize("name", ["harmonics_drift", "harmonics_fast_drift",
+                                  "large_third_harmonic"])
+def test_iip3_products_and_drift_are_fitted_out(tmp_path, name):
+    case = IIP3[name]
+    record = render(case, "iip3", tmp_path / "tt.txt")
+    fitted = measure.iip3_dbm(record, case["f1"], case["f2"], case["lo"], case["pin_dbm"])
+    plain = measure.iip3_dbm(record, case["f1"], case["f2"], case["lo"], case["pin_dbm"],
+                             detrend=False)
+    print(f"iip3 {name}: fitted {fitted[0]:.4f} dBm, whole-record DFT {plain[0]:.4f} dBm, "
+          f"expected {case['iip3_dbm']:.4f} dBm")
+    assert list(fitted) == pytest.approx(iip3_figures(case), abs=case["tolerance_db"])
+    assert abs(plain[0] - case["iip3_dbm"]) > case["plain_error_db"]
+
+
 def test_iip3_channels_worst_first(tmp_path):
     good = IIP3["equal"]
     worse = IIP3["worse_lower"]
@@ -279,6 +293,17 @@ def test_image_rejection_has_a_ceiling():
         measure.IMAGE_REJECTION_CEILING_DB)
 
 
+@pytest.mark.parametrize("case", IMAGE["floor_cases"])
+def test_image_rejection_has_a_floor(case):
+    value = measure.image_rejection_db(case["gain_db"], case["phase_deg"])
+    assert value == pytest.approx(measure.IMAGE_REJECTION_FLOOR_DB)
+
+
+def test_image_rejection_refuses_nan():
+    with pytest.raises(measure.MeasureError):
+        measure.image_rejection_db(float("nan"), 0.0)
+
+
 @pytest.mark.parametrize("first, second, worse", [(0.8, 0.2, 0.8), (0.2, 0.8, 0.8),
                                                   (-0.9, 0.3, -0.9), (0.3, -0.9, -0.9)])
 def test_worse_signed(first, second, worse):
@@ -322,6 +347,18 @@ def test_cli_mismatch(tmp_path):
     assert set(figures) == set(names)
     for name in names:
         assert figures[name] == pytest.approx(setup[name], abs=setup["tolerance"]), name
+
+
+def test_cli_mismatch_q_swapped(tmp_path):
+    setup = CLI["mismatch_swapped"]
+    record = render(IQ[setup["record"]], "iq", tmp_path / "iq.txt")
+    result = run_cli("mismatch", record)
+    assert result.returncode == 0, result.stderr
+    figures = parse_figures(result.stdout)
+    for name in ["gain_imbalance_db", "phase_error_deg"]:
+        assert figures[name] == pytest.approx(setup[name], abs=setup["tolerance"]), name
+    assert measure.IMAGE_REJECTION_FLOOR_DB <= figures["image_rejection_db"]
+    assert figures["image_rejection_db"] < setup["image_rejection_below_db"]
 
 
 def test_cli_mismatch_missing_record(tmp_path):
