@@ -821,3 +821,39 @@ IIP3 by 2 dB. The drift is now a straight line and one exponential whose time co
 On records with third harmonics 9.5 dB under IM3, every fifth-order product and a 150 ns or 30 ns
 settling drift it reads within 0.002 dB, where the fit before this change missed by 0.07 to 2 dB
 (``make pytest``).
+
+The model bench's top level came out empty
+------------------------------------------
+
+The model bench stopped in its first LNA deck with ".nodeset syntax error" on xdut.xbias.nref
+(``signoff sim signoff/toubal.toml model --corner tt``). toubal/modelbench.py dropped every
+``.include`` of cells/toubal_rx.spice, since the netlist already holds the cells, and once the blocks
+moved into cells/toubal_rx_blocks.spice that also dropped the body of toubal_rx. An include inside
+the subcircuit is now written in place, and the bench refuses a top level without its bias block.
+The bench then ran at tt in 431 CPU-seconds with every row met.
+
+IF common mode read with the LO at rest
+---------------------------------------
+
+The first cut of the ifport bench took the IF pins' DC level from the operating point with the LO
+at rest, 1.508 V at tt. A scratch transient of the same front-end with the LO running and no RF read
+1.402 V, the mean of the four pins over 49 LO periods ending at 70 ns. At rest every switch gate sits at
+vblo, under the crossing, so csp and csn sit lower and the bleeds take a larger share of M5's and
+M6's current. With loip's switches held ON the mean of the four pins is 1.391 V, so the bench now
+gives that as the common mode and prints the level at rest as its own row.
+
+Low-gain model never compresses
+-------------------------------
+
+The model bench's compression search found no 1 dB point in low gain at tt. The model's gain there
+rises with input power, by 0.60 dB at -5.1 dBm, 21.7 dB at +4.9 dBm and 57.3 dB at the search's
++10 dBm stop, because the fit gives a3_lg a positive sign (+10.7 at tt). The LNA's IM3 in low gain
+lies near quadrature to its fundamental, and the fit takes the sign of the product's real part with
+the magnitude of the whole, so the model's fundamental expands where the transistors compress. A
+scratch run of the fitted model at -10 dBm read +0.30 dB, against -0.19 dB for the transistors in
+the README's results (conv bench). The bench prints no lg_p1db_dbm, so row lg_p1db fails, and
+signoff/pending lists it. No fix was attempted.
+
+In high gain and bypass the model compresses as a cubic does. Scratch runs of the bypass model read
+-0.11 dB at 0 dBm and -0.44 dB at +6 dBm, against the transistors' -0.08 dB (README results) and
+-0.45 dB (doc/plots/bypass_compression.png).

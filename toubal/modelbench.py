@@ -31,6 +31,8 @@ BLOCK_LO_HZ = 2.44e9
 TONE_RF_HZ = 2.45e9
 TONE_IF_HZ = 10e6
 TONE_EMF_V = 6.325e-3
+TONE_DBM = -40.0
+TONE_STEP_PS = 2
 
 CHANNELS = ("if_i", "if_q")
 
@@ -55,6 +57,24 @@ RANGES = {"hg": {"gain_range": 1, "bypass": 0}, "lg": {"gain_range": 0, "bypass"
 # Ranges whose gains the model's single tones give
 TONE_RANGES = ("hg", "lg")
 
+# Input power search of the model's single tone, dBm available
+# Each range's search starts where a pure cubic of the model's own IIP3 puts its 1 dB point, and
+# may go no higher than its stop.
+COMPRESSION_STOP_DBM = {"hg": 0.0, "lg": 10.0, "byp": 20.0}
+CUBIC_IIP3_LESS_P1DB_DB = 9.64
+COMPRESSION_FLOOR_DBM = -30.0
+COMPRESSION_DB = -1.0
+COMPRESSION_TOLERANCE_DB = 0.01
+COMPRESSION_RUNS = 8
+
+# Time step of the compression runs and their reference
+# At 5 ps the gain reads about 0.02 dB low at every power, so the search takes its reference from
+# a 5 ps run as well, at less than half the 2 ps run's time.
+COMPRESSION_STEP_PS = 5
+
+# Largest step of the search where the gain has not yet fallen
+COMPRESSION_JUMP_DB = 10.0
+
 # The LNA's small-signal gain from its two tones must match its .ac gain this closely
 AC_GAP = 0.05
 
@@ -71,6 +91,10 @@ class BenchError(Exception):
     """A run, record or fit that gives no figure."""
 
 
+class CompressionError(BenchError):
+    """A compression search that finds no 1 dB point within its range."""
+
+
 def environment():
     """Return the run folder, header and netlist that signoff gives the command."""
     names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
@@ -84,13 +108,34 @@ def environment():
     return folder, header, netlist
 
 
-def top_level():
-    """The toubal_rx subcircuit without its includes, which the netlist already holds."""
-    lines = (ROOT / TOP).read_text().splitlines()
-    kept = [line for line in lines if not line.lower().startswith(".include")]
+def top_level(path=TOP):
+    """The toubal_rx subcircuit without its cells' includes, which the netlist already holds.
+
+    An include inside the subcircuit is its body (toubal_rx_blocks.spice), so it is written in
+    place rather than dropped.
+    """
+    path = ROOT / path
+    kept = []
+    inside = False
+    for line in path.read_text().splitlines()[1:]:
+        lowered = line.lower()
+        if lowered.startswith(".subckt"):
+            inside = True
+        elif lowered.startswith(".ends"):
+            inside = False
+        if not lowered.startswith(".include"):
+            kept.append(line)
+            continue
+        if inside:
+            body = path.parent / line.split(maxsplit=1)[1].strip().strip("'\"")
+            if not body.is_file():
+                raise BenchError(f"{path}: included body {body} does not exist")
+            kept += body.read_text().splitlines()
     if not any(line.lower().startswith(".subckt toubal_rx") for line in kept):
-        raise BenchError(f"{TOP} holds no toubal_rx subcircuit")
-    return "\n".join(kept[1:])
+        raise BenchError(f"{path} holds no toubal_rx subcircuit")
+    if not any(line.lower().startswith("xbias") for line in kept):
+        raise BenchError(f"{path}: the toubal_rx subcircuit holds no bias block")
+    return "\n".join(kept)
 
 
 class Runner:
@@ -174,6 +219,123 @@ def simulated_noise_figure_db(lna_density, output_density, conversion_gain):
     source = 4 * fit.BOLTZMANN * fit.NOISE_KELVIN * fit.SOURCE_OHM
     factor = 1 + lna_density / source + output_density / (2 * conversion_gain**2 * source)
     return 10 * math.log10(factor)
+
+
+def emf_for_power(power_dbm, source_ohm=fit.SOURCE_OHM):
+    """Peak EMF behind the source that makes power_dbm available."""
+    return math.sqrt(8 * source_ohm * 10 ** ((power_dbm - 30) / 10))
+
+
+def gain_loss(compression_db):
+    """Part of the small-signal gain that a compression in dB has taken."""
+    return 1 - 10 ** (compression_db / 20)
+
+
+def power_law_step(power_dbm, compression_db, target_db=COMPRESSION_DB):
+    """Power where a gain falling as the square of the amplitude reaches target_db.
+
+    A cubic term lowers the fundamental's gain by a part proportional to the input power, which
+    sets the step from one point that has started to compress.
+    """
+    loss = gain_loss(compression_db)
+    if loss <= 0:
+        raise BenchError(f"no power-law step from {compression_db:+.4f} dB at {power_dbm:g} dBm")
+    return power_dbm + 10 * math.log10(gain_loss(target_db) / loss)
+
+
+def secant_step(first, second, target_db=COMPRESSION_DB):
+    """Power where the gain loss reaches the target's, on a straight line of log loss.
+
+    first and second are (power, compression) points that have both started to compress. A
+    higher-order term makes the loss rise faster than the power, which the line follows.
+    """
+    (power_a, compression_a), (power_b, compression_b) = first, second
+    loss_a, loss_b = gain_loss(compression_a), gain_loss(compression_b)
+    if min(loss_a, loss_b) <= 0 or loss_a == loss_b or power_a == power_b:
+        raise BenchError(f"no secant step between {first} and {second}")
+    slope = math.log10(loss_b / loss_a) / (power_b - power_a)
+    return power_b + math.log10(gain_loss(target_db) / loss_b) / slope
+
+
+def compression_point(compression_at, reference_dbm, start_dbm, stop_dbm, label,
+                      runs=COMPRESSION_RUNS, tolerance_db=COMPRESSION_TOLERANCE_DB):
+    """Available power where the gain lies 1 dB under its small-signal value.
+
+    compression_at(power) returns the gain at that power less the small-signal gain in dB. The
+    search starts at start_dbm and never runs above stop_dbm. The reference power counts as a
+    point with no compression. The result is a simulated power whose compression is within
+    tolerance_db of the target, never an extrapolation.
+    """
+    points = [(reference_dbm, 0.0)]
+    power = start_dbm
+    for _ in range(runs):
+        compression = compression_at(power)
+        points.append((power, compression))
+        print(f"model: {label} gain {compression:+.4f} dB at {power:.3f} dBm", flush=True)
+        if abs(compression - COMPRESSION_DB) <= tolerance_db:
+            return power, compression
+
+        # Step within the bracket once the target is passed
+        # A step that leaves the bracket falls back to its midpoint.
+        above = [point for point in points if point[1] > COMPRESSION_DB]
+        below = [point for point in points if point[1] < COMPRESSION_DB]
+        if below:
+            high = min(below)
+            low = max(point for point in above if point[0] < high[0])
+            try:
+                if low[1] < 0:
+                    step = secant_step(low, high)
+                else:
+                    step = power_law_step(*high)
+            except BenchError:
+                step = math.nan
+            power = step if low[0] < step < high[0] else 0.5 * (low[0] + high[0])
+            continue
+
+        # Step up towards the target
+        if power >= stop_dbm:
+            raise CompressionError(f"{label}: the gain never falls 1 dB under its small-signal "
+                                   f"value up to {stop_dbm:g} dBm ({compression:+.3f} dB there)")
+        compressing = [point for point in points[1:] if point[1] < 0]
+        try:
+            if len(compressing) >= 2:
+                step = secant_step(*compressing[-2:])
+            else:
+                step = power_law_step(power, compression)
+        except BenchError:
+            step = math.nan
+        if not step > power:
+            step = power + COMPRESSION_JUMP_DB
+        power = min(step, power + COMPRESSION_JUMP_DB, stop_dbm)
+    raise CompressionError(f"{label}: no run within {tolerance_db} dB of {COMPRESSION_DB:g} dB "
+                           f"compression after {runs} runs")
+
+
+def compression_figures(runner, card, name, iip3_dbm):
+    """One range's 1 dB compression point from single-tone runs of the model."""
+    runs = []
+
+    def gains_at(power):
+        label = f"fe_tone_{name}_p1db_{len(runs)}"
+        controls = {**RANGES[name], "tone_emf": emf_for_power(power),
+                    "tone_step_ps": COMPRESSION_STEP_PS}
+        work = runner.run("fe_tone.sp", label, controls, card)
+        runs.append(label)
+        return {channel: fit.channel_gain_db(work / "fe_tone.txt", channel, TONE_RF_HZ,
+                                             TONE_IF_HZ) for channel in CHANNELS}
+
+    small_signal = gains_at(TONE_DBM)
+
+    def compression_at(power):
+        gains = gains_at(power)
+        return min(gains[channel] - small_signal[channel] for channel in CHANNELS)
+
+    stop = COMPRESSION_STOP_DBM[name]
+    start = min(max(iip3_dbm - CUBIC_IIP3_LESS_P1DB_DB, COMPRESSION_FLOOR_DBM), stop)
+    power, compression = compression_point(compression_at, TONE_DBM, start, stop,
+                                           f"{name} compression")
+    return {f"{name}_p1db_dbm": power, f"{name}_p1db_compression_db": compression,
+            f"{name}_p1db_runs": len(runs)}
 
 
 def lesser(values):
@@ -289,7 +451,9 @@ def main():
     model_gain = {}
     model_pin = {}
     for name in TONE_RANGES:
-        work = runner.run("fe_tone.sp", f"fe_tone_{name}", RANGES[name], card)
+        work = runner.run("fe_tone.sp", f"fe_tone_{name}",
+                          {**RANGES[name], "tone_emf": TONE_EMF_V, "tone_step_ps": TONE_STEP_PS},
+                          card)
         gains = {channel: fit.channel_gain_db(work / "fe_tone.txt", channel, TONE_RF_HZ,
                                               TONE_IF_HZ) for channel in CHANNELS}
         model_gain[name] = gains
@@ -314,6 +478,16 @@ def main():
         figures[f"{name}_twotone_pin_dbm"] = power
         figures[f"{name}_fund_dbv"] = levels[fundamental]
         figures[f"{name}_im3_dbv"] = levels[side]
+
+    # Search each range's 1 dB compression with the model's single tone
+    # A range whose gain never falls 1 dB prints no figure, so its row fails, and the bench's
+    # other figures stand.
+    for name in RANGES:
+        try:
+            figures.update(compression_figures(runner, card, name, figures[f"{name}_iip3_dbm"]))
+        except CompressionError as error:
+            print(f"model: error: {error}; no {name}_p1db_dbm printed", file=sys.stderr, flush=True)
+            print(f"model: FAILED, {error}; no {name}_p1db_dbm printed", flush=True)
 
     # Run the model's noise in high gain
     work = runner.run("fe_noise.sp", "fe_noise", RANGES["hg"], card)

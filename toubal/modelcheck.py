@@ -17,6 +17,7 @@ F2_HZ = 2.4575e9
 LO_HZ = 2.445e9
 TONE_RF_HZ = 2.45e9
 TONE_LO_PERIOD_S = 1 / 2.44e9
+TONE_EMF_V = 6.325e-3
 CHANNELS = ("if_i", "if_q")
 
 GAIN_TOLERANCE_DB = 0.05
@@ -130,7 +131,8 @@ def run_deck(out, name, deck, card, parameters):
 def check_tone(out, name, card_name, range_name):
     """fe_tone's conversion gain in I and Q against the cascade of the model's own terms."""
     card = CARDS[card_name]
-    folder = run_deck(out, name, "fe_tone.sp", card, CONTROLS[range_name])
+    folder = run_deck(out, name, "fe_tone.sp", card,
+                      {**CONTROLS[range_name], "tone_emf": TONE_EMF_V, "tone_step_ps": 2})
     record = folder / "fe_tone.txt"
 
     # Predict from the amplitude that the record holds at rfin

@@ -3,6 +3,7 @@ Toubal front-end model, single tone
 .include model_card.spice
 .param lwire=1n
 .param tlo={1/2.44g}
+.csparam tone_step_ps={tone_step_ps}
 
 * supply through the bond wire
 vsup vsrc 0 {vdd}
@@ -18,8 +19,8 @@ vgnd vss_chip 0 dc 0
 vgr gr 0 {vdd*gain_range}
 vbyp byp 0 {vdd*bypass}
 
-* RF tone at 2.45 GHz, -40 dBm available from 50 ohm
-vrf rfs 0 dc 0 sin(0 6.325m 2.45g)
+* RF tone at 2.45 GHz, tone_emf peak behind 50 ohm (6.325 mV for -40 dBm available)
+vrf rfs 0 dc 0 sin(0 {tone_emf} 2.45g)
 rrf rfs rfin 50
 cpad rfin vss_chip 150f
 
@@ -47,18 +48,22 @@ nfe rfin loip loqp loin loqn gr byp ifip ifin ifqp ifqn vdd_chip vss_chip toubal
 set wr_vecnames
 
 * run the transient
-* Steps are held to 2 ps. At 5 ps the IF tone came out 0.02 dB low, because the
-* mixer's product of RF and LO edges is sampled too coarsely.
-echo "fe_tone: transient, 50 ns settling and a 100 ns record"
-tran 2p 150n 0 2p
+* Steps are held to tone_step_ps, 2 ps for the gain figures. At 5 ps the IF tone came out 0.02 dB
+* low, because the mixer's product of RF and LO edges is sampled too coarsely. The compression
+* search runs at 5 ps, with its small-signal reference at 5 ps too.
+let step = tone_step_ps*1e-12
+let first = 50000/tone_step_ps
+let last = 150000/tone_step_ps
+echo "fe_tone: transient, 50 ns settling and a 100 ns record, $&tone_step_ps ps steps"
+tran $&step 150n 0 $&step
 
-* write the record on the 2 ps grid, 50 to 150 ns
-* linearize starts at zero, so point 25000 is exactly 50 ns.
+* write the record on the step's grid, 50 to 150 ns
+* linearize starts at zero, so point first is exactly 50 ns.
 linearize v(rfin) v(ifip) v(ifin) v(ifqp) v(ifqn)
-let record_time = time[25000,75000]
-let rf_pin = v(rfin)[25000,75000]
-let if_i = v(ifip)[25000,75000] - v(ifin)[25000,75000]
-let if_q = v(ifqp)[25000,75000] - v(ifqn)[25000,75000]
+let record_time = time[$&first,$&last]
+let rf_pin = v(rfin)[$&first,$&last]
+let if_i = v(ifip)[$&first,$&last] - v(ifin)[$&first,$&last]
+let if_q = v(ifqp)[$&first,$&last] - v(ifqn)[$&first,$&last]
 setscale record_time
 wrdata fe_tone.txt rf_pin if_i if_q
 echo "fe_tone: done"

@@ -209,7 +209,7 @@ CI runs `.ci/run`, which installs what it needs and calls `make test`.
 | folder | contents |
 |---|---|
 | cells/ | one leaf block a file, and toubal_rx.spice, the top level that the benches include |
-| benches/ | ngspice testbenches: conv, bypass, modes, decode (each range's operating point), s11, noise, stab, startup, ringdown, replica, ratio, offset (the mixer alone over mismatch, its IF offset and I/Q imbalance), twotone, modes_tone and iip2 (records outside CI), gainsweep and bypass_sweep (for the plots), mixer_core (the core alone) and lna_core (the LNA core alone), and in benches/model/ the model bench's block and model decks |
+| benches/ | ngspice testbenches: conv, bypass, modes, decode (each range's operating point), ifport (the IF outputs' common mode, impedance and bandwidth for the baseband), s11, noise, stab, startup, ringdown, replica, ratio, offset (the mixer alone over mismatch, its IF offset and I/Q imbalance), twotone, modes_tone and iip2 (records outside CI), gainsweep and bypass_sweep (for the plots), mixer_core (the core alone) and lna_core (the LNA core alone), and in benches/model/ the model bench's block and model decks |
 | model/ | toubal_fe.va, the Verilog-A model of the whole front-end |
 | layout/ | the gdstk scripts that draw the mixer core (mixer_core.py) and the LNA core (lna_core.py), and the layers, sizes, guard ring and picture that both use (devices.py) |
 | toubal/ | the FFT gain, I/Q and IIP3 measurement (measure.py), the extracted core's pair capacitances (capdiff.py), the model fit (fit.py) and model bench (modelbench.py), the gm/ID sweep (gmid.py), the two-tone, crossing and model check runs, and the datasheet's plots and tables |
