@@ -82,8 +82,8 @@ set restplot = $curplot
 
 * hold loip's switches ON and find the common mode
 * The ON pair carries all of each source's current and the other pair none, so the mean of the
-* four pins is the mean level that each pin holds while the LO runs. At rest the switches sit
-* under their crossing and the bleeds take a larger share, which puts the pins about 0.1 V higher.
+* four pins is the mean level that each pin holds while the LO runs. At rest csp and csn sit
+* about 0.3 V lower, where M5 and M6 carry less current, and the pins about 0.1 V higher.
 echo "ifport: operating point, loip held ON"
 alter ronip 1k
 alter roffqp 1k

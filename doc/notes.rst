@@ -837,10 +837,11 @@ IF common mode read with the LO at rest
 
 The first cut of the ifport bench took the IF pins' DC level from the operating point with the LO
 at rest, 1.508 V at tt. A scratch transient of the same front-end with the LO running and no RF read
-1.402 V, the mean of the four pins over 49 LO periods ending at 70 ns. At rest every switch gate sits at
-vblo, under the crossing, so csp and csn sit lower and the bleeds take a larger share of M5's and
-M6's current. With loip's switches held ON the mean of the four pins is 1.391 V, so the bench now
-gives that as the common mode and prints the level at rest as its own row.
+1.402 V, the mean of the four pins over 49 LO periods ending at 70 ns. At rest every switch gate
+sits at vblo, under the crossing, so csp sits at 0.31 V against 0.61 V with one phase held ON. M5
+and M6 then carry less current, and the supply draws 7.29 mA against 7.80 mA, while the bleeds'
+current moves by under 2 %. With loip's switches held ON the mean of the four pins is 1.391 V, so
+the bench now gives that as the common mode and prints the level at rest as its own row.
 
 Low-gain model never compresses
 -------------------------------
