@@ -150,16 +150,20 @@ end
 let i_off_ua = -i_off_a*1e6
 
 * reference current through the edge
+* The step is read over the record, once the phases run; the worst excursion since the edge is
+* printed beside it.
 meas tran iref_before avg @m.xbias.xmref.msky130_fd_pr__nfet_01v8[id] from=10n to=20n
+meas tran iref_after avg @m.xbias.xmref.msky130_fd_pr__nfet_01v8[id] from=80n to=96.4n
 meas tran iref_high max @m.xbias.xmref.msky130_fd_pr__nfet_01v8[id] from=20n to=96.4n
 meas tran iref_low min @m.xbias.xmref.msky130_fd_pr__nfet_01v8[id] from=20n to=96.4n
-let step_high = 100*(iref_high/iref_before - 1)
-let step_low = 100*(iref_low/iref_before - 1)
-let iref_step_pct = step_high
-if abs(step_low) gt abs(step_high)
-  let iref_step_pct = step_low
+let iref_step_pct = 100*(iref_after/iref_before - 1)
+let kick_high = 100*(iref_high/iref_before - 1)
+let kick_low = 100*(iref_low/iref_before - 1)
+let iref_kick_pct = kick_high
+if abs(kick_low) gt abs(kick_high)
+  let iref_kick_pct = kick_low
 end
-print gate_rest_mv i_off_ua iref_step_pct
+print gate_rest_mv i_off_ua iref_step_pct iref_kick_pct
 linearize v(loip_g) v(loqp_g) v(loin_g) v(loqn_g) v(vss) v(xbias.vlx)
 let record_time = time[40000,48200]
 let gate_ip = v(loip_g)[40000,48200] - v(vss)[40000,48200]

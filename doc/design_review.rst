@@ -345,6 +345,20 @@ configuration's full four-corner run is CI's ``signoff run signoff/toubal.toml``
      - tests/test_measure.py on records of known IM3 with third harmonics 9.5 dB under IM3, every
        fifth-order product and 150 ns or 30 ns of settling: within 0.002 dB against a 0.01 dB
        tolerance, where the earlier fit missed by 0.07 to 2 dB.
+   * - W4
+     - Over 15 whole-chain mismatch samples at tt, iref ran 17.2 to 22.7 uA and M1 3.08 to 4.33 mA,
+       and one ss_cold sample of the datasheet's run fell under the 12 uA window.
+     - moderate
+     - Every device of the beta multiplier and every mirror of pg and nref is L 2 at twice its width,
+       four times the area. The vbmix mirror is 195 um to hold M5's current on its replica
+       (doc/notes.rst, "Reference spread over mismatch").
+     - Row iref_mismatch (bias_mc bench, 30 fixed-seed samples at tt and ss_cold, every sample inside
+       12 to 30 uA): 19.04 to 21.19 uA (sigma 0.54 uA) at tt and 13.25 to 15.03 uA at ss_cold, against
+       a sigma of 0.99 uA before. Stretch rows m1_current_spread and dc_power_spread print the sigma of
+       M1's current (0.25 mA) and of the operating point's power (0.54 mW) at tt, and ip_gain_spread
+       and ip_power_spread that of the receiver IP's high-gain gain and power over the ip_mismatch
+       bench's 10 samples (``signoff sim signoff/toubal.toml bias_mc --corner tt`` and ``--corner
+       ss_cold``, schematic with both cores extracted).
    * - W5
      - .ci/run failed a run over 6000 CPU-seconds, so the machine's load decided a landing, and two
        faults reran conv at every corner.

@@ -16,6 +16,8 @@ CONFIG = pathlib.Path("signoff/toubal.toml")
 BUILD = pathlib.Path("build/datasheet")
 MISMATCH_BUILD = pathlib.Path("build/datasheet_mismatch")
 ROWS_DOC = pathlib.Path("doc/datasheet_rows.rst")
+LO_CONFIG = pathlib.Path("signoff/lo_gen.toml")
+LO_ROWS_DOC = pathlib.Path("doc/datasheet_lo_gen.rst")
 MODEL_DOC = pathlib.Path("doc/datasheet_model.rst")
 TWOTONE_DOC = pathlib.Path("doc/twotone.rst")
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
@@ -141,7 +143,7 @@ def list_table(header, rows):
     return lines + [""]
 
 
-def write_rows(folder, command, config, mismatch=None):
+def write_rows(folder, command, config, mismatch=None, out=ROWS_DOC):
     """Write the rows; mismatch is an optional (folder, command) whose run gives the rows of the
     mismatch benches, because a run with --corner draws their samples at every corner."""
     rows, drawn, _ = load_rows(config)
@@ -189,7 +191,7 @@ def write_rows(folder, command, config, mismatch=None):
     ]
     if mismatch is not None:
         text += [f"[2] ``{mismatch[1]}``", ""]
-    (ROOT / ROWS_DOC).write_text("\n".join(text))
+    (ROOT / out).write_text("\n".join(text))
     return len(rows), unmeasured
 
 
@@ -259,6 +261,9 @@ def main(argv=None):
                              "command.txt")
     parser.add_argument("--model-log", type=pathlib.Path,
                         help="the model bench's command.log (default: the run's own at tt)")
+    parser.add_argument("--lo-run", type=pathlib.Path,
+                        help="also write the LO generator's rows from this signoff run or sim folder of "
+                             f"{LO_CONFIG}, which holds its command.txt")
     parser.add_argument("-j", "--cores", type=int, default=2, choices=range(1, 9))
     arguments = parser.parse_args(argv)
 
@@ -319,6 +324,22 @@ def main(argv=None):
         print(f"datasheet: wrote {MODEL_DOC} without the model's figures: {failure}", flush=True)
         return 1
     print(f"datasheet: wrote {MODEL_DOC}", flush=True)
+
+    # Write the LO generator's rows
+    if arguments.lo_run is not None:
+        lo_file = ROOT / arguments.lo_run / "command.txt"
+        if not lo_file.is_file():
+            print(f"datasheet: {arguments.lo_run} holds no command.txt, so the command that made it "
+                  "is unknown", flush=True)
+            return 1
+        try:
+            count, unmeasured = write_rows(arguments.lo_run, lo_file.read_text().strip(), LO_CONFIG,
+                                           out=LO_ROWS_DOC)
+        except DatasheetError as error:
+            print(f"datasheet: {error}", flush=True)
+            return 1
+        print(f"datasheet: wrote {LO_ROWS_DOC}, {count} rows, {count - len(unmeasured)} measured",
+              flush=True)
     return 0
 
 
