@@ -745,3 +745,56 @@ The IM3 plot stopped at the bypass range
 Once ``make twotone`` recorded the bypass range, ``make plots`` stopped with a KeyError, because its
 IM3 plot held places for the high and low gain ranges only. The plot now draws all three ranges, each
 with the model's lines and the transistor points.
+
+LO divider converters off 50 % duty
+-----------------------------------
+
+The first CML-to-CMOS converters were AC-coupled inverter chains biased from a self-biased replica
+inverter, with no loop. In benches/lo_div.sp (plain ngspice, 0.3 V a side at 4.88 GHz) the four outputs
+came out at 47.5 to 48.5 % duty at tt and at 29 to 45 % at sf, because the latch outputs swing only
+about 0.3 V peak to peak and the chain's edges are far from linear ramps. A duty loop now holds the
+average of ci, cib, cq and cqb at half of vddlo by moving the converters' input bias (vtrip), which
+gives 50.5 % at tt.
+
+LO divider converter bias drifting
+----------------------------------
+
+With an ``.ic`` on the master latch to pick the start state, the converters' bias crept by 40 mV over
+25 ns at sf, because the forced operating point left the coupling MIMs charged to the wrong latch
+level. The bench now starts from the balanced operating point and picks the state with a 50 ps
+current pulse into the master's I side.
+
+LO duty loop unstable
+---------------------
+
+The first duty loop had 0.1 pF on vtrip and 34 fF on the averaging node, whose 2.9 ns pole sat under
+the loop's crossover, and the outputs' duty swung from 41 to 62 % at tt. The OTA's input common mode
+was also set at 0.75 vddlo, which left its output pair in triode below 0.85 V. The average is now
+taken at 0.6 vddlo through five 98 kohm resistors with no MIM, and vtrip carries 0.73 pF.
+
+LO duty loop held the mean, not mid-swing
+-----------------------------------------
+
+With the loop settled at a mean duty of 50.3 %, the duty at mid-swing read 52.2 % at tt, because
+the outputs' rising and falling edges have different shapes. The reference was lowered by 0.8 % of
+vddlo, which gives 50.5 % at tt and 49.4 % at fs. The offset between mean and mid-swing changes with
+the corner, so this trim holds only near tt.
+
+LO generator drew current when disabled
+---------------------------------------
+
+With lo_en low the first cut drew 376 uA from vddlo, because each first inverter's feedback
+resistor held its input at mid-supply. Each first inverter now has a footer switched by en_lo, and
+vtrip is pulled to vddlo when off, so the gates and the first outputs rest at vddlo with no current
+path. The disabled draw is now 3 nA at tt, with the bias sink modelled as 20 uA that falls to zero
+below 0.1 V.
+
+LO converters too slow at the slow corners
+------------------------------------------
+
+At ss_cold, ss_hot and sf the first converter inverter, biased at its trip point at 1.62 V, has a
+gain near 1 at 2.44 GHz, so its output swings only 0.1 to 0.3 V and ci has fewer than 21 rising edges
+in the last 10 ns of the bench. The latches still divide at ss_cold and sf (their outputs repeat
+every 409 to 411 ps), but at ss_hot their periods wander from 282 to 579 ps, so the divider does not
+lock there either. Neither is fixed yet: the first stage needs a corner-independent current (a current-biased differential stage, or a
+larger latch swing), which the 2.0 mW budget of this half leaves little room for.
