@@ -789,12 +789,98 @@ vtrip is pulled to vddlo when off, so the gates and the first outputs rest at vd
 path. The disabled draw is now 3 nA at tt, with the bias sink modelled as 20 uA that falls to zero
 below 0.1 V.
 
+LO latches too slow
+-------------------
+
+The first latches had 5 kohm loads on 120 uA tails. Their outputs swung about 0.3 V peak to peak, close
+to a sine, and with no input the divider ran free at only 1.72 GHz at tt. At ss_hot the latch periods
+wandered from 282 to 579 ps, so the divider did not lock. The loads are now 2.6 kohm (w 2, l 15.2) on
+200 uA tails, with the track, hold and clock pairs widened to keep 25 uA/um. Each output swings about
+0.43 V peak to peak, and the divider runs free at 3.14 GHz at tt, 3.02 GHz at ss_hot and 3.18 GHz at
+ss_cold (scratch run of benches/lo_div.sp with no input).
+
 LO converters too slow at the slow corners
 ------------------------------------------
 
-At ss_cold, ss_hot and sf the first converter inverter, biased at its trip point at 1.62 V, has a
-gain near 1 at 2.44 GHz, so its output swings only 0.1 to 0.3 V and ci has fewer than 21 rising edges
-in the last 10 ns of the bench. The latches still divide at ss_cold and sf (their outputs repeat
-every 409 to 411 ps), but at ss_hot their periods wander from 282 to 579 ps, so the divider does not
-lock there either. Neither is fixed yet: the first stage needs a corner-independent current (a current-biased differential stage, or a
-larger latch swing), which the 2.0 mW budget of this half leaves little room for.
+At ss_cold, ss_hot and sf the first converter inverter, AC-coupled from a latch output and biased at its
+trip point at 1.62 V, had a gain near 1 at 2.44 GHz, so ci had fewer than 21 rising edges in the judged
+window. A larger latch swing alone did not fix it. The same inverters fed by 0.43 V still stopped at sf
+and ss_cold. Each converter now starts with an NMOS pair on both latch outputs, with a mirror load and a
+60 uA tail from nbias, so its output (node a) swings about 1 V at a current that does not change with
+the corner. Node a is AC-coupled into a self-biased inverter, which centres it on the mean of a, and two
+more inverters follow. Every stage is n:p 1:3, because at ss and -20 C a 1:2 inverter into 15 fF rose in
+91 ps and fell in 54 ps. With only two inverters after the pair the outputs at ss_cold swung 0.5 to
+1.4 V, and a third was added.
+
+A pair DC-coupled into the inverter, or with the inverter's feedback resistor from b to a, failed
+because the pair's output cannot go below its tail node (about 0.45 V at sf and 1.62 V), while an
+inverter at sf trips near 0.65 V.
+
+LO duty loop after the new converters
+-------------------------------------
+
+Open loop, the new converters gave 51.2 % at tt and 43.9 % at ss_cold, so the duty loop stays. Two first
+attempts failed at ss_cold:
+
+* Moving the first inverter's bias through a resistor from vtrip, as before, loaded node g with the
+  resistor's own capacitance, and the loop swung the outputs between stuck low and mostly high.
+* The five 98 kohm averaging resistors (w 0.5, l 150) hung several fF of poly capacitance on each of
+  ci..cqb, which halved the outputs' slew rate at ss_cold.
+
+vtrip now drives the gate of a w 3 footer under each first inverter's 0.5 um pull-down, which moves the
+inverter's trip point and with it the DC level of b against the next stage. The averaging resistors are
+w 0.35, l 100. vtrip carries 128 fF, which settles the loop within 10 ns of the start at every corner.
+
+LO generator drew current when disabled, second cut
+---------------------------------------------------
+
+With vtrip parked at vss, the disabled draw was 173 uA at tt, because vref rested at vddlo and the OTA's
+reference device passed current from the floating mirror into vtrip. The reference divider is now
+switched at its top, so vref falls to zero when off, and the OTA's mirror is pulled to vddlo. The
+disabled draw is 2.4 nA at tt and 0.21 uA at fs, with ci..cqb at vddlo at every corner.
+
+LO divider figures
+------------------
+
+These figures come from ``ngspice -b benches/lo_div.sp`` (plain ngspice, one thread) with the kit's
+section, vddlo and temperature of each corner substituted. Duty and spacing are at 0.3 V peak a side and
+4.88 GHz, and power is averaged over the judged window. Every corner divided and kept the order ci, cq,
+cib, cqb in every judged period at 0.3 V and 4.88 GHz and at 0.15 V and 4.80 and 4.96 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - power (mW)
+     - duty, ci to cqb (%)
+     - ci to cq spacing error (ps)
+     - disabled draw (uA)
+   * - tt
+     - 2.53
+     - 51.20 to 51.20
+     - 0.01
+     - 0.002
+   * - ss_cold
+     - 1.99
+     - 49.15 to 49.15
+     - 0.16
+     - 0.00004
+   * - ss_hot
+     - 2.09
+     - 51.42 to 51.42
+     - 0.01
+     - 0.006
+   * - sf
+     - 2.01
+     - 49.85 to 49.92
+     - 0.21
+     - 0.00004
+   * - fs
+     - 3.01
+     - 54.76 to 54.76
+     - 0.01
+     - 0.21
+
+Two figures still miss. At fs the duty is 54.8 %, because the loop's footers are fully on and the
+converters cannot be pulled further. At tt the power is 2.53 mW against 2.5 mW. The ci to cq spacing at
+0.15 V and 4.96 GHz reads 2.3 ps at ss_cold, where it is not judged.
