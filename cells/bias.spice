@@ -77,7 +77,7 @@ xmk2 pg nref nr vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.5
 xmk3 pg nref nr vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmk4 pg nref nr vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * degeneration resistor sets iref
-xrref nr vss vss sky130_fd_pr__res_high_po w=1 l=11.8
+xrref nr vss vss sky130_fd_pr__res_high_po w=1 l=11.86
 xcpg vdd pg sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * reference enable
@@ -153,9 +153,9 @@ xmofflo vlx enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 * mean. The coupling MIMs pass about 92 % of it past the switch gates and wires, which asks for a
 * 0.184 V drop below the crossing replica. The drop is iref times poly, so it shrinks with high
 * passives and cold, where the gates crossed 38 mV above vlx (fast, 1.98 V, -20 C, high RC) and
-* the switch replica rows read up to 11.4 %. 20 uA through about 9.8 kohm drops 0.194 V instead,
-* which puts the gates 10 mV under vlx at tt and 30 mV over it at that crossing.
-xrshlo vlx vblo vss sky130_fd_pr__res_high_po w=1 l=28.2
+* the switch replica rows read up to 11.4 %. 20 uA through about 9.9 kohm drops 0.196 V instead,
+* which puts the gates 12 mV under vlx at tt and 29 mV over it at that crossing.
+xrshlo vlx vblo vss sky130_fd_pr__res_high_po w=1 l=28.7
 xmshlo vblo nref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcvlo vblo vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 

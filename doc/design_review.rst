@@ -345,6 +345,18 @@ configuration's full four-corner run is CI's ``signoff run signoff/toubal.toml``
      - tests/test_measure.py on records of known IM3 with third harmonics 9.5 dB under IM3, every
        fifth-order product and 150 ns or 30 ns of settling: within 0.002 dB against a 0.01 dB
        tolerance, where the earlier fit missed by 0.07 to 2 dB.
+   * - W3
+     - conv's LO leakage of -128 dBm came from a perfectly symmetric core; 15 whole-chain mismatch
+       samples reached -92.4 dBm, so the row could not see the leakage that sets a zero-IF
+       receiver's self-mixing.
+     - moderate
+     - The receiver IP, with its LO made on chip, is run over 10 fixed-seed whole-chain mismatch
+       samples at tt, and the leakage into rfin's source is read at the LO and at twice the LO.
+     - Rows lo_leakage_mismatch and lo2_leakage_mismatch (ip_mismatch bench, at most -60 dBm at every
+       sample): -106.6 to -73.8 dBm at the LO and -109.8 to -74.3 dBm at twice the LO
+       (``signoff sim signoff/toubal.toml ip_mismatch --corner tt``, lo_gen and every block but the
+       cores as schematics, both cores extracted). The same samples give a sigma of 0.32 dB on
+       high-gain gain and 0.50 mW on power.
    * - W4
      - Over 15 whole-chain mismatch samples at tt, iref ran 17.2 to 22.7 uA and M1 3.08 to 4.33 mA,
        and one ss_cold sample of the datasheet's run fell under the 12 uA window.
@@ -353,9 +365,9 @@ configuration's full four-corner run is CI's ``signoff run signoff/toubal.toml``
        four times the area. The vbmix mirror is 195 um to hold M5's current on its replica
        (doc/notes.rst, "Reference spread over mismatch").
      - Row iref_mismatch (bias_mc bench, 30 fixed-seed samples at tt and ss_cold, every sample inside
-       12 to 30 uA): 19.04 to 21.19 uA (sigma 0.54 uA) at tt and 13.25 to 15.03 uA at ss_cold, against
+       12 to 30 uA): 18.90 to 21.04 uA (sigma 0.53 uA) at tt and 13.16 to 14.93 uA at ss_cold, against
        a sigma of 0.99 uA before. Stretch rows m1_current_spread and dc_power_spread print the sigma of
-       M1's current (0.25 mA) and of the operating point's power (0.54 mW) at tt, and ip_gain_spread
+       M1's current (0.24 mA) and of the operating point's power (0.53 mW) at tt, and ip_gain_spread
        and ip_power_spread that of the receiver IP's high-gain gain and power over the ip_mismatch
        bench's 10 samples (``signoff sim signoff/toubal.toml bias_mc --corner tt`` and ``--corner
        ss_cold``, schematic with both cores extracted).
@@ -381,3 +393,69 @@ configuration's full four-corner run is CI's ``signoff run signoff/toubal.toml``
        -200 dB.
      - tests/test_measure.py: the floor at plus and minus 180 degrees, and a Q-swapped record through
        ``python -m toubal.measure mismatch``.
+
+LO generator
+------------
+
+These findings were made on the plan for the LO generator, before lo_gen was drawn as transistors.
+Figures come from ``signoff sim signoff/lo_gen.toml BENCH --corner C`` (lo_gen as its schematic,
+the mixer core extracted, the front-end's bias cell, balun and mixer passives as their schematics)
+and from ``signoff sim signoff/toubal.toml conv_ip --corner C`` for the whole receiver IP.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 32
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and what it shows
+   * - L1
+     - The LO runs in every range, and four NOR2 drivers into 100 fF a phase drew 5.84 mW at tt, so
+       the plan's lo_gen came to 8 to 10 mW against a 20 mW limit already holding 13.4 mW.
+     - serious
+     - lo_gen has its own supply vddlo and enable lo_en. Its power is a row (lo_gen_power, at most 5
+       mW at tt), and the receiver IP's high-gain power on vdd and vddlo together is a row
+       (ip_power_hg, at most 20 mW at tt). conv_ip prints every range's power by domain.
+     - Missed: lo_gen_power reads 10.08 mW at tt and ip_power_hg 23.58 mW (13.48 mW on vdd, 10.09 mW on
+       vddlo, conv_ip bench), both pending with their attempts in doc/notes.rst. The switch width, the
+       first lever of the plan, was not changed, because the mixer core is drawn and every locked row
+       rests on it.
+   * - L2
+     - Identical gates wired in operand order put the I phases 56 ps wide and the Q phases 97 ps at
+       tt, 9.8 degrees of I/Q error.
+     - serious
+     - Each gate takes its phase's start signal on the upper transistor of its stack and its end
+       signal on the lower one, so each of ci, cib, cq and cqb drives one input of each kind.
+     - Row lo_spacing (phase centres against a quarter period, within 2 ps): -1.86 to 0.32 ps at tt,
+       ss_hot, sf and fs; at ss_cold the phases do not come every period and the row is not measured
+       (pending).
+   * - L3
+     - Open-loop CMOS edges move the crossing by 6.7 mV a ps of rise-to-fall skew, -97 to +69 mV
+       over the corners.
+     - serious
+     - A duty loop trims the gates' pull-down footers alike on all four phases, and the converters
+       have their own loop on the divider's 50 % duty. lo_gen's rows are judged at sf and fs besides
+       tt, ss_cold and ss_hot.
+     - Missed: lo_crossing reads 231 to 276 mV under vlx, and the widths at the commutation level 29.7
+       to 39.7 % at tt, sf and fs, because the drivers' edges are as long as a phase (pending,
+       doc/notes.rst, "LO generator joined into one leaf").
+   * - L4
+     - A DC-coupled drive would need an upper rail of 1.62 to 1.75 V, at or above the lowest supply.
+     - serious
+     - The coupling MIMs and the gate resistors to vblo stay. The drivers' last stage runs between
+       vddlo and a rail at vddlo - Vs held by an lvt PMOS follower with 9 pF on it, and Vs is 20 uA
+       of the front-end's reference (pin ilo of the bias cell) through poly like vblo's shift.
+     - Rows lo_off_gate_rest (gates within 10 mV of vblo with lo_en low) met at all five corners, and
+       ip_gain_hg reads 25.25 dB at tt through the receiver IP (lo_en and conv_ip benches). The
+       crossing itself is missed (L3).
+   * - L5
+     - A running divider would turn the long benches into RF transients of hundreds of CPU-minutes.
+     - serious
+     - startup, replica, ringdown and modes stay on toubal_rx with the bench's LO. The lo_en bench
+       holds lo_en low for 20 ns with the bias settled, then raises it.
+     - Rows lo_start_iref (iref after the edge within 2 %): 0.39 to 0.44 % at the five corners, with a
+       kick of about 9 % at the edge (iref_kick_pct). Row lo_start_order is missed at every corner:
+       the drivers' rail comes up in about 0.13 us, so 60 ns after the edge the phases are not yet
+       full (pending).

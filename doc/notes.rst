@@ -754,9 +754,11 @@ the beta multiplier's 4 um by 1 um devices gave iref from 18.12 to 22.10 uA (sig
 3.14 to 4.29 mA. Scaling the NMOS pair alone to 16 by 4 left the sigma at 0.95 uA, and scaling the
 PMOS pair alone cut it to 0.66 uA, so most of the spread was in the PMOS mirror. A wider reference
 resistor (w 4) changed nothing. Every device of the multiplier and every mirror of pg and nref is now
-L 2 at twice its old width, with the reference resistor cut from 12.5 to 11.8 um to hold iref at
-20.0 uA. The run then gave 19.04 to 21.19 uA (sigma 0.54 uA) at tt and 13.25 to 15.03 uA at ss_cold,
-inside the 12 to 30 uA window at every sample (row iref_mismatch).
+L 2 at twice its old width, with the reference resistor cut from 12.5 to 11.86 um to hold iref at
+19.85 uA. The run then gave 18.90 to 21.04 uA (sigma 0.53 uA) at tt and 13.16 to 14.93 uA at ss_cold,
+inside the 12 to 30 uA window at every sample (row iref_mismatch). With the resistor at 11.8 um,
+iref was 20.0 uA and the conv bench's low-gain power read 20.005 mW at tt against the 20 mW row
+(low_gain_power), so the resistor was lengthened to bring iref back to its earlier 19.85 uA.
 
 The first cut of that change moved the switch replica rows from 0.9 to 4.0 % at tt and from 7.9 to
 12.0 % at ss_cold (replica bench). At L 2 the vbmix mirror (xmfmx) sat 2.6 % nearer its width ratio
@@ -770,11 +772,17 @@ Switch crossing above the replica at fast, cold, high RC
 At the crossing of fast transistors, 1.98 V, -20 C and high passives (ff_cold_high_rc in toubal/crossings.py),
 the replica bench read the switch rows at 10.4 to 11.4 % against the 10 % limit, with the gates
 crossing 38 mV above vlx. vblo's shift is iref times poly, which shrinks with high passives and cold
-(148 mV there against 185 mV at tt), while the bench's LO swing does not. The shift resistor is
-lengthened from 26.8 to 28.2 um, 5 % more shift. The replica bench then read the switch rows at 8.9 to
-9.9 % at that crossing, and at -1.8 to -1.2 % at tt, 6.1 to 6.7 % at ss_cold, -1.2 to -0.7 % at ss_hot
-and 3.2 to 4.2 % at ff_cold (switch gates 10 mV under vlx at tt). That was the first attempt on the
-row, and it meets, with 0.1 % to spare at the crossing. doc/crossings.rst was not regenerated after it.
+(148 mV there against 185 mV at tt), while the bench's LO swing does not.
+
+The first attempt lengthened the shift resistor from 26.8 to 28.2 um, 5 % more shift. With iref at
+20.0 uA the replica bench then read the switch rows at 8.9 to 9.9 % at that crossing, but once iref was
+brought back to 19.85 uA (see "Reference spread over mismatch") the same resistor read 10.06 and
+10.11 % on two switches there, missed again. The second attempt is 28.7 um (0.196 V of shift at tt).
+The replica bench reads the switch rows at 8.6 to 9.6 % at that crossing (gates 29 mV over vlx) and
+at -2.0 to 6.5 % over the four corners (gates 12 mV under vlx at tt), with every other replica row
+met (``signoff sim build/crossings/toubal.toml replica --corner ff_cold_high_rc`` on the configuration
+that toubal/crossings.py writes, and ``signoff sim signoff/toubal.toml replica --corner
+tt,ss_cold,ss_hot,ff_cold``, schematic with both cores extracted). doc/crossings.rst was not regenerated after it.
 
 M1's bypass current read as a missing unit prefix
 -------------------------------------------------
@@ -858,3 +866,484 @@ signoff/pending lists it. No fix was attempted.
 In high gain and bypass the model compresses as a cubic does. Scratch runs of the bypass model read
 -0.11 dB at 0 dBm and -0.44 dB at +6 dBm, against the transistors' -0.08 dB (README results) and
 -0.45 dB (doc/plots/bypass_compression.png).
+LO divider converters off 50 % duty
+-----------------------------------
+
+The first CML-to-CMOS converters were AC-coupled inverter chains biased from a self-biased replica
+inverter, with no loop. In benches/lo_div.sp (plain ngspice, 0.3 V a side at 4.88 GHz) the four outputs
+came out at 47.5 to 48.5 % duty at tt and at 29 to 45 % at sf, because the latch outputs swing only
+about 0.3 V peak to peak and the chain's edges are far from linear ramps. A duty loop now holds the
+average of ci, cib, cq and cqb at half of vddlo by moving the converters' input bias (vtrip), which
+gives 50.5 % at tt.
+
+LO divider converter bias drifting
+----------------------------------
+
+With an ``.ic`` on the master latch to pick the start state, the converters' bias crept by 40 mV over
+25 ns at sf, because the forced operating point left the coupling MIMs charged to the wrong latch
+level. The bench now starts from the balanced operating point and picks the state with a 50 ps
+current pulse into the master's I side.
+
+LO duty loop unstable
+---------------------
+
+The first duty loop had 0.1 pF on vtrip and 34 fF on the averaging node, whose 2.9 ns pole sat under
+the loop's crossover, and the outputs' duty swung from 41 to 62 % at tt. The OTA's input common mode
+was also set at 0.75 vddlo, which left its output pair in triode below 0.85 V. The average is now
+taken at 0.6 vddlo through five 98 kohm resistors with no MIM, and vtrip carries 0.73 pF.
+
+LO duty loop held the mean, not mid-swing
+-----------------------------------------
+
+With the loop settled at a mean duty of 50.3 %, the duty at mid-swing read 52.2 % at tt, because
+the outputs' rising and falling edges have different shapes. The reference was lowered by 0.8 % of
+vddlo, which gives 50.5 % at tt and 49.4 % at fs. The offset between mean and mid-swing changes with
+the corner, so this trim holds only near tt.
+
+LO generator drew current when disabled
+---------------------------------------
+
+With lo_en low the first cut drew 376 uA from vddlo, because each first inverter's feedback
+resistor held its input at mid-supply. Each first inverter now has a footer switched by en_lo, and
+vtrip is pulled to vddlo when off, so the gates and the first outputs rest at vddlo with no current
+path. The disabled draw is now 3 nA at tt, with the bias sink modelled as 20 uA that falls to zero
+below 0.1 V.
+
+LO latches too slow
+-------------------
+
+The first latches had 5 kohm loads on 120 uA tails. Their outputs swung about 0.3 V peak to peak, close
+to a sine, and with no input the divider ran free at only 1.72 GHz at tt. At ss_hot the latch periods
+wandered from 282 to 579 ps, so the divider did not lock. The loads are now 2.6 kohm (w 2, l 15.2) on
+200 uA tails, with the track, hold and clock pairs widened to keep 25 uA/um. Each output swings about
+0.43 V peak to peak, and the divider runs free at 3.14 GHz at tt, 3.02 GHz at ss_hot and 3.18 GHz at
+ss_cold (scratch run of benches/lo_div.sp with no input).
+
+LO converters too slow at the slow corners
+------------------------------------------
+
+At ss_cold, ss_hot and sf the first converter inverter, AC-coupled from a latch output and biased at its
+trip point at 1.62 V, had a gain near 1 at 2.44 GHz, so ci had fewer than 21 rising edges in the judged
+window. A larger latch swing alone did not fix it. The same inverters fed by 0.43 V still stopped at sf
+and ss_cold. Each converter now starts with an NMOS pair on both latch outputs, with a mirror load and a
+60 uA tail from nbias, so its output (node a) swings about 1 V at a current that does not change with
+the corner. Node a is AC-coupled into a self-biased inverter, which centres it on the mean of a, and two
+more inverters follow. Every stage is n:p 1:3, because at ss and -20 C a 1:2 inverter into 15 fF rose in
+91 ps and fell in 54 ps. With only two inverters after the pair the outputs at ss_cold swung 0.5 to
+1.4 V, and a third was added.
+
+A pair DC-coupled into the inverter, or with the inverter's feedback resistor from b to a, failed
+because the pair's output cannot go below its tail node (about 0.45 V at sf and 1.62 V), while an
+inverter at sf trips near 0.65 V.
+
+LO duty loop after the new converters
+-------------------------------------
+
+Open loop, the new converters gave 51.2 % at tt and 43.9 % at ss_cold, so the duty loop stays. Two first
+attempts failed at ss_cold:
+
+* Moving the first inverter's bias through a resistor from vtrip, as before, loaded node g with the
+  resistor's own capacitance, and the loop swung the outputs between stuck low and mostly high.
+* The five 98 kohm averaging resistors (w 0.5, l 150) hung several fF of poly capacitance on each of
+  ci..cqb, which halved the outputs' slew rate at ss_cold.
+
+vtrip now drives the gate of a w 3 footer under each first inverter's 0.5 um pull-down, which moves the
+inverter's trip point and with it the DC level of b against the next stage. The averaging resistors are
+w 0.35, l 100. vtrip carries 128 fF, which settles the loop within 10 ns of the start at every corner.
+
+LO generator drew current when disabled, second cut
+---------------------------------------------------
+
+With vtrip parked at vss, the disabled draw was 173 uA at tt, because vref rested at vddlo and the OTA's
+reference device passed current from the floating mirror into vtrip. The reference divider is now
+switched at its top, so vref falls to zero when off, and the OTA's mirror is pulled to vddlo. The
+disabled draw is 2.4 nA at tt and 0.21 uA at fs, with ci..cqb at vddlo at every corner.
+
+LO divider figures
+------------------
+
+These figures come from ``ngspice -b benches/lo_div.sp`` (plain ngspice, one thread) with the kit's
+section, vddlo and temperature of each corner substituted. Duty and spacing are at 0.3 V peak a side and
+4.88 GHz, and power is averaged over the judged window. Every corner divided and kept the order ci, cq,
+cib, cqb in every judged period at 0.3 V and 4.88 GHz and at 0.15 V and 4.80 and 4.96 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - power (mW)
+     - duty, ci to cqb (%)
+     - ci to cq spacing error (ps)
+     - disabled draw (uA)
+   * - tt
+     - 2.53
+     - 51.20 to 51.20
+     - 0.01
+     - 0.002
+   * - ss_cold
+     - 1.99
+     - 49.15 to 49.15
+     - 0.16
+     - 0.00004
+   * - ss_hot
+     - 2.09
+     - 51.42 to 51.42
+     - 0.01
+     - 0.006
+   * - sf
+     - 2.01
+     - 49.85 to 49.92
+     - 0.21
+     - 0.00004
+   * - fs
+     - 3.01
+     - 54.76 to 54.76
+     - 0.01
+     - 0.21
+
+Two figures still miss. At fs the duty is 54.8 %, because the loop's footers are fully on and the
+converters cannot be pulled further. At tt the power is 2.53 mW against 2.5 mW. The ci to cq spacing at
+0.15 V and 4.96 GHz reads 2.3 ps at ss_cold, where it is not judged.
+
+
+LO drivers' NMOS too weak on the lower rail
+-------------------------------------------
+
+The first LO driver pulled its outputs down with an NMOS whose source sits on the lower rail, so its
+gate drive is only Vs (0.76 V at tt). A standard nfet gave 15 uA/um there with its body tied to the
+rail and 2 uA/um with its body at vss, and an lvt with its body tied 38 uA/um. The rail rose with the
+crowbar current, which cut the drive further, and the outputs stopped switching within 10 ns. The pull-
+down is now a 32 um PMOS with its gate taken to vss, with a small lvt NMOS in an isolated p-well beside
+it. The PMOS alone never reached the rail, because at the end of the edge its VSG falls to the rail's
+level and the duty-sense resistors held the low outputs about 0.2 V up. The lvt NMOS finishes the edge.
+
+Starved phase gates swallowed the phases
+----------------------------------------
+
+The duty loop first trimmed each phase gate through a single footer whose gate balanced at 0.67 V,
+because the error amplifier's standard PMOS load at L 1 needs 1.1 V of VSG. The gates' 100 ps phases
+never reached the drivers. The load is now lvt at L 0.5, which balances vtrim near 1.3 V, and a fixed
+0.5 um footer beside the trimmed one keeps the gate switching at any vtrim.
+
+Rail follower's gate rode the rail
+----------------------------------
+
+With the lower rail's PMOS follower biased from a replica and nothing on its gate, the follower's
+gate-to-body capacitance lifted vgf with the rail, and the rail rose to 1.3 V within 10 ns. An error
+amplifier driving the gate instead could not slew the 3 pF gate in time from the operating point,
+where the drivers draw nothing. The replica is back with 3.6 pF of MIM from vgf to vss, and its
+fingers are 10 um like the follower's: at 6 um the lvt model's width bin left the pair about 50 mV apart.
+
+Area-sensing duty loop misses the crossing on unequal edges
+-----------------------------------------------------------
+
+The duty loop holds the mean of the four outputs at a quarter of the swing, which puts adjacent
+phases' 50 % points together. That gives a crossing at mid-swing only while the rising and falling
+edges have the same shape. With 64 ps rising and 129 ps falling edges the loop held the mean within
+1.1 % of duty and the gates still crossed 142 mV under vlx at tt. The committed sizes keep the edges
+near 108 ps both ways at tt, where the crossing is 7.8 mV under vlx, but the edges part again at the
+slow corners (see the table in the lo_drive entry below).
+
+Phases lost at the slow corners
+-------------------------------
+
+With a 2 um enable gate and a 6 um lvt NMOS, lo_drive's outputs stopped switching at ss_cold and ss_hot
+(swing 26 mV at ss_hot) and reached only 354 mV at sf, while tt and fs held every row. The enable gate's
+PMOS could not lift its 12 fF in the 100 ps phase at the slow corners. It is now 4 um (3 um NMOS) and
+the lvt NMOS 16 um, and every corner switches. The stronger NMOS makes the falling edge faster than
+the rising one at tt, so tt now misses its crossing (previous entry).
+
+lo_drive bench, first cut
+-------------------------
+
+Each figure comes from benches/lo_drive.sp run as a plain ngspice 45 deck (one thread, 1 ps step, 3 ps
+at most, 80 ns from the operating point) with the kit's section for the corner and, at ss_cold and
+ss_hot, the kit's high resistor and capacitor parameters. The window is the last 40 LO periods.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - row
+     - tt
+     - ss_cold
+     - ss_hot
+     - sf
+     - fs
+   * - worst phase width from 25 % (%)
+     - within 2
+     - 9.65
+     - 0.64
+     - 0.42
+     - 0.12
+     - 0.06
+   * - worst centre spacing from T/4 (ps)
+     - within 2
+     - 0.07
+     - 4.36
+     - 0.47
+     - 0.19
+     - 0.02
+   * - crossing less vlx (mV)
+     - within 25
+     - -122.3
+     - -7.9
+     - -14.1
+     - -20.7
+     - 27.2
+   * - power from vddlo (mW)
+     - at most 3.0 at tt
+     - 7.77
+     - 5.05
+     - 5.64
+     - 5.11
+     - 10.20
+   * - gate swing (mV)
+     -  
+     - 633
+     - 416
+     - 558
+     - 461
+     - 715
+   * - duty loop settled within 0.5 % (ns)
+     - about 60
+     - 15.3
+     - 55.6
+     - 24.5
+     - 50.1
+     - 15.9
+   * - least ON-switch headroom (mV)
+     -  
+     - 649
+     - 798
+     - 454
+     - 784
+     - 584
+
+With lo_en low at tt the gates stay within 1 nV of vblo and lo_drive draws 0.99 uA from vddlo. The
+earlier sizing (32 um PMOS pull-down, 6 um lvt NMOS, 2 um enable gate) gave at tt a worst width of
+0.05 %, a spacing of 0.02 ps, a crossing 7.8 mV under vlx, 6.73 mW and 635 mV of headroom, and fs held
+too (crossing -2.7 mV, 8.87 mW). Power is over the budget at every sizing. It goes mostly into the
+full-swing gates of the last stage and its predrivers (about 2.5 mA at tt), because neither pull-down
+has enough drive per unit of gate.
+
+Pull-down gate in the rail domain
+---------------------------------
+
+To cut the gates' share of lo_drive's power, an attempt moved the last stage's pull-down gate into the
+domain between vddlo and vlr, so that its charge is C Vs from vddlo rather than C vddlo^2. The PMOS
+pull-down with its gate at vss was removed. In each phase the enable gate fed two inverters (6/3 um and
+16/8 um) into py, and py fed a full-swing inverter (4/2 um) into a 12 um PMOS pull-up and a level shift
+(8 um PMOS from vddlo, 16 um lvt NMOS onto vlr) into a 40 um lvt NMOS pull-down. The cell was not kept.
+
+The first sizings were run at tt only, from the operating point, with the window shortened to fit the
+run. They are listed in the order they were tried.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - run (ns)
+     - power (mW)
+     - gate swing (mV)
+     - crossing less vlx (mV)
+     - rise / fall (ps)
+   * - drivers from px, 20 um pull-down, 6 um level-shift NMOS
+     - 30
+     - 4.08
+     - 545
+     - 36.3
+     - 105 / 131
+   * - 28 um pull-down, 12 um level-shift NMOS
+     - 30
+     - 4.64
+     - 469
+     - -2.4
+     - 113 / 129
+   * - inverters from px to py added, 12 um pull-up
+     - 50
+     - 5.06
+     - 808
+     - 63.8
+     - 96 / 155
+   * - 40 um pull-down, 16 um level-shift NMOS, larger inverters
+     - 40
+     - 6.58
+     - 733
+     - 18.1
+     - 99 / 124
+
+With the drivers fed from px directly, gn was lifted above vddlo by the gate-drain charge of the edge and
+never reached the rail, so the pull-up and the pull-down fought through the whole phase. With the
+inverters added, the gate phases were swallowed within 12 ns because the loop pulled vtrim to 0.75 V. The
+last sizing was then run for 80 ns at the five corners (same bench and window as the first cut).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - sf
+     - fs
+   * - worst phase width from 25 % (%)
+     - 11.57
+     - 0.27
+     - 0.32
+     - 23.63
+     - 12.22
+   * - worst centre spacing from T/4 (ps)
+     - 0.05
+     - 4.94
+     - 5.17
+     - 63.66
+     - 0.04
+   * - crossing less vlx (mV)
+     - -108.7
+     - 57.1
+     - 43.3
+     - -90.4
+     - -166.5
+   * - power from vddlo (mW)
+     - 6.75
+     - 4.83
+     - 5.42
+     - 4.71
+     - 8.98
+   * - gate swing (mV)
+     - 703
+     - 521
+     - 640
+     - 629
+     - 786
+   * - rise / fall (ps)
+     - 78 / 98
+     - 76 / 135
+     - 73 / 87
+     - lost / 131
+     - 77 / 87
+   * - duty loop settled within 0.5 % (ns)
+     - not in 80
+     - 76.1
+     - 41.9
+     - not in 80
+     - 53.4
+
+At tt vtrim was still moving after 60 ns (1.14 V at 5 ns, 0.88 V at 10 ns, 0.98 V at 30 ns, 0.91 V at
+60 ns) and the duty error was 1.55 % at the end, and sf lost phases. With lo_en low at tt the gates stayed
+within 1 nV of vblo and lo_drive drew 0.99 uA.
+
+The power stayed near the first cut's because the level shift's lvt NMOS has only Vs (about 0.78 V) of
+gate drive. To pull a 40 um gate onto the rail in time it must be 16 um, and its own gate swings the
+full supply, so the gate charge moved from the last stage into the level shift and its inverters. The
+loads alone take about 4 x 100 fF x 0.78 V x 1.8 V x 2.44 GHz, or 1.4 mW, which leaves 1.6 mW of the
+3.0 mW budget for every gate in the four phases.
+
+lo_drive with the larger swing resistor
+---------------------------------------
+
+The bias cell gained the ilo pin and a 5 % larger vblo shift resistor (l 28.2). The bench leaves ilo
+open, and lo_drive's swing resistors are scaled by the same 28.2/26.8 (units of l 28.2 and one of
+l 8.94). The drivers are the first cut's. The figures come from the same bench and window as the first
+cut.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - row
+     - tt
+     - ss_cold
+     - ss_hot
+     - sf
+     - fs
+   * - worst phase width from 25 % (%)
+     - within 2
+     - 11.37
+     - 0.54
+     - 0.42
+     - 0.12
+     - 0.06
+   * - worst centre spacing from T/4 (ps)
+     - within 2
+     - 0.12
+     - 4.53
+     - 0.50
+     - 0.19
+     - 0.01
+   * - crossing less vlx (mV)
+     - within 25
+     - -147.7
+     - 5.8
+     - -13.7
+     - -11.3
+     - 29.2
+   * - power from vddlo (mW)
+     - at most 3.0 at tt
+     - 7.79
+     - 5.12
+     - 5.69
+     - 5.14
+     - 10.25
+   * - gate swing (mV)
+     -  
+     - 662
+     - 466
+     - 584
+     - 494
+     - 749
+   * - duty loop settled within 0.5 % (ns)
+     - about 60
+     - 25.3
+     - 54.4
+     - 24.5
+     - 49.5
+     - 18.2
+
+At tt the edges are 67 ps rising and 105 ps falling, so the area-sensing loop puts the crossing 148 mV
+low. Power is 4.8 mW over the budget at tt, and the gate swing is 80 mV short of 0.74 V.
+
+LO generator joined into one leaf
+---------------------------------
+
+The divider half (cells/lo_gen.spice, developed on benches/lo_div.sp) and the drivers' half (a
+subcircuit lo_drive, developed on its own bench with ideal CMOS inputs) were joined into one leaf,
+cells/lo_gen.spice, with the drivers' inner nets prefixed d\_. The drivers' development bench and
+subcircuit are not kept. Every figure below is from ``signoff sim signoff/lo_gen.toml lo_gen --corner
+C`` (lo_gen as its schematic, the mixer core extracted), with the phases read by toubal/lophase.py
+at the switch gates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cut
+     - tt
+     - other corners
+   * - first divider with the first drivers
+     - order and division met, widths 29.3 to 29.5 %, spacing 0.13 ps, crossing +14.8 mV, 9.52 mW
+     - not run, because the first divider's converters stop at ss_cold, ss_hot and sf on their own
+   * - faster divider (2.6 kohm loads, 200 uA tails, differential first converter stage) with the
+       first drivers
+     - widths 28.4 to 28.6 %, crossing -216 mV, 10.07 mW
+     - ss_cold gives a pulse about every 6.4 ns instead of every period, so no phase figure; division
+       at 0.15 V fails at ss_hot; crossing -153 mV at fs and -256 mV at sf; 13.5 mW at fs
+   * - the same with the drivers' swing resistor scaled with vblo's shift (the cut in the cell)
+     - widths 30.2 to 30.4 %, spacing 0.20 ps, crossing -243 mV, 10.09 mW, order and division met
+     - as above at ss_cold (order and division fail), division fails at ss_hot, crossing -226 mV
+       (ss_hot) to -271 mV (fs) at 0.3 V, widths 38.5 to 39.6 % at sf, 13.5 mW at fs, 70.5 uA from
+       vddlo with lo_en low at fs
+
+The drivers' own bench had read the crossing at -148 mV at tt with ideal inputs. The joined cut puts
+it lower because the phases are as wide as the drivers' edges (67 ps rising and 105 ps falling at tt
+against a 102 ps phase), so adjacent phases meet near the bottom of their swing. The attempt to move
+the pull-down's gate into the rail domain (entry "Pull-down gate in the rail domain" above) cut the
+drivers to 6.75 mW and was not kept. The receiver IP through this cut (``signoff sim
+signoff/toubal.toml conv_ip --corner tt,ss_cold,ss_hot,ff_cold``) converts at 25.25 dB at tt,
+24.82 dB at ss_hot and 26.01 dB at ff_cold with its I/Q error within 0.05 dB and 0.31 degrees, but
+at ss_cold its LO does not run and the gain reads -13.4 dB. Its high-gain power is 23.7 mW at tt
+(13.59 mW on vdd, 10.11 mW on vddlo).
+
+With lo_en raised after 20 ns, the drivers' swing is still 0.17 V 60 ns later (lo_en bench at tt),
+so the phases are not in order over the record. The follower's gate holds 3.6 pF and is charged
+from 20 uA, about 0.13 us for its 0.7 V.

@@ -143,7 +143,7 @@ def list_table(header, rows):
     return lines + [""]
 
 
-def write_rows(folder, command, config, mismatch=None, out=ROWS_DOC):
+def write_rows(folder, command, config, mismatch=None, out=None):
     """Write the rows; mismatch is an optional (folder, command) whose run gives the rows of the
     mismatch benches, because a run with --corner draws their samples at every corner."""
     rows, drawn, _ = load_rows(config)
@@ -191,7 +191,7 @@ def write_rows(folder, command, config, mismatch=None, out=ROWS_DOC):
     ]
     if mismatch is not None:
         text += [f"[2] ``{mismatch[1]}``", ""]
-    (ROOT / out).write_text("\n".join(text))
+    (ROOT / (out or ROWS_DOC)).write_text("\n".join(text))
     return len(rows), unmeasured
 
 

@@ -63,7 +63,7 @@ OpenROAD flow and logic faults have nothing to apply to.
 
 | view | source | built by |
 |---|---|---|
-| SPICE schematic | cells/, one block a file, with cells/toubal_rx.spice as the top level | hand-written |
+| SPICE schematic | cells/, one block a file, with cells/toubal_rx.spice (the front-end) and cells/toubal.spice (the receiver IP with lo_gen) as the top levels, which share cells/toubal_rx_blocks.spice | hand-written |
 | four-phase mixer core layout | layout/mixer_core.py (gdstk), drawn into build/gds/mixer_core.gds and doc/mixer_core_layout.png | `make layout` |
 | LNA core layout | layout/lna_core.py (gdstk), drawn into build/gds/lna_core.gds and doc/lna_core_layout.png, signed off alone by signoff/lna_core.toml | `make layout` |
 | extracted cores | the Magic extractions of both GDS files (capacitance only), which every bench simulates in place of the cores' schematics | `signoff run` |
@@ -208,13 +208,13 @@ CI runs `.ci/run`, which installs what it needs and calls `make test`.
 
 | folder | contents |
 |---|---|
-| cells/ | one leaf block a file, and toubal_rx.spice, the top level that the benches include |
-| benches/ | ngspice testbenches: conv, bypass, modes, decode (each range's operating point), ifport (the IF outputs' common mode, impedance and bandwidth for the baseband), s11, noise, stab, startup, ringdown, replica, ratio, offset (the mixer alone over mismatch, its IF offset and I/Q imbalance), twotone, modes_tone and iip2 (records outside CI), gainsweep and bypass_sweep (for the plots), mixer_core (the core alone) and lna_core (the LNA core alone), and in benches/model/ the model bench's block and model decks |
+| cells/ | one leaf block a file (lo_gen.spice is the LO generator), toubal_rx.spice and toubal.spice, the two top levels, and toubal_rx_blocks.spice, the front-end's block list that both include |
+| benches/ | ngspice testbenches: conv_ip (the receiver IP through lo_gen, power by domain), ip_mismatch (the receiver IP over mismatch, LO leakage), bias_mc (the reference over mismatch), lo_gen, lo_en and lo_iq_mismatch (signoff/lo_gen.toml), lo_div (the divider half of lo_gen alone, plain ngspice, not in CI), conv, bypass, modes, decode (each range's operating point), ifport (the IF outputs' common mode, impedance and bandwidth for the baseband), s11, noise, stab, startup, ringdown, replica, ratio, offset (the mixer alone over mismatch, its IF offset and I/Q imbalance), twotone, modes_tone and iip2 (records outside CI), gainsweep and bypass_sweep (for the plots), mixer_core (the core alone) and lna_core (the LNA core alone), and in benches/model/ the model bench's block and model decks |
 | model/ | toubal_fe.va, the Verilog-A model of the whole front-end |
 | layout/ | the gdstk scripts that draw the mixer core (mixer_core.py) and the LNA core (lna_core.py), and the layers, sizes, guard ring and picture that both use (devices.py) |
 | toubal/ | the FFT gain, I/Q and IIP3 measurement (measure.py), the extracted core's pair capacitances (capdiff.py), the model fit (fit.py) and model bench (modelbench.py), the gm/ID sweep (gmid.py), the two-tone, crossing and model check runs, and the datasheet's plots and tables |
-| tests/ | pytest, with its inputs in tests/cases/, and the planted faults in tests/faults/ that `signoff run` applies to a copy (one pair of switches on crossed LO phases in the schematic and layout alike, caught on the core's own gain row; loqp and loqn crossed in the core, caught on the core's own signed I/Q phase; inverted gain-range decode, caught on M3's share of the LNA's current in high gain in the decode bench and on the fitted model's own gain step; bypass decode that ignores byp, caught on M1's current in bypass in the decode bench; the model's noise sources removed, caught on the model's noise figure; one switch unit's gate on the wrong LO phase in the layout only, caught by LVS; M1's gate tied to its source in the LNA core's layout only, caught by LVS) |
-| signoff/ | toubal.toml, mixer_core.toml, lna_core.toml, the locked limits copy and the pending list |
+| tests/ | pytest, with its inputs in tests/cases/, and the planted faults in tests/faults/ that `signoff run` applies to a copy (one pair of switches on crossed LO phases in the schematic and layout alike, caught on the core's own gain row; loqp and loqn crossed in the core, caught on the core's own signed I/Q phase; inverted gain-range decode, caught on M3's share of the LNA's current in high gain in the decode bench and on the fitted model's own gain step; bypass decode that ignores byp, caught on M1's current in bypass in the decode bench; the model's noise sources removed, caught on the model's noise figure; the LO divider's slave latch clocked on the master's phase, caught on lo_gen's phase order (signoff/lo_gen.toml); one switch unit's gate on the wrong LO phase in the layout only, caught by LVS; M1's gate tied to its source in the LNA core's layout only, caught by LVS) |
+| signoff/ | toubal.toml, lo_gen.toml (the LO generator at five corners, kind models until it is drawn), mixer_core.toml, lna_core.toml, the locked limits copy and the pending list |
 | doc/ | datasheet.rst (the user's datasheet, with generated tables and plots in plots/), design_review.rst (review findings and what answers them), notes.rst (design failures), model.rst (the Verilog-A model and its fit), noise.rst (the cascade noise estimate), twotone.rst and crossings.rst (generated records) and the layout pictures |
 
 ## Sources
