@@ -8,10 +8,10 @@ CONFIG := signoff/toubal.toml
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-# Four simulations at once at most
-# With eight at once, the model bench took 462 s of CPU at tt against 363 s beside a few others,
-# and CI's CPU time is held to 100 minutes.
-SIGNOFF_CORES ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
+# One simulation a core
+# With eight at once the model bench took 462 s of CPU at tt against 363 s beside a few others, so
+# the CPU time that CI prints runs higher than at four, but the receiver IP's benches need the cores.
+SIGNOFF_CORES ?= $(shell nproc)
 
 .PHONY: all venv gmid layout model modelcheck sim twotone modes iip2 plots datasheet test pytest signoff pending crossings clean
 

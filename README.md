@@ -187,7 +187,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed is listed in signof
 
 | command | what it does |
 |---|---|
-| `make test` | the test command: builds the Python environment, sweeps the gm/ID tables, draws the mixer core and the LNA core, compiles the model, runs pytest, prints signoff/pending and runs `signoff run` on every configuration in signoff/, four simulations at once; `.ci/run` prints its CPU and wall time against a budget of 100 CPU-minutes, a benchmark figure that fails no run |
+| `make test` | the test command: builds the Python environment, sweeps the gm/ID tables, draws the mixer core and the LNA core, compiles the model, runs pytest, prints signoff/pending and runs `signoff run` on every configuration in signoff/, one simulation a core; `.ci/run` prints its CPU and wall time against a budget of 100 CPU-minutes, a benchmark figure that fails no run |
 | `make layout` | draws the mixer core and the LNA core into build/gds/ and their pictures into doc/ |
 | `make sim` | runs the conv bench at tt and prints the conversion gain in both ranges |
 | `make model` | compiles the Verilog-A model (model/toubal_fe.va) with OpenVAF into build/model/toubal_fe.osdi |
