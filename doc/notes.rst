@@ -1347,3 +1347,34 @@ at ss_cold its LO does not run and the gain reads -13.4 dB. Its high-gain power 
 With lo_en raised after 20 ns, the drivers' swing is still 0.17 V 60 ns later (lo_en bench at tt),
 so the phases are not in order over the record. The follower's gate holds 3.6 pF and is charged
 from 20 uA, about 0.13 us for its 0.7 V.
+
+Where CI's time goes with the LO generator
+------------------------------------------
+
+CI's run of commit 421cbed (``.ci/run`` in a fresh clone, ``signoff run -j 8`` on every
+configuration) took 193 CPU-minutes and 35 minutes on 8 cores, against the 100-minute benchmark
+figure. An earlier start of the same CI at four simulations at once was stopped after 22 minutes to
+list the slave-clock fault as open, and its lo_gen configuration alone had taken 15 minutes of wall
+time. From the run folders' file times (the time from each run's deck to its last file, which at
+eight at once includes the machine's sharing), the larger parts were:
+
+=========================================== ===== ===========
+bench                                       runs  minutes
+=========================================== ===== ===========
+lo_iq_mismatch (lo_gen with the mixer)      30    38.2
+offset (offset and I/Q imbalance)           51    28.6
+model bench                                 4     23.7
+ip_mismatch (the receiver IP)               10    20.6
+conv_ip (the receiver IP)                   4     17.7
+conv                                        4     12.8
+lo_gen                                      5     6.8
+bypass                                      4     6.3
+lo_en                                       5     3.7
+every other bench                                 under 2 each
+=========================================== ===== ===========
+
+The four faults of signoff/toubal.toml took 420 s of wall time, two of them the model bench at tt
+(gr_decode_inverted_model and model_noise_removed), and the decode faults seconds. The receiver IP's
+benches cost about 0.7 s of CPU a ns at tt, and lo_gen with the mixer about 0.6 s a ns, so lo_gen,
+not the front-end, sets their cost. The merged offset run (140 ns a sample) costs more than the two
+benches it replaced, because every one of its 50 samples now carries the I/Q record.

@@ -83,10 +83,13 @@ make layout model    # both cores' GDS and the compiled Verilog-A model
 
 ## Results
 
-Every figure in this table comes from CI's own run of commit db02aa1: `.ci/run` in a fresh clone,
-whose `make test` ran `signoff run -j 4` on signoff/lna_core.toml, signoff/mixer_core.toml and
-signoff/toubal.toml in ngspice 45, each ending with SIGNOFF PASS. `python -m toubal.datasheet --run`
-turned the same run into doc/datasheet_rows.rst.
+Every figure in this section comes from CI's own run of commit 421cbed: `.ci/run` in a fresh clone,
+whose `make test` ran `signoff run -j 8` on signoff/lna_core.toml, signoff/lo_gen.toml,
+signoff/mixer_core.toml and signoff/toubal.toml in ngspice 45. lna_core and mixer_core ended SIGNOFF
+PASS. toubal ended SIGNOFF OPEN: every locked row and 99 of its 103 rows were met at every corner, and
+the four it missed are the receiver IP's rows that signoff/pending lists. lo_gen ended SIGNOFF OPEN
+with 5 of its 18 rows met and its planted fault open, all listed in signoff/pending. The first table is
+the front-end, toubal_rx, with the bench's four-phase LO.
 
 Every block is simulated as its hand-written SPICE schematic with junction areas and estimated wire
 loads, except the LNA core and the four-phase mixer core, which are drawn (doc/lna_core_layout.png and
@@ -98,69 +101,94 @@ I / Q, and the locked rows read the lesser of the two.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|---|
-| high-gain conversion gain, I / Q (dB) | at least 20 | 25.88 / 25.86 | 25.47 / 25.45 | 26.14 / 26.12 | 26.39 / 26.37 | transistors |
-| low-gain conversion gain, I / Q (dB) |  | 12.94 / 12.93 | 13.29 / 13.27 | 13.03 / 13.01 | 12.84 / 12.82 | transistors |
-| gain step (dB) | 14 plus or minus 3 | 12.93 | 12.18 | 13.11 | 13.55 | transistors |
-| bypass below low gain, lesser channel (dB) | 14 plus or minus 3 | 13.66 | 14.03 | 13.88 | 13.73 | transistors |
-| I/Q gain imbalance, high gain (dB) | at most 0.2 | 0.020 | 0.020 | 0.019 | 0.021 | transistors |
-| I/Q phase error, high gain (degrees) | within 2 | -0.013 | -0.003 | -0.014 | -0.023 | transistors |
-| LO leakage into the source at rfin (dBm) | at most -60 | -126.3 | -124.7 | -124.4 | -126.3 | transistors |
-| supply power, high gain (mW) | at most 20 at tt | 13.84 | 8.59 | 11.20 | 18.06 | transistors |
-| supply power, low gain (mW) | at most 20 at tt | 19.65 | 12.10 | 15.65 | 25.78 | transistors |
-| supply power, bypass (mW) | at most 8 at tt | 7.19 | 4.60 | 5.78 | 9.70 | transistors |
-| headroom of M5 and M6, high gain (mV) | at least 50 | 312.0 / 312.3 | 311.2 / 311.1 | 311.8 / 312.1 | 308.0 / 309.1 | transistors |
-| headroom of the ON switches, high gain (mV) | at least 50 | 565.2 | 536.2 | 344.6 | 735.6 | transistors |
+| high-gain conversion gain, I / Q (dB) | at least 20 | 25.86 / 25.84 | 25.43 / 25.41 | 26.28 / 26.26 | 26.34 / 26.32 | transistors |
+| low-gain conversion gain, I / Q (dB) |  | 12.98 / 12.96 | 13.35 / 13.34 | 13.12 / 13.11 | 12.84 / 12.82 | transistors |
+| gain step (dB) | 14 plus or minus 3 | 12.89 | 12.08 | 13.15 | 13.50 | transistors |
+| bypass below low gain, lesser channel (dB) | 14 plus or minus 3 | 13.71 | 14.12 | 13.95 | 13.77 | transistors |
+| I/Q gain imbalance, high gain (dB) | at most 0.2 | 0.020 | 0.020 | 0.019 | 0.022 | transistors |
+| I/Q phase error, high gain (degrees) | within 2 | -0.012 | -0.003 | -0.015 | -0.023 | transistors |
+| LO leakage into the source at rfin (dBm) | at most -60 | -126.8 | -125.0 | -124.7 | -126.1 | transistors |
+| supply power, high gain (mW) | at most 20 at tt | 13.86 | 8.57 | 11.46 | 17.95 | transistors |
+| supply power, low gain (mW) | at most 20 at tt | 19.87 | 12.23 | 16.14 | 25.85 | transistors |
+| supply power, bypass (mW) | at most 8 at tt | 7.18 | 4.60 | 5.91 | 9.61 | transistors |
+| headroom of M5 and M6, high gain (mV) | at least 50 | 306.5 / 306.8 | 304.7 / 304.5 | 303.9 / 304.1 | 304.3 / 305.5 | transistors |
+| headroom of the ON switches, high gain (mV) | at least 50 | 578.5 to 583.0 | 547.7 to 551.7 | 342.8 to 347.2 | 754.0 to 758.1 | transistors |
 | low-gain compression at -10 dBm (dB) | within 1 | -0.19 | -0.17 | -0.12 | -0.34 | transistors |
-| bypass compression at 0 dBm (dB) | within 1 | -0.08 | -0.13 | -0.11 | -0.05 | transistors |
-| mixer headroom, low gain at -10 dBm (mV) | at least 50 | 205.3 | 191.2 | 200.7 | 214.9 | transistors |
-| high-gain IIP3, lesser channel (dBm) | at least -20 (stretch -15) | -6.02 | -6.81 | -7.58 | -6.15 | model |
-| low-gain IIP3, lesser channel (dBm) | at least -8 | 4.47 | 1.91 | 5.90 | 3.84 | model |
-| bypass IIP3, lesser channel (dBm) | at least 10 | 18.76 | 16.81 | 17.32 | 20.49 | model |
-| model less transistors, high-gain conversion gain (dB) | within 1 | -0.028 | -0.023 | -0.021 | -0.021 | model |
-| model noise figure less the cascade estimate (dB) | within 1 at tt | 0.32 |  |  |  | model |
-| model's own gain step (dB) | 14 plus or minus 3 at tt | 12.92 |  |  |  | model |
-| S11 high gain, worst in band (dB) | at most -8 | -12.90 | -12.90 | -13.15 | -13.61 | schematic |
-| S11 low gain, worst in band (dB) | at most -8 | -14.13 | -13.48 | -13.89 | -15.16 | schematic |
-| S11 bypass, worst in band (dB) | at most -8 | -21.27 | -19.61 | -20.38 | -23.17 | schematic |
+| bypass compression at 0 dBm (dB) | within 1 | -0.08 | -0.14 | -0.10 | -0.05 | transistors |
+| mixer headroom, low gain at -10 dBm (mV) | at least 50 | 198.5 | 183.4 | 194.9 | 209.9 | transistors |
+| high-gain IIP3, lesser channel (dBm) | at least -20 (stretch -15) | -6.09 | -6.85 | -7.67 | -6.09 | model |
+| low-gain IIP3, lesser channel (dBm) | at least -8 | 4.47 | 1.88 | 6.21 | 3.74 | model |
+| bypass IIP3, lesser channel (dBm) | at least 10 | 18.70 | 16.76 | 17.37 | 20.50 | model |
+| model less transistors, high-gain conversion gain (dB) | within 1 | -0.028 | -0.023 | -0.021 | -0.022 | model |
+| model noise figure less the cascade estimate (dB) | within 1 at tt | 0.33 |  |  |  | model |
+| model's own gain step (dB) | 14 plus or minus 3 at tt | 12.87 |  |  |  | model |
+| S11 high gain, worst in band (dB) | at most -8 | -12.91 | -12.91 | -13.23 | -13.61 | schematic |
+| S11 low gain, worst in band (dB) | at most -8 | -14.14 | -13.47 | -13.98 | -15.15 | schematic |
+| S11 bypass, worst in band (dB) | at most -8 | -21.29 | -19.61 | -20.38 | -23.17 | schematic |
 | LNA gain peak (GHz) | one peak, 2.3 to 2.6 | 2.43 | 2.39 | 2.39 | 2.43 | schematic |
 | LNA in-band droop (dB) | at most 2 | 0.02 | 0.12 | 0.11 | 0.02 | schematic |
-| LNA noise figure (dB) | at most 5 | 3.01 | 3.01 | 3.76 | 2.20 | schematic |
-| cascade noise estimate, one channel, DSB (dB) | stretch, printed | 5.29 | 5.31 | 6.15 | 3.97 | schematic |
+| LNA noise figure (dB) | at most 5 | 3.00 | 3.02 | 3.72 | 2.20 | schematic |
+| cascade noise estimate, one channel, DSB (dB) | stretch, printed | 5.29 | 5.33 | 6.07 | 3.98 | schematic |
 | least mu, 0.1 to 10 GHz | at least 1 | 1.094 | 1.094 | 1.094 | 1.094 | schematic |
 | ring-down, envelope after 10 ns over peak | at most 0.01 | 2.1e-04 | 1.7e-04 | 1.8e-04 | 3.1e-04 | schematic |
-| vb replica loop, swing back over undershoot | at most 0.2 | 0.042 | 0.045 | 0.074 | 0.035 | schematic |
-| bias settling (us) | at most 5 | 0.94 | 0.94 | 0.95 | 0.93 | transistors |
+| vb replica loop, swing back over undershoot | at most 0.2 | 0.042 | 0.045 | 0.075 | 0.036 | schematic |
+| bias settling (us) | at most 5 | 0.91 | 1.18 | 0.99 | 0.87 | transistors |
 | bias currents 1 us after a range change, from final (%) | at most 2 | 0.07 | 0.58 | 0.59 | 0.01 | transistors |
-| M1 against its replica (%) | within 10 | -4.7 | -5.0 | -4.9 | -3.5 | schematic |
-| M5 and M6 against their replica, held crossing (%) | within 10 | 1.1 / 1.0 | 2.6 / 2.5 | -0.2 / -0.3 | 5.3 / 5.0 | extracted core |
-| each switch against its replica, held crossing (%) | within 10 | 0.3 to 0.9 | 7.2 to 7.9 | -0.4 to 0.1 | 6.5 to 7.6 | extracted core |
-| balun ratio, peak against formula (%) | within 15 | 5.85 | 5.04 | 6.17 | 6.87 | schematic |
-| largest pair capacitance difference in the core (fF) | at most 1 | 0.164 | | | | extracted core |
-| I/Q gain imbalance over 30 mismatch samples, 3 sigma (dB) | within 0.3 | -0.022 to 0.061 | | | | transistors |
-| I/Q phase error over 30 mismatch samples, 3 sigma (degrees) | within 3 | -0.127 to 0.060 | | | | transistors |
-| IF offset over 50 mismatch samples, 3 sigma, worse channel (mV) | stretch, within 20 | -8.67 to 9.08 | | | | transistors |
+| M1 against its replica (%) | within 10 | -4.8 | -5.0 | -5.0 | -3.5 | schematic |
+| M5 and M6 against their replica, held crossing (%) | within 10 | 0.6 / 0.5 | 2.2 / 2.1 | -0.9 / -1.0 | 4.4 / 4.3 | extracted core |
+| each switch against its replica, held crossing (%) | within 10 | -2.0 to -1.4 | 5.9 to 6.5 | -1.5 to -1.0 | 2.8 to 3.8 | extracted core |
+| balun ratio, peak against formula (%) | within 15 | 5.86 | 5.02 | 6.28 | 6.84 | schematic |
+| largest pair capacitance difference in the core (fF) | at most 1 | 0.164 |  |  |  | extracted core |
+| reference current over 30 mismatch samples, every sample (uA) | 12 to 30 | 18.90 to 21.04 | 13.16 to 14.93 | | | transistors |
+| I/Q gain imbalance over 50 mismatch samples, 3 sigma (dB) | within 0.3 | -0.024 to 0.058 | | | | transistors |
+| I/Q phase error over 50 mismatch samples, 3 sigma (degrees) | within 3 | -0.130 to 0.049 | | | | transistors |
+| IF offset over 50 mismatch samples, 3 sigma, worse channel (mV) | stretch, within 20 | -8.66 to 9.06 | | | | transistors |
+
+The receiver IP, toubal, through its LO generator (lo2 at 4.88 GHz, 0.3 V peak a side). Rows marked
+pending are missed and listed in signoff/pending. lo_gen is simulated as its schematic.
+
+| figure | limit | tt | ss_cold | ss_hot | ff_cold | source |
+|---|---|---|---|---|---|---|
+| high-gain conversion gain, lesser of I and Q (dB) | at least 20 | 25.18 | -21.58 (pending) | 24.72 | 25.95 | transistors |
+| I/Q gain imbalance (dB) | at most 0.2 | 0.024 | 2.31 (pending) | 0.006 | 0.049 | transistors |
+| I/Q phase error (degrees) | within 2 | -0.32 | -0.51 | -0.17 | 0.14 | transistors |
+| supply power in high gain, vdd and vddlo (mW) | at most 20 at tt | 23.58 (pending) | | | | transistors |
+| supply power from vddlo (mW) | at most 5 at tt | 10.09 (pending) | | | | transistors |
+| LO leakage at the LO, 10 mismatch samples (dBm) | at most -60 | -106.6 to -73.8 | | | | transistors |
+| leakage at twice the LO, 10 mismatch samples (dBm) | at most -60 | -109.8 to -74.3 | | | | transistors |
+| sigma of high-gain gain and power over those samples | printed | 0.32 dB, 0.50 mW | | | | transistors |
+
+At ss_cold the LO generator's drivers pulse only about every 6.4 ns, so the receiver IP does not
+convert there. lo_gen's own rows, at its five corners (signoff/lo_gen.toml), are in
+doc/datasheet.rst. In short: the phases come in order at tt, ss_hot, sf and fs, with their centres
+within 1.9 ps of a quarter period, but they are 30 to 40 % wide and cross 231 to 276 mV under vlx, and
+lo_gen draws 10.08 mW at tt against 5 mW. Over 30 mismatch samples with the mixer at tt the I/Q phase
+error stays within -1.15 to 0.92 degrees (3 sigma, met), the gain imbalance reaches -1.15 to 1.72 dB
+(pending) and the image rejection runs 22.3 to 70.1 dB.
 
 Supply power is a row at tt only: at most 20 mW in high gain and in low gain, and at most 8 mW in
-bypass. The I/Q mismatch samples give an image rejection of 50.5 to 69.1 dB on a 20 MHz IF. The mismatch
-figures of this run came from two benches, offset and iq_mismatch, which are now one: the offset
-bench simulates the mixer alone (bias, mixer_io, the extracted core and the balun driven from the
-LNA's side) over 50 fixed-seed samples, and each sample reads its IF offset with the LO running and
-no RF, then its I/Q imbalance once a 2.46 GHz tone has run 30 ns. The bypass path's compression against input power at tt is drawn in
+bypass. The mismatch figures come from the offset bench, which simulates the mixer alone (bias,
+mixer_io, the extracted core and the balun driven from the LNA's side) over 50 fixed-seed samples;
+each sample reads its IF offset with the LO running and no RF, then its I/Q imbalance once a 2.46 GHz
+tone has run 30 ns. The bypass path's compression against input power at tt is drawn in
 doc/plots/bypass_compression.png (-0.12 dB at 0 dBm, -0.45 dB at +6 dBm, `make plots`).
 
 The transistor two-tone (`make twotone`, doc/twotone.rst, both cores extracted) settles 250 ns and starts
 every LO phase at its mean. It gives a high-gain IIP3 of -5.88 dBm at tt and -6.57, -7.40 and -6.22 dBm
-at ss_cold, ss_hot and ff_cold, a low-gain IIP3 of 4.53 dBm and a bypass IIP3 of 18.73 dBm at tt. The
-model of the CI run lies 0.14 dB below it in high gain, 0.06 dB below it in low gain and 0.03 dB above
-it in bypass at tt. In high gain it lies 0.24 and 0.18 dB below it at ss_cold and ss_hot and 0.07 dB
-above it at ff_cold.
+at ss_cold, ss_hot and ff_cold, a low-gain IIP3 of 4.53 dBm and a bypass IIP3 of 18.73 dBm at tt. That record was
+made before the reference was resized for matching (doc/notes.rst, "Reference spread over mismatch").
+The model of the CI run lies 0.21 dB below it in high gain, 0.06 dB below it in low gain and 0.03 dB
+below it in bypass at tt. In high gain it lies 0.28 and 0.27 dB below it at ss_cold and ss_hot and
+0.13 dB above it at ff_cold.
 `make modes` (doc/modes.rst) records the IF gain through the range changes: the gain settles within
 0.5 dB 70 ns after high to low gain and 60 ns after low gain to bypass, but from bypass to high gain it
 is still about 1 dB low 600 ns after the edge at tt and ss_cold (doc/notes.rst). `make crossings` runs
 the benches once at crossings of supply, temperature and passives that the four corners leave out, at
 two bond wires and at a 0.5 nH ground return (doc/crossings.rst, run before the bypass range and the
 drawn LNA core). There every row held except the switch replica rows with fast transistors and high
-passives (10.2 to 11.3 % against 10 %), which signoff/pending lists. signoff/pending lists every row,
+passives (10.2 to 11.3 % against 10 %). vblo's shift was lengthened for that case, and the replica
+bench alone now reads those rows at 8.6 to 9.6 % there (doc/notes.rst); the other benches were not
+run again at the crossings. signoff/pending lists every row,
 cell and planted fault that is not built or not met yet, with its reason.
 
 The LNA core alone (signoff/lna_core.toml) passes DRC in KLayout's and Magic's decks and LVS in netgen,
@@ -171,12 +199,12 @@ in the extraction, 14 of them dummies). Its conversion gain from the secondary's
 largest difference of extracted capacitance between the two nets of a differential pair is 0.164 fF,
 on csp and csn (capdiff bench).
 
-CI's CPU time is a benchmark figure that fails no run. The run of commit db02aa1 took 169 CPU-minutes
-(52 minutes on 8 cores) against a budget of 100. A second fresh-clone run, of commit 6ba3c22, which
-changed only documents, tests and the plot and datasheet writers, took 200 CPU-minutes (62 minutes)
-with every bench about 15 % slower, and a third, of commit ec6707f, took 215 CPU-minutes (65 minutes),
-so the figure moves by up to a quarter between runs of the same benches. The earlier run of the bypass range took 219
-CPU-minutes, and doc/notes.rst says where the time went and what was cut.
+CI's CPU time is a benchmark figure that fails no run. The run of commit 421cbed took 193
+CPU-minutes and 35 minutes of wall time on 8 cores, one simulation a core, against a budget of 100.
+The runs of the bypass range took 169 to 219 CPU-minutes at four simulations at once, and the same
+benches moved by up to a quarter between runs. This run added the LO generator's configuration and
+the receiver IP's benches, and took the two decode faults off long transients (doc/notes.rst,
+"Where CI's time goes with the LO generator").
 
 ## Using the checks
 
