@@ -316,8 +316,9 @@ configuration's full four-corner run is CI's ``signoff run signoff/toubal.toml``
        high gain.
      - moderate
      - vb3 holds its value in every range, and M3 is switched at its source. A 1 um nfet lifts M3's
-       drain in high gain so that M3 has no channel on g. The decode opens one path before it closes
-       the other.
+       drain in high gain so that M3 has no channel on g. Entering bypass, the cascode drives fall
+       before bp rises. Leaving bypass, and between high and low gain, the drives are not interlocked
+       and both paths can conduct briefly.
      - Rows mode_change_settling, m3_off_high_gain and m1_off_bypass (modes bench). ``make modes``
        (doc/modes.rst) records the IF gain against time with both cores extracted at tt and ss_cold.
        High to low gain settles within 0.5 dB in 70 ns. The sequence (high, low, bypass, high) holds
@@ -459,3 +460,22 @@ and from ``signoff sim signoff/toubal.toml conv_ip --corner C`` for the whole re
        kick of about 9 % at the edge (iref_kick_pct). Row lo_start_order is missed at every corner:
        the drivers' rail comes up in about 0.13 us, so 60 ns after the edge the phases are not yet
        full (pending).
+
+Statements in the documents
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 32
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and what it shows
+   * - D1
+     - Four statements beyond the figures. Range changes called break-before-make, a low-gain rise
+       called compression, pull-downs under 1 uA, and I/Q phase at ss_cold shown met.
+     - minor
+     - Narrowed or withdrawn.
+     - None: documents and comments only.

@@ -8,8 +8,8 @@ Bias pull-downs stalled the slow transient
 ------------------------------------------
 
 With 20 um long pull-downs on gr and en, the startup transient at the slow corner stopped with a time
-step too small. The pull-downs were shortened to L 8, which still draws under 1 uA when the pin is
-driven high, and the startup bench then ran at every corner.
+step too small. The pull-downs were shortened to L 8, and the startup bench then ran at every
+corner.
 
 Reference current low
 ---------------------

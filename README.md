@@ -113,8 +113,8 @@ I / Q, and the locked rows read the lesser of the two.
 | supply power, bypass (mW) | at most 8 at tt | 7.18 | 4.60 | 5.91 | 9.61 | transistors |
 | headroom of M5 and M6, high gain (mV) | at least 50 | 306.5 / 306.8 | 304.7 / 304.5 | 303.9 / 304.1 | 304.3 / 305.5 | transistors |
 | headroom of the ON switches, high gain (mV) | at least 50 | 578.5 to 583.0 | 547.7 to 551.7 | 342.8 to 347.2 | 754.0 to 758.1 | transistors |
-| low-gain compression at -10 dBm (dB) | within 1 | -0.19 | -0.17 | -0.12 | -0.34 | transistors |
-| bypass compression at 0 dBm (dB) | within 1 | -0.08 | -0.14 | -0.10 | -0.05 | transistors |
+| low-gain gain change at -10 dBm, small-signal less large-signal (dB; negative is a rise) | within 1 | -0.19 | -0.17 | -0.12 | -0.34 | transistors |
+| bypass gain change at 0 dBm, large-signal less small-signal (dB; negative is a fall) | within 1 | -0.08 | -0.14 | -0.10 | -0.05 | transistors |
 | mixer headroom, low gain at -10 dBm (mV) | at least 50 | 198.5 | 183.4 | 194.9 | 209.9 | transistors |
 | high-gain IIP3, lesser channel (dBm) | at least -20 (stretch -15) | -6.09 | -6.85 | -7.67 | -6.09 | model |
 | low-gain IIP3, lesser channel (dBm) | at least -8 | 4.47 | 1.88 | 6.21 | 3.74 | model |
@@ -151,7 +151,7 @@ pending are missed and listed in signoff/pending. lo_gen is simulated as its sch
 |---|---|---|---|---|---|---|
 | high-gain conversion gain, lesser of I and Q (dB) | at least 20 | 25.18 | -21.58 (pending) | 24.72 | 25.95 | transistors |
 | I/Q gain imbalance (dB) | at most 0.2 | 0.024 | 2.31 (pending) | 0.006 | 0.049 | transistors |
-| I/Q phase error (degrees) | within 2 | -0.32 | -0.51 | -0.17 | 0.14 | transistors |
+| I/Q phase error (degrees) | within 2 | -0.32 | -0.51 (no converted tone; fails with the pending gain) | -0.17 | 0.14 | transistors |
 | supply power in high gain, vdd and vddlo (mW) | at most 20 at tt | 23.58 (pending) | | | | transistors |
 | supply power from vddlo (mW) | at most 5 at tt | 10.09 (pending) | | | | transistors |
 | LO leakage at the LO, 10 mismatch samples (dBm) | at most -60 | -106.6 to -73.8 | | | | transistors |
@@ -159,7 +159,8 @@ pending are missed and listed in signoff/pending. lo_gen is simulated as its sch
 | sigma of high-gain gain and power over those samples | printed | 0.32 dB, 0.50 mW | | | | transistors |
 
 At ss_cold the LO generator's drivers pulse only about every 6.4 ns, so the receiver IP does not
-convert there. lo_gen's own rows, at its five corners (signoff/lo_gen.toml), are in
+convert there, and its I/Q figures there, read from a record with no converted tone, measure no I/Q
+balance. lo_gen's own rows, at its five corners (signoff/lo_gen.toml), are in
 doc/datasheet.rst. In short: the phases come in order at tt, ss_hot, sf and fs, with their centres
 within 1.9 ps of a quarter period, but they are 30 to 40 % wide and cross 231 to 276 mV under vlx, and
 lo_gen draws 10.08 mW at tt against 5 mW. Over 30 mismatch samples with the mixer at tt the I/Q phase
