@@ -3,8 +3,7 @@
 .subckt bias en gr byp vb vb3 vbs vbmix vblo vbp ilo hg hgb bp vdd vss
 
 * pin pull-downs
-* Long nfets hold a floating gr, byp or en low (off, low gain, no bypass). L 8 keeps them weak, but
-* a pin driven high still feeds its pull-down's saturation current.
+* Long nfets hold a floating gr, byp or en low (off, low gain, no bypass).
 xmpden en vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmpdgr gr vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmpdbyp byp vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -24,10 +23,8 @@ xmlnbna lnab en lnx vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 
 xmlnbnb lnx bypb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * range decode
-* bp's NAND also takes hgn and hgbn, so entering bypass the cascode drives fall before bp rises.
-* Leaving bypass is not interlocked, because the cascode NANDs take bpn ahead of bp's inverter, and
-* that inverter drives the shunt switches' gates and falls later than hg or hgb rises. The hg and hgb
-* NANDs don't take each other. Leaving bypass, and between high and low gain, both paths can conduct
+* bp's NAND takes hgn and hgbn, so entering bypass the cascode drives fall before bp rises. Leaving
+* bypass, and between high and low gain, the drives are not interlocked and both paths can conduct
 * briefly.
 
 * hg = gr and en and not byp

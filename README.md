@@ -159,8 +159,7 @@ pending are missed and listed in signoff/pending. lo_gen is simulated as its sch
 | sigma of high-gain gain and power over those samples | printed | 0.32 dB, 0.50 mW | | | | transistors |
 
 At ss_cold the LO generator's drivers pulse only about every 6.4 ns, so the receiver IP does not
-convert there, and its I/Q figures there, read from a record with no converted tone, measure no I/Q
-balance. lo_gen's own rows, at its five corners (signoff/lo_gen.toml), are in
+convert there. lo_gen's own rows, at its five corners (signoff/lo_gen.toml), are in
 doc/datasheet.rst. In short: the phases come in order at tt, ss_hot, sf and fs, with their centres
 within 1.9 ps of a quarter period, but they are 30 to 40 % wide and cross 231 to 276 mV under vlx, and
 lo_gen draws 10.08 mW at tt against 5 mW. Over 30 mismatch samples with the mixer at tt the I/Q phase
